@@ -1,0 +1,90 @@
+# ==============================================================================
+# Makefile  Builds, generated benches and tests of Yarstep
+# ==============================================================================
+
+PYTHON  ?= python3
+NGSPICE ?= ngspice
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+
+BUILD       := build
+DECODER_DIR := $(BUILD)/decoder
+DECODER_LIB := $(DECODER_DIR)/decoder_cosim.so
+DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
+
+CLOCKS   ?= 200
+PDK_ROOT ?= /opt/pdk
+
+.PHONY: all deps build decoder logic reset codes test sfdr padcap signoff clean
+
+all: build
+
+# ------------------------------------------------------------------ set-up
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+build: deps decoder
+
+# ------------------------------------------------------------------ decoder
+# vlnggen compiles with Verilator's own flags (-Os). Never add -march=native:
+# gcc 12 miscompiles under it on some hosts.
+decoder: $(DECODER_LIB)
+
+$(DECODER_LIB): $(DECODER_RTL)
+	rm -rf $(DECODER_DIR)
+	mkdir -p $(DECODER_DIR)
+	cd $(DECODER_DIR) && $(NGSPICE) -b $(VLNGGEN) -- -Wall --top-module decoder_cosim \
+		$(addprefix $(CURDIR)/,$(DECODER_RTL)) > vlnggen.log 2>&1
+	test -f $@ || { cat $(DECODER_DIR)/vlnggen.log; exit 1; }
+
+# ------------------------------------------------------------------ logic benches
+# Verilator runs the self-checking bench and prints failures = N. Icarus runs
+# the reset test, which is four-state, and prints reset_unknowns = N.
+LOGIC_DIR := $(BUILD)/logic
+
+logic:
+	rm -rf $(LOGIC_DIR)/verilator
+	mkdir -p $(LOGIC_DIR)
+	verilator --binary --timing -Wno-TIMESCALEMOD --top-module decoder_tb \
+		-Mdir $(LOGIC_DIR)/verilator rtl/decoder.sv rtl/tb/decoder_tb.sv > /dev/null
+	$(LOGIC_DIR)/verilator/Vdecoder_tb | grep -v '^- '
+
+reset:
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/decoder_reset.vvp rtl/decoder.sv rtl/tb/decoder_reset_tb.sv
+	vvp -n $(LOGIC_DIR)/decoder_reset.vvp | grep '^reset_'
+
+# ------------------------------------------------------------------ code table
+codes: benches/sine_codes.inc
+
+benches/sine_codes.inc: yarstep/codes.py yarstep/spectrum.py
+	$(PYTHON) -m yarstep.codes --clocks $(CLOCKS) --output $@
+
+# ------------------------------------------------------------------ tests
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------ main job
+# The SFDR bench at typical, then its spectrum as a PNG.
+SFDR_RUN := $(BUILD)/signoff/yarstep.sim.sfdr/spec/sfdr/tt
+
+sfdr: build
+	signoff sim signoff/yarstep.toml sfdr --corner tt
+	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) benches/sfdr_post.py --plot $(BUILD)/sfdr_spectrum.png
+	@echo "spectrum: $(BUILD)/sfdr_spectrum.png"
+
+# ------------------------------------------------------------------ pad capacitance
+# One-off measurement at tt; the benches carry its figure.
+PAD_DIR := $(BUILD)/padcap
+
+padcap:
+	mkdir -p $(PAD_DIR)
+	printf 'set num_threads=1\nosdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi\nosdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi\n' > $(PAD_DIR)/.spiceinit
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|g' benches/pad_cap.spice > $(PAD_DIR)/pad_cap.spice
+	cd $(PAD_DIR) && SPICE_USERINIT_DIR=. $(NGSPICE) -b pad_cap.spice | grep '^c_pad'
+
+# ------------------------------------------------------------------ sign-off
+signoff: build
+	signoff run signoff/yarstep.toml
+
+clean:
+	rm -rf $(DECODER_DIR) $(LOGIC_DIR)

@@ -1,0 +1,45 @@
+# ==============================================================================
+# sfdr_post.py  SFDR and supply spurs from a whole-DAC sine record
+# ==============================================================================
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from yarstep import codes, spectrum  # noqa: E402
+
+RECORD_START = 40e-9
+FULL_SCALE_V = 0.25
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Read a sine record of the whole DAC.")
+    parser.add_argument("--trace", default="sfdr_trace.txt")
+    parser.add_argument("--tone-bin", type=int, help="bin of a supply tone; prints its worst spur")
+    parser.add_argument("--plot", type=Path, help="write the spectrum to this PNG")
+    arguments = parser.parse_args(argv)
+
+    # Full scale is the nominal differential peak, 5 mA into 50 ohm.
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    result = spectrum.record_spectrum(folder / arguments.trace, RECORD_START, full_scale=FULL_SCALE_V)
+    _, ideal = codes.search_phase()
+
+    print(f"sfdr_dbc = {result.sfdr_dbc:.3f}")
+    print(f"ideal_sfdr_dbc = {ideal:.3f}")
+    print(f"spur_bin = {result.spur_bin}")
+    print(f"fundamental_dbfs = {result.levels_dbfs[spectrum.FUNDAMENTAL_BIN]:.3f}")
+
+    # A supply tone at bin b shows at b and as sidebands of the fundamental.
+    if arguments.tone_bin:
+        tone = arguments.tone_bin
+        bins = [tone, spectrum.FUNDAMENTAL_BIN - tone, spectrum.FUNDAMENTAL_BIN + tone]
+        bins = [b for b in bins if 0 < b <= spectrum.NYQUIST_BIN]
+        print(f"spur_dbfs = {max(result.levels_dbfs[b] for b in bins):.3f}")
+
+    if arguments.plot:
+        spectrum.plot_spectrum(result, arguments.plot, title="Yarstep, 45.3 MHz full-scale sine")
+
+
+if __name__ == "__main__":
+    main()

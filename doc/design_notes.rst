@@ -1,0 +1,215 @@
+=============================
+Yarstep design notes
+=============================
+
+Each note records a design failure met while building the DAC, its cause and
+its fix. Figures are schematic unless a note says otherwise.
+
+1. Array and bias
+=================
+
+1.1 Cascoded reference in triode
+--------------------------------
+The first reference put a cascode above the two-unit diode. The long T0
+(10/1.4 um) has a VGS of only 0.26 to 0.40 V, so the cascode sat in triode
+and the reference drain fell to 0.15 to 0.20 V, below the knee of the array's
+T0. Cell currents came out 1 to 11 % high across corners. The reference is now
+a plain diode.
+
+1.2 vb1 current source in triode
+--------------------------------
+The PMOS that feeds the vb1 diode has only about 0.2 V between avdd and vb1 at
+ss_cold. With 2/1 um units it gave 13.6 uA instead of 19.6 uA. The units are
+now 8/1 um.
+
+1.3 vswl follower of the wrong type
+-----------------------------------
+A PMOS source follower would sink the drivers' inflow well, but an lv PMOS
+needs 0.5 to 0.86 V of VSG, which would put its gate below avss at ss_cold. An
+NMOS diode to avss tracks avss and not avdd. vswl is now an NMOS follower from
+avdd (vswl = avdd - VGS) with a sink of 12 unit T0s (235 uA at tt), so it
+follows avdd and the drivers' inflow only displaces the follower's current.
+
+1.4 Single wide devices
+-----------------------
+One w=400 um device showed almost no width dependence in the kit's model.
+Wide devices are built with m, with no single finger wider than 10 um.
+
+1.5 Switch too narrow for the VGS window
+----------------------------------------
+A 0.8 um unit switch gave 0.655 V of VGS at ss_hot, over the 0.65 V bound.
+The unit switch is 0.9/0.3 um.
+
+1.6 Supply tone through vb1 and vb0
+-----------------------------------
+The first cut rejected the 10 MHz avdd tone by only 26.99 dB at tt (psrr
+bench). An AC check of the array and bias alone gave the same figure and
+showed three paths. The PMOS that feeds the vb1 diode was in triode at the ss
+corners, so vb1 moved 0.106 V/V. T0's drain overlap carried the tail swing
+into vb0, and the vswl sink's drain overlap did the same. The second cut
+widens that PMOS to 16/1 um, puts 39 pF and 36 pF of MOS decoupling on vb0
+and vb1, lengthens the unit T0 to 14/2.0 um (half the overlap per unit of
+gate) and feeds the sink's gate from vb0 through an RC of about 2 MHz. The
+AC check reads 39.4 dB at tt, 36.1 dB at ss_cold, 32.9 dB at ss_hot and
+40.5 dB at ff_hot.
+
+1.7 Supply tone through vy (open)
+---------------------------------
+The ON switch's gate sits at avdd and its drain on the load to avdd, so vy
+follows avdd at 0.9 V/V. This is the plan's choice (R5), which keeps the
+switch's source on the output's supply. The cascode's gain of 16 to 20 and
+T0's output resistance of 100 to 130 kohm then pass the tone into the cell
+current. With vb0 and vb1 held still by AC grounds the AC check reads
+0.0060 V/V (44 dB) at tt, and less at ss_hot where T0 and T1 are short of
+room. A longer L barely helps in this model (15 % more gain at twice the
+length). The psrr_avdd row stays open until the ON level or the stack
+changes.
+
+1.8 Headroom at ss_hot (open)
+-----------------------------
+With the kit's own VDSAT (PSP ``vdss``) the stack does not hold 50 mV on each
+of T0, T1 and the ON switch at ss_hot. The first cut gave margins of 26 mV
+(T0), -69 mV (T1) and 124 mV (switch). Raising vb1 to give T0 its margin
+lowered Zout at every corner and pushed T1 to -106 mV. The second cut takes
+the switch and cascode to W/L = 4 (1.2/0.3 um a unit), which lowers the
+switch VGS by about 34 mV, and splits the room: 12 mV (T0), 5 mV (T1) and
+110 mV (switch) at ss_hot, with 32 mV left on the switch at ff_hot. At
+L = 0.3 um, 50 mV at ff_hot needs W/L of 2.5 or less, while a switch VGS of
+0.65 V or less at ss_hot needs W/L of about 2.8 or more, and the model's
+VDSAT values add up to about 0.72 V against 0.67 V of room. The output
+impedance row holds with room (144.8 kohm at ss_hot).
+
+1.9 Full-scale current
+----------------------
+The first cut's diode reference held its T0 at VDS = VGS while the array's
+T0 sits at vb1 - VGS(T1). The output swing per side read 4.572 mA at ss_cold
+(linearity bench, sample 0), 8.6 % under 5 mA. The second cut diode-connects
+the reference T0 through a cascode on vb1 (a wide-swing reference), drawn
+twice as wide as a unit T1 because vb0 leaves it near triode. Full scale
+reads 4.958 mA (tt), 4.857 mA (ss_cold), 4.942 mA (ss_hot) and 5.167 mA
+(ff_hot), inside the project row of 4.75 to 5.25 mA.
+
+1.10 Decoupling drawn as a diode
+--------------------------------
+The first MOS decoupling on vb0 had its drain on vb0, which pulled vb0 to
+0.21 V and full scale to 0.71 mA. Drain and source now sit on avss.
+
+1.11 Resistor inside the reference loop
+---------------------------------------
+A first wide-swing draft kept a 0.5/0.5 um rppd between iref and vb0. The
+iref node is high impedance, so the resistor added a second pole inside the
+diode connection. A silicide link replaces it, and a step of iref from 39.2
+to 43 uA settles vb0 without overshoot at tt and ff_hot.
+
+2. Drivers and clock
+====================
+
+2.1 Cross-coupled pull-downs
+----------------------------
+The first driver pulled each switch gate low only through the other gate. The
+rising gate's pull-up fought the still-on pull-down, the crossing came about
+570 ps after the clock, the skew was 60 ps and vswl rose 72 to 81 mV from
+crossbar current (scratch run at tt with a stand-in array).
+
+2.2 Series interlock
+--------------------
+A series stack of each gate's own input and the other gate removed the
+crossbar current, but the released gate floated. It was pushed 70 to 170 mV
+above avdd through the switch pair and fell slowly, and the hand-off moved 14
+to 23 ps per 30 mV of vswl. The driver now pulls a gate up at once and
+releases the other only after a two-inverter delay (about 165 ps at tt), and
+its first pull-down is a PMOS whose current does not depend on vswl. The
+hand-off now moves 0.3 to 1 ps per 30 mV of vswl.
+
+2.3 Unequal slave inputs
+------------------------
+The slave took s from mb and sb from an inverter behind it, which gave 4.9 ps
+of skew between directions with the real array at tt. Two equal inverters now
+feed both slave inputs, and the skew is 2.6 ps.
+
+2.4 Driver size and simulation time
+-----------------------------------
+The first driver held about 54 transistors, and the 19 drivers made up 1030
+of the whole DAC's 1250, which set the simulation time (note 4.4). The
+present driver writes its master with NMOS stacks under one clock NMOS,
+writes an avdd slave through PMOS from the master, and holds each slave node
+through a 16 kohm rhigh from the other node's gate-control inverter, which
+is also the release delay. It has 27 transistors and two resistors, and the
+driver bench runs about 40 % faster.
+
+2.5 Slow release ramp
+---------------------
+A first lean driver drove the PMOS pull-down straight from a slave node held
+by a weak 0.3/1.0 um keeper. The slow ramp left both gates within a few mV of
+avdd at the crossing, so the crossing was ill-defined (hand-off difference
+37.7 ps, skew 37.9 ps at tt). The ramp is squared by the gp and gn inverters
+and a second inverter for the PMOS pull-down.
+
+2.6 Charge sharing in the slave
+-------------------------------
+One clock PMOS shared by both slave write PMOS dumped its common node's
+charge into the slave's low node whenever the master changed, a 0.49 V bump
+at tt, close to the gate-control trip. One clock PMOS next to each latch node
+cuts it to 0.06 V. A first rhigh of 11 um delayed the release to 718 ps
+after the clock at tt, and 5.5 um gives 572 ps.
+
+2.7 Clock-to-crossing delay against vddl (open)
+-----------------------------------------------
+With the first driver, at ss_cold the delay from the clock pin to the crossing moves about 27 ps per
+20 mV of vddl (scratch runs at vddl 1.06 and 1.10 V), against the plan's
+budget of 3 ps. The tree gives 13.5 ps of it, the latch 5.5 ps and the level
+shift 6.3 ps. CMOS gates at 1.08 V and -40 C are slow and supply dependent.
+The tree must move to avdd behind a level shift after the receiver, which
+changes the clk_tree ports. The stretch row latch_spur carries the effect.
+
+3. Decoder
+==========
+
+3.1 Library name from vlnggen
+-----------------------------
+vlnggen names the library after its first ``.v`` argument. With only ``.sv``
+sources it wrote a hidden ``.so``. The wrapper is a ``.v`` file, so the
+library is ``decoder_cosim.so``.
+
+3.2 Path case in the d_cosim model
+----------------------------------
+ngspice lowers the case of an unquoted string. The model line in each deck
+quotes the library path, which keeps a clone path with capitals working.
+
+3.3 Icarus constant selects
+---------------------------
+Icarus refused constant selects inside ``always_*`` processes. The upper
+nibble is taken into a separate ``segment`` wire first.
+
+4. Benches
+==========
+
+4.1 Operating point per code state
+----------------------------------
+The first linearity bench solved each of the 276 states as a fresh operating
+point. In one mismatch sample (tt, sample 23) the point for code 184
+converged 2.2 mA away from its neighbours and INL read 56 LSB. The bench now
+runs one DC sweep over a state index, so every point starts from its
+neighbour's solution.
+
+4.2 Equality on a solved node
+-----------------------------
+The test-mode states compared a solved node voltage with a whole number, and
+in one sample (tt, sample 17) the comparison missed and the prediction error
+read 254 LSB. The state index is now taken from the sweep source through
+``floor``, and test-mode states are matched within half a step.
+
+4.3 Ternaries in source lines
+-----------------------------
+A ``{a ? b : c}`` written in a source line was read by ngspice as an
+unbracketed ternary, and every switch gate sat at 0 V. Ternaries now stand
+in ``.param`` lines, with only ``{name}`` in the source lines.
+
+4.4 Simulation time of the whole DAC
+------------------------------------
+The whole DAC holds about 1250 PSP transistors, about 1030 of them in the 19
+drivers. A matrix load takes about 12.8 ms, and at reltol 1e-4 the circuit
+needs about 64 accepted points per nanosecond, so a 680 ns record takes
+about 40 CPU minutes at tt, over the 12 minute budget of the plan. The
+warm-up was cut from 160 ns to 40 ns and the supply-rejection record from
+400 ns to 200 ns.

@@ -1,0 +1,71 @@
+// =============================================================================
+// decoder_reset_tb.sv  Decoder outputs known through and after reset
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module decoder_reset_tb;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic [7:0]  d;
+    logic        test_en;
+    logic [4:0]  test_sel;
+    logic [18:0] q;
+
+    int unknowns = 0;
+    int samples = 0;
+
+    decoder dut (.*);
+
+    always #2.5 clk = ~clk;
+
+    task automatic sample();
+        samples++;
+        for (int k = 0; k < 19; k++)
+            if ($isunknown(q[k]))
+                unknowns++;
+    endtask
+
+    initial begin
+        // Power-up: every input unknown, then reset asserted
+        rst_n    = 1'bx;
+        d        = 'x;
+        test_en  = 1'bx;
+        test_sel = 'x;
+        #1 rst_n = 1'b0;
+        #0.1 sample();
+
+        // Clock running with unknown inputs while reset holds
+        repeat (4) begin
+            @(negedge clk);
+            sample();
+        end
+
+        // Release between edges with known inputs
+        @(negedge clk);
+        d        = 8'h80;
+        test_en  = 1'b0;
+        test_sel = 5'd0;
+        #1 rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+        repeat (8) begin
+            @(negedge clk);
+            sample();
+        end
+
+        // Test mode after reset
+        test_en  = 1'b1;
+        test_sel = 5'd7;
+        repeat (2) @(negedge clk);
+        repeat (4) begin
+            @(negedge clk);
+            sample();
+        end
+
+        $display("reset_samples = %0d", samples);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule

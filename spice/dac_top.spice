@@ -1,0 +1,132 @@
+* ==============================================================================
+* dac_top.spice  Yarstep DAC: blocks joined with wire loads
+* ==============================================================================
+* Included by the whole-DAC benches, never listed as a cell. Wire loads are
+* estimates for a macro of about 300 x 250 um, at 0.2 fF/um of Metal2 to Metal4.
+
+.subckt dac_top clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 test_en ts0 ts1 ts2 ts3 ts4 iref outp outn
++ avdd avss vddl vssl vdd vss
+
+* ---------------------------------------------------------------- decoder
+Xdecoder clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 test_en ts0 ts1 ts2 ts3 ts4
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 vdd vss decoder
+
+* ---------------------------------------------------------------- clock tree
+Xclock clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 vddl vssl clk_tree
+
+* ---------------------------------------------------------------- drivers
+Xdriver0  q0  ck0  swp0  swn0  vddl vssl avdd vswl avss sw_driver
+Xdriver1  q1  ck1  swp1  swn1  vddl vssl avdd vswl avss sw_driver
+Xdriver2  q2  ck2  swp2  swn2  vddl vssl avdd vswl avss sw_driver
+Xdriver3  q3  ck3  swp3  swn3  vddl vssl avdd vswl avss sw_driver
+Xdriver4  q4  ck4  swp4  swn4  vddl vssl avdd vswl avss sw_driver
+Xdriver5  q5  ck5  swp5  swn5  vddl vssl avdd vswl avss sw_driver
+Xdriver6  q6  ck6  swp6  swn6  vddl vssl avdd vswl avss sw_driver
+Xdriver7  q7  ck7  swp7  swn7  vddl vssl avdd vswl avss sw_driver
+Xdriver8  q8  ck8  swp8  swn8  vddl vssl avdd vswl avss sw_driver
+Xdriver9  q9  ck9  swp9  swn9  vddl vssl avdd vswl avss sw_driver
+Xdriver10 q10 ck10 swp10 swn10 vddl vssl avdd vswl avss sw_driver
+Xdriver11 q11 ck11 swp11 swn11 vddl vssl avdd vswl avss sw_driver
+Xdriver12 q12 ck12 swp12 swn12 vddl vssl avdd vswl avss sw_driver
+Xdriver13 q13 ck13 swp13 swn13 vddl vssl avdd vswl avss sw_driver
+Xdriver14 q14 ck14 swp14 swn14 vddl vssl avdd vswl avss sw_driver
+Xdriver15 q15 ck15 swp15 swn15 vddl vssl avdd vswl avss sw_driver
+Xdriver16 q16 ck16 swp16 swn16 vddl vssl avdd vswl avss sw_driver
+Xdriver17 q17 ck17 swp17 swn17 vddl vssl avdd vswl avss sw_driver
+Xdriver18 q18 ck18 swp18 swn18 vddl vssl avdd vswl avss sw_driver
+
+* ---------------------------------------------------------------- bias and array
+Xbias iref vb0 vb1 vswl avdd avss bias_gen
+Xarray outp outn vb0 vb1 swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
++ swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18 avss cs_array
+
+* decoder to driver, 75 um each
+Xwq0    q0    vss  cparasitic c=15f
+Xwq1    q1    vss  cparasitic c=15f
+Xwq2    q2    vss  cparasitic c=15f
+Xwq3    q3    vss  cparasitic c=15f
+Xwq4    q4    vss  cparasitic c=15f
+Xwq5    q5    vss  cparasitic c=15f
+Xwq6    q6    vss  cparasitic c=15f
+Xwq7    q7    vss  cparasitic c=15f
+Xwq8    q8    vss  cparasitic c=15f
+Xwq9    q9    vss  cparasitic c=15f
+Xwq10   q10   vss  cparasitic c=15f
+Xwq11   q11   vss  cparasitic c=15f
+Xwq12   q12   vss  cparasitic c=15f
+Xwq13   q13   vss  cparasitic c=15f
+Xwq14   q14   vss  cparasitic c=15f
+Xwq15   q15   vss  cparasitic c=15f
+Xwq16   q16   vss  cparasitic c=15f
+Xwq17   q17   vss  cparasitic c=15f
+Xwq18   q18   vss  cparasitic c=15f
+
+* tree leaves to latches, 40 um each
+Xwck0   ck0   vssl cparasitic c=8f
+Xwck1   ck1   vssl cparasitic c=8f
+Xwck2   ck2   vssl cparasitic c=8f
+Xwck3   ck3   vssl cparasitic c=8f
+Xwck4   ck4   vssl cparasitic c=8f
+Xwck5   ck5   vssl cparasitic c=8f
+Xwck6   ck6   vssl cparasitic c=8f
+Xwck7   ck7   vssl cparasitic c=8f
+Xwck8   ck8   vssl cparasitic c=8f
+Xwck9   ck9   vssl cparasitic c=8f
+Xwck10  ck10  vssl cparasitic c=8f
+Xwck11  ck11  vssl cparasitic c=8f
+Xwck12  ck12  vssl cparasitic c=8f
+Xwck13  ck13  vssl cparasitic c=8f
+Xwck14  ck14  vssl cparasitic c=8f
+Xwck15  ck15  vssl cparasitic c=8f
+Xwck16  ck16  vssl cparasitic c=8f
+Xwck17  ck17  vssl cparasitic c=8f
+Xwck18  ck18  vssl cparasitic c=8f
+
+* driver to switch gates, 50 um each, both sides equal
+Xwswp0  swp0  avss cparasitic c=10f
+Xwswn0  swn0  avss cparasitic c=10f
+Xwswp1  swp1  avss cparasitic c=10f
+Xwswn1  swn1  avss cparasitic c=10f
+Xwswp2  swp2  avss cparasitic c=10f
+Xwswn2  swn2  avss cparasitic c=10f
+Xwswp3  swp3  avss cparasitic c=10f
+Xwswn3  swn3  avss cparasitic c=10f
+Xwswp4  swp4  avss cparasitic c=10f
+Xwswn4  swn4  avss cparasitic c=10f
+Xwswp5  swp5  avss cparasitic c=10f
+Xwswn5  swn5  avss cparasitic c=10f
+Xwswp6  swp6  avss cparasitic c=10f
+Xwswn6  swn6  avss cparasitic c=10f
+Xwswp7  swp7  avss cparasitic c=10f
+Xwswn7  swn7  avss cparasitic c=10f
+Xwswp8  swp8  avss cparasitic c=10f
+Xwswn8  swn8  avss cparasitic c=10f
+Xwswp9  swp9  avss cparasitic c=10f
+Xwswn9  swn9  avss cparasitic c=10f
+Xwswp10 swp10 avss cparasitic c=10f
+Xwswn10 swn10 avss cparasitic c=10f
+Xwswp11 swp11 avss cparasitic c=10f
+Xwswn11 swn11 avss cparasitic c=10f
+Xwswp12 swp12 avss cparasitic c=10f
+Xwswn12 swn12 avss cparasitic c=10f
+Xwswp13 swp13 avss cparasitic c=10f
+Xwswn13 swn13 avss cparasitic c=10f
+Xwswp14 swp14 avss cparasitic c=10f
+Xwswn14 swn14 avss cparasitic c=10f
+Xwswp15 swp15 avss cparasitic c=10f
+Xwswn15 swn15 avss cparasitic c=10f
+Xwswp16 swp16 avss cparasitic c=10f
+Xwswn16 swn16 avss cparasitic c=10f
+Xwswp17 swp17 avss cparasitic c=10f
+Xwswn17 swn17 avss cparasitic c=10f
+Xwswp18 swp18 avss cparasitic c=10f
+Xwswn18 swn18 avss cparasitic c=10f
+
+* bias rails and output bus
+Xwvb0   vb0   avss cparasitic c=60f
+Xwvb1   vb1   avss cparasitic c=60f
+Xwvswl  vswl  avss cparasitic c=120f
+Xwoutp  outp  avss cparasitic c=100f
+Xwoutn  outn  avss cparasitic c=100f
+
+.ends dac_top

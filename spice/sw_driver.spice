@@ -1,0 +1,84 @@
+* ==============================================================================
+* sw_driver.spice  Falling-edge latch and high-crossing switch driver
+* ==============================================================================
+
+.subckt sw_driver d ck swp swn vddl vssl avdd vswl avss
+
+* ---------------------------------------------------------------- data in, vddl
+* d arrives on vdd, so it enters through gates and never through a pass device.
+* Minimum-length inverter, PMOS twice the NMOS, light load on the kit buffer.
+Xndb    db   d    vssl vssl sg13_lv_nmos w=0.5u  l=0.13u
+Xpdb    db   d    vddl vddl sg13_lv_pmos w=1.0u  l=0.13u
+
+* ---------------------------------------------------------------- master, written while ck is high
+* The master settles half a period ahead, so one 1 um NMOS stack a side is
+* enough to flip it, and a 1 um clock NMOS keeps the load on the clock leaf low.
+Xnwm    m    d    mt   vssl sg13_lv_nmos w=1.0u  l=0.13u
+Xnwmb   mb   db   mt   vssl sg13_lv_nmos w=1.0u  l=0.13u
+Xnmck   mt   ck   vssl vssl sg13_lv_nmos w=1.0u  l=0.13u
+
+* Keeper NMOS at 0.5 um holds the low node against the kick of the slave's
+* write gates. Keeper PMOS at 0.3/0.3 um is weak, so the write stack wins
+* with d at 1.08 V and vddl at 1.32 V.
+Xnmk    mb   m    vssl vssl sg13_lv_nmos w=0.5u  l=0.13u
+Xpmk    mb   m    vddl vddl sg13_lv_pmos w=0.3u  l=0.3u
+Xnmbk   m    mb   vssl vssl sg13_lv_nmos w=0.5u  l=0.13u
+Xpmbk   m    mb   vddl vddl sg13_lv_pmos w=0.3u  l=0.3u
+
+* ---------------------------------------------------------------- slave, written while ck is low, avdd
+* The slave sits on avdd and is written by PMOS from avdd with gates on vddl.
+* With vddl 0.24 V below avdd the off gates leak in subthreshold only, and
+* with vddl above avdd they are off. No ck inverter is needed.
+* The clock PMOS sits next to the latch node, one a side. With one clock
+* device shared by both data PMOS, their common node dumped its charge into
+* the low latch node whenever the master changed (a 0.5 V bump at tt).
+* 2 um each pulls the new high node past the gate-control trip about 50 ps
+* after the clock edge (tt).
+Xpws    sa   m    avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
+Xpsck   s    ck   sa   avdd sg13_lv_pmos w=2.0u  l=0.13u
+Xpwsb   sba  mb   avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
+Xpsbck  sb   ck   sba  avdd sg13_lv_pmos w=2.0u  l=0.13u
+
+* Each latch node is held through a resistor from the gate-control inverter
+* of the other node, which closes the loop. The resistor is also the release
+* delay. At about 16 kOhm (0.5/5.5 um rhigh) the old high node passes the
+* gate-control trip about 260 ps after the write (tt), when the rising switch
+* gate has been at avdd for about 80 ps, and the write sees only 75 uA against it.
+Xrs     s    gn   avss rhigh w=0.5e-6 l=5.5e-6
+Xrsb    sb   gp   avss rhigh w=0.5e-6 l=5.5e-6
+
+* ---------------------------------------------------------------- gate control
+* gp and gn fall fast with the written node and rise late with the held one,
+* so a switch gate is pulled up at once and let go only after the other has
+* risen. 1/2 um drives the 6 um pull-up, the NMOS pull-down and the resistor
+* in about 40 ps and squares up the slow RC edge.
+Xngp    gp   s    avss avss sg13_lv_nmos w=1.0u  l=0.13u
+Xpgp    gp   s    avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
+Xngn    gn   sb   avss avss sg13_lv_nmos w=1.0u  l=0.13u
+Xpgn    gn   sb   avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
+
+* The second inverter turns the PMOS pull-down on one stage after the pull-up
+* is off, so no current runs from avdd into vswl. 0.5/1 um for one 2 um gate.
+Xngpb   gpb  gp   avss avss sg13_lv_nmos w=0.5u  l=0.13u
+Xpgpb   gpb  gp   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xngnb   gnb  gn   avss avss sg13_lv_nmos w=0.5u  l=0.13u
+Xpgnb   gnb  gn   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
+
+* ---------------------------------------------------------------- output stage, avdd to vswl
+* A PMOS whose gate is driven to avss pulls the falling gate down from avdd.
+* Its current is set by the falling gate itself and not by vswl, so the
+* crossing does not move when vswl lifts with activity. The NMOS pulls the
+* last part of the way to vswl, below the PMOS threshold.
+* Pull-up 6 um: the switch gate (14.4/0.3 um) rises in about 80 ps and is held
+* at avdd while the other gate falls. PMOS pull-down 2 um: a wider one dips vy
+* further through the switch's gate-source coupling. NMOS pull-down
+* L = 0.3 um for its lower threshold: 0.30 V of overdrive at ss_cold with vswl
+* at its loaded peak of 0.325 V (driver testbench, schematic).
+Xpupp   swp  gp   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
+Xpdpp   swp  gpb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
+Xnpdp   swp  gp   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
+Xpupn   swn  gn   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
+Xpdpn   swn  gnb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
+Xnpdn   swn  gn   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
+
+.ends sw_driver

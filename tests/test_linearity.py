@@ -1,0 +1,175 @@
+# ==============================================================================
+# test_linearity.py  Known answers for INL, DNL and the test-mode prediction
+# ==============================================================================
+
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from yarstep import linearity
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+UNIT = 19.6e-6
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("linearity_bench", ROOT / "benches" / "linearity.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def ideal_currents():
+    return UNIT * np.array([1, 2, 4, 8] + [16] * 15, dtype=float)
+
+
+def sweep_of(currents):
+    """Differential current of every code, built cell by cell."""
+    total = currents.sum()
+    sweep = np.empty(256)
+    for code in range(256):
+        on = sum(currents[bit] for bit in range(4) if code >> bit & 1)
+        on += currents[4:4 + (code >> 4)].sum()
+        sweep[code] = 2 * on - total
+    return sweep
+
+
+def test_states_follow_the_segmentation():
+    assert list(np.flatnonzero(linearity.cell_states(0))) == []
+    assert list(np.flatnonzero(linearity.cell_states(1))) == [0]
+    assert list(np.flatnonzero(linearity.cell_states(8))) == [3]
+    assert list(np.flatnonzero(linearity.cell_states(16))) == [4]
+    assert list(np.flatnonzero(linearity.cell_states(0x25))) == [0, 2, 4, 5]
+    assert linearity.cell_states(255).all()
+
+
+# ---------------------------------------------------------------- endpoint fit
+def test_ideal_transfer_has_no_error():
+    sweep = sweep_of(ideal_currents())
+    assert linearity.worst(linearity.inl(sweep)) < 1e-12
+    assert linearity.worst(linearity.dnl(sweep)) < 1e-12
+    assert linearity.lsb_size(sweep) == pytest.approx(2 * UNIT)
+
+
+def test_one_unary_cell_one_percent_high():
+    # The third unary cell (cell 6) turns on at code 48 and carries 16.16 units,
+    # so the endpoint LSB is 255.16 / 255 units and
+    # INL(48) = 0.16 * 207 / 255.16, DNL(48) = 255 * 1.16 / 255.16 - 1.
+    currents = ideal_currents()
+    currents[6] *= 1.01
+    sweep = sweep_of(currents)
+    error = linearity.inl(sweep)
+    step = linearity.dnl(sweep)
+    assert error[48] == pytest.approx(0.16 * 207 / 255.16, rel=1e-9)
+    assert error[47] == pytest.approx(-0.16 * 47 / 255.16, rel=1e-9)
+    assert linearity.worst(error) == pytest.approx(0.16 * 207 / 255.16, rel=1e-9)
+    assert step[47] == pytest.approx(255 * 1.16 / 255.16 - 1, rel=1e-9)
+    assert linearity.worst(step) == pytest.approx(255 * 1.16 / 255.16 - 1, rel=1e-9)
+
+
+def test_inverted_transfer_reads_the_same():
+    currents = ideal_currents()
+    currents[6] *= 1.01
+    sweep = sweep_of(currents)
+    assert linearity.worst(linearity.inl(-sweep)) == pytest.approx(linearity.worst(linearity.inl(sweep)))
+
+
+@pytest.mark.parametrize("values", [[0.3, -0.5], [-0.5, 0.3], [0.5, -0.3], [-0.3, 0.5]])
+def test_worst_takes_the_magnitude_in_either_order(values):
+    assert linearity.worst(values) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("first, second", [(5, 10), (10, 5)])
+def test_worst_of_a_high_and_a_low_cell(first, second):
+    # one unary cell 2 % high and another 3 % low, in both orders
+    currents = ideal_currents()
+    currents[first] *= 1.02
+    currents[second] *= 0.97
+    sweep = sweep_of(currents)
+    lsb = (sweep[-1] - sweep[0]) / 255
+    expected_inl = np.max(np.abs((sweep - sweep[0]) / lsb - np.arange(256)))
+    expected_dnl = np.max(np.abs(np.diff(sweep) / lsb - 1))
+    assert linearity.worst(linearity.inl(sweep)) == pytest.approx(expected_inl, rel=1e-12)
+    assert linearity.worst(linearity.dnl(sweep)) == pytest.approx(expected_dnl, rel=1e-12)
+    # The low cell's step, 15.52 units against the 15 units the binary cells
+    # drop, is the worst DNL and is negative; the high cell's step is +0.32.
+    units = lsb / (2 * UNIT)
+    assert expected_dnl == pytest.approx(1 - (16 * 0.97 - 15) / units, rel=1e-9)
+    assert expected_dnl > (16 * 1.02 - 15) / units - 1
+
+
+# ---------------------------------------------------------------- test-mode prediction
+def test_prediction_recovers_known_cell_currents():
+    generator = np.random.default_rng(7)
+    currents = ideal_currents() * (1 + 0.015 * generator.standard_normal(19))
+    total = currents.sum()
+    single = 2 * currents - total
+    recovered = linearity.cell_currents(-total, single)
+    assert np.allclose(recovered, currents, rtol=1e-12, atol=0)
+    assert np.allclose(linearity.predicted_transfer(recovered), sweep_of(currents), rtol=1e-12, atol=1e-15)
+    assert linearity.prediction_error(sweep_of(currents), -total, single) < 1e-9
+
+
+def test_prediction_sees_a_cell_in_the_wrong_place():
+    currents = ideal_currents()
+    currents[4] *= 1.05
+    total = currents.sum()
+    swapped = currents.copy()
+    swapped[[4, 18]] = swapped[[18, 4]]
+    error = linearity.prediction_error(sweep_of(swapped), -total, 2 * currents - total)
+    # cell 4 carries 0.8 units too many from code 16 up to code 239
+    assert error == pytest.approx(0.8 * 255 / 255.8, rel=1e-9)
+
+
+# ---------------------------------------------------------------- bad input
+@pytest.mark.parametrize("sweep", [
+    np.zeros(255),
+    np.zeros(257),
+    np.zeros(256),
+    np.full(256, np.nan),
+    [],
+])
+def test_bad_transfer_raises(sweep):
+    with pytest.raises(ValueError):
+        linearity.inl(sweep)
+    with pytest.raises(ValueError):
+        linearity.dnl(sweep)
+
+
+def test_bad_test_mode_input_raises():
+    currents = ideal_currents()
+    total = currents.sum()
+    with pytest.raises(ValueError):
+        linearity.cell_currents(-total, (2 * currents - total)[:18])
+    with pytest.raises(ValueError):
+        linearity.cell_currents(np.nan, 2 * currents - total)
+    with pytest.raises(ValueError):
+        linearity.predicted_transfer(currents[:18])
+    with pytest.raises(ValueError):
+        linearity.worst([])
+
+
+def test_bench_states_table(tmp_path):
+    bench = load_bench()
+    rows = [f"{index:.1f} {index * 1e-5:.6e}" for index in range(276)]
+
+    def table(lines):
+        path = tmp_path / "states.txt"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    assert bench.read_states(table(rows), 276)[275] == pytest.approx(275e-5)
+    with pytest.raises(ValueError):
+        bench.read_states(table(rows[:17] + rows[18:]), 276)
+    with pytest.raises(ValueError):
+        bench.read_states(table(rows[:17] + [rows[18]] + rows[18:]), 276)
+    with pytest.raises(ValueError):
+        bench.read_states(table(rows[:17] + ["17.0 nan"] + rows[18:]), 276)
+    with pytest.raises(ValueError):
+        bench.read_states(table(rows[:17] + ["17.0 1.7e-0x4"] + rows[18:]), 276)
+    with pytest.raises(ValueError):
+        bench.read_states(table([]), 276)
+    with pytest.raises(OSError):
+        bench.read_states(tmp_path / "absent.txt", 276)

@@ -1,0 +1,74 @@
+# Yarstep
+
+Yarstep is an 8-bit, 200 MS/s current-steering transmit DAC for the baseband
+of a radio transceiver, on IHP SG13G2 (sg13_lv MOS, 1.2 V). It is delivered as
+a hard macro with a production test mode in which one cell at a time steers to
+the positive output, so that a tester can measure every cell current and
+predict INL without a full code sweep.
+
+Each cell is a cascoded current source (T0, T1) with a differential switch
+pair (T2, T3), where the cascode and both switches share one size. Fifteen
+unary cells of 16 units and four binary cells of 1, 2, 4 and 8 units give
+5 mA of full scale, which swings each output 250 mV below avdd into 50 ohm
+and the pad capacitance.
+
+## 1. Block diagram
+
+```
+ d[7:0] --+   +--------------+ 15 therm  +---------+     +------------------+ swp/swn +--------------+ outp - 50 ohm -+
+ test_en  +-->| decoder (SV) +---------->| kit     +---->| sw_driver x19    +-------->| cs_array     |               avdd
+ test_sel-+   | reg @ clk ^  | 4 binary  | sg13g2_ |     | latch @ clk v    |  avdd   | 15 unary x16 | outn - 50 ohm -+
+ rst_n ------>+--------------+           | buf_1   |     | (vddl), output   |  ..vswl | 4 binary 1-8 | (+ C_PAD each)
+ clk ------------------------------------------------->  | stage avdd..vswl |         +------^-------+
+              clk_tree (vddl) ------------------------->+------------------+                | vb0 vb1
+ iref --------------------------------------------------> bias_gen -- vswl (sink + decap) ---+
+```
+
+The blocks are hand-written SPICE subcircuits, one a file, in `spice/`.
+
+| Block | File | Contents |
+|---|---|---|
+| cs_array | `spice/cs_array.spice` | 15 unary and 4 binary cells, each T0, T1, T2 and T3, every cell its own instances |
+| bias_gen | `spice/bias_gen.spice` | reference diode of two unit T0s, vb1 from a cascode replica, vswl from an NMOS follower over a 235 uA sink with about 38 pF of MOS decoupling |
+| sw_driver | `spice/sw_driver.spice` | falling-edge master-slave latch on vddl, level shift, timed-release output stage between avdd and vswl |
+| clk_tree | `spice/clk_tree.spice` | receiver and a balanced two-level tree of inverters to the 19 latches |
+| decoder | `rtl/decoder.sv`, `spice/decoder.spice` | input and output registers, 4-to-15 thermometer, test-mode select, run in ngspice through d_cosim and Verilator |
+| top level | `spice/dac_top.spice` | the blocks joined with estimated wire loads (`cparasitic`) |
+
+## 2. Results
+
+RESULTS
+
+## 3. Set-up and use
+
+The project needs the sign-off command `signoff`, which is installed on the
+machine and is not part of this repository. Its last line is its verdict, and
+only `SIGNOFF PASS` is signed off. ngspice 45, Verilator, Icarus Verilog and
+the IHP SG13G2 PDK under `$PDK_ROOT` must also be present.
+
+On a fresh machine two commands do all the set-up. The first runs the main
+job, the SFDR bench at typical, and writes its spectrum to
+`build/sfdr_spectrum.png`. The second passes the tests.
+
+```
+make sfdr
+make test
+```
+
+Each bench can be run alone at one corner, for example
+`signoff sim signoff/yarstep.toml zout --corner ss_hot`. The whole sign-off
+is `signoff run signoff/yarstep.toml`, and `.ci/run` does everything that CI
+does. Figures not yet met, and parts not yet built, are listed in
+`signoff/pending`.
+
+## 4. Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | block subcircuits and the top level |
+| `rtl/` | decoder, its d_cosim wrapper, its self-checking bench and reset test |
+| `benches/` | ngspice decks and their post-processing scripts |
+| `yarstep/` | spectrum, code table, linearity and tone arithmetic |
+| `tests/` | pytest tests; `tests/cases/` holds inputs written for them |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review record and design notes |
