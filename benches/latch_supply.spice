@@ -47,7 +47,8 @@ Cpadn  outn 0 0.25p
 
 .control
 save v(outp) v(outn) v(avdd) v(vddl) v(vdd) i(vavdd) i(vvddl) i(vvdd) v(xdac.vswl)
-* reltol 1e-3 read 62.3 dBc where 1e-4 read RESULT_1E4 (tt), at about half the CPU time.
+* reltol 1e-3 read 62.14 dBc where 1e-4 read 62.18 dBc (tt, schematic) in
+* about half the CPU time.
 option reltol=1e-3
 tran 50p 681n
 

@@ -54,6 +54,8 @@ Cpadn  outn 0 0.25p
 
 .control
 save v(outp) v(outn) v(xdac.vswl)
+* reltol 1e-3 as in the sfdr bench. The small-signal check (psrr_ac bench)
+* agrees within 0.1 dB at tt.
 option reltol=1e-3
 tran 50p 301n
 

@@ -69,10 +69,8 @@ Xnlf19  ckdummy br3  vssl vssl sg13_lv_nmos w=1.0u l=0.13u
 Xplf19  ckdummy br3  vddl vddl sg13_lv_pmos w=2.0u l=0.13u
 
 * ---------------------------------------------------------------- dummy latch load
-* the gates that ck meets in sw_driver: clock inverter, master pass NMOS,
-* slave pass PMOS pair and master keeper PMOS
-Xndmck  ckdb    ckdummy vssl vssl sg13_lv_nmos w=0.5u l=0.13u
-Xpdmck  ckdb    ckdummy vddl vddl sg13_lv_pmos w=1.0u l=0.13u
-Xndmpg  vssl    ckdummy vssl vssl sg13_lv_nmos w=0.5u l=0.13u
-Xpdmpg  vddl    ckdummy vddl vddl sg13_lv_pmos w=2.3u l=0.13u
+* the gates that ck meets in sw_driver: the master's clock NMOS and the two
+* slave clock PMOS
+Xndmck  vssl    ckdummy vssl vssl sg13_lv_nmos w=1.0u l=0.13u
+Xpdmck  vddl    ckdummy vddl vddl sg13_lv_pmos w=2.0u l=0.13u m=2
 .ends clk_tree

@@ -69,8 +69,8 @@ Xpgnb   gnb  gn   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
 * Its current is set by the falling gate itself and not by vswl, so the
 * crossing does not move when vswl lifts with activity. The NMOS pulls the
 * last part of the way to vswl, below the PMOS threshold.
-* Pull-up 6 um: the switch gate (14.4/0.3 um) rises in about 80 ps and is held
-* at avdd while the other gate falls. PMOS pull-down 2 um: a wider one dips vy
+* Pull-up 6 um: raises the switch gate (19.2/0.3 um) and holds it at avdd
+* while the other gate falls. PMOS pull-down 2 um: a wider one dips vy
 * further through the switch's gate-source coupling. NMOS pull-down
 * L = 0.3 um for its lower threshold: 0.30 V of overdrive at ss_cold with vswl
 * at its loaded peak of 0.325 V (driver testbench, schematic).
