@@ -43,14 +43,14 @@ The unit switch is 0.9/0.3 um.
 1.6 Supply tone through vb1 and vb0
 -----------------------------------
 The first cut rejected the 10 MHz avdd tone by only 26.99 dB at tt (psrr
-bench). An AC check of the array and bias alone gave the same figure and
-showed three paths. The PMOS that feeds the vb1 diode was in triode at the ss
+bench). The psrr_ac bench, a small-signal run of the array and bias alone,
+gave the same figure and showed three paths. The PMOS that feeds the vb1 diode was in triode at the ss
 corners, so vb1 moved 0.106 V/V. T0's drain overlap carried the tail swing
 into vb0, and the vswl sink's drain overlap did the same. The second cut
 widens that PMOS to 16/1 um, puts 39 pF and 36 pF of MOS decoupling on vb0
 and vb1, lengthens the unit T0 to 14/2.0 um (half the overlap per unit of
 gate) and feeds the sink's gate from vb0 through an RC of about 2 MHz. The
-AC check reads 39.4 dB at tt, 36.1 dB at ss_cold, 32.9 dB at ss_hot and
+psrr_ac bench reads 39.4 dB at tt, 36.1 dB at ss_cold, 32.9 dB at ss_hot and
 40.5 dB at ff_hot.
 
 1.7 Supply tone through vy (open)
@@ -59,8 +59,8 @@ The ON switch's gate sits at avdd and its drain on the load to avdd, so vy
 follows avdd at 0.9 V/V. This is the plan's choice (R5), which keeps the
 switch's source on the output's supply. The cascode's gain of 16 to 20 and
 T0's output resistance of 100 to 130 kohm then pass the tone into the cell
-current. With vb0 and vb1 held still by AC grounds the AC check reads
-0.0060 V/V (44 dB) at tt, and less at ss_hot where T0 and T1 are short of
+current. A scratch copy of the psrr_ac bench with vb0 and vb1 held by AC
+grounds reads 0.0060 V/V (44 dB) at tt, and less at ss_hot where T0 and T1 are short of
 room. A longer L barely helps in this model (15 % more gain at twice the
 length). The psrr_avdd row stays open until the ON level or the stack
 changes.
@@ -155,12 +155,15 @@ after the clock at tt, and 5.5 um gives 572 ps.
 
 2.7 Clock-to-crossing delay against vddl (open)
 -----------------------------------------------
-With the first driver, at ss_cold the delay from the clock pin to the crossing moves about 27 ps per
-20 mV of vddl (scratch runs at vddl 1.06 and 1.10 V), against the plan's
-budget of 3 ps. The tree gives 13.5 ps of it, the latch 5.5 ps and the level
-shift 6.3 ps. CMOS gates at 1.08 V and -40 C are slow and supply dependent.
-The tree must move to avdd behind a level shift after the receiver, which
-changes the clk_tree ports. The stretch row latch_spur carries the effect.
+With the first driver, at ss_cold the delay from the clock pin to the
+crossing moved about 27 ps per 20 mV of vddl (scratch runs at vddl 1.06 and
+1.10 V), against the plan's budget of 3 ps. The tree gave 13.5 ps of it, the
+latch 5.5 ps and the level shift 6.3 ps. CMOS gates at 1.08 V and -40 C are
+slow and supply dependent. The present driver moves its slave to avdd, but
+the tree still runs on vddl, and the latch_supply bench reads -53.2 dBFS at
+ss_cold and -55.7 dBFS at ss_hot against the -60 dBFS stretch row (-61.5 dBFS
+at tt). The tree must move to avdd behind a level shift after the receiver,
+which changes the clk_tree ports.
 
 3. Decoder
 ==========
@@ -207,9 +210,17 @@ in ``.param`` lines, with only ``{name}`` in the source lines.
 
 4.4 Simulation time of the whole DAC
 ------------------------------------
-The whole DAC holds about 1250 PSP transistors, about 1030 of them in the 19
-drivers. A matrix load takes about 12.8 ms, and at reltol 1e-4 the circuit
-needs about 64 accepted points per nanosecond, so a 680 ns record takes
-about 40 CPU minutes at tt, over the 12 minute budget of the plan. The
-warm-up was cut from 160 ns to 40 ns and the supply-rejection record from
-400 ns to 200 ns.
+With the first driver the whole DAC held about 1250 PSP transistors, 1030 of
+them in the 19 drivers. A matrix load took about 12.8 ms, and at reltol 1e-4
+the 680 ns record did not finish within the bench's 30 minute limit. Three
+changes bring it to 13.7 CPU minutes at tt (sfdr bench, schematic): the lean
+driver of note 2.4, a warm-up of 40 ns instead of 160 ns, and reltol 1e-3 in
+the whole-DAC transients. At tt reltol 1e-3 read 62.14 dBc where 1e-4 read
+62.18 dBc in 26.3 minutes. The supply-rejection record was cut from 400 ns to
+two periods of the tone, 200 ns.
+
+4.5 Record end on the last slot edge
+------------------------------------
+A transient that stopped at exactly 680 ns ended a rounding error short of
+the last slot edge, and the spectrum code refused the record. The transient
+now runs to 681 ns.

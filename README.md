@@ -37,7 +37,42 @@ The blocks are hand-written SPICE subcircuits, one a file, in `spice/`.
 
 ## 2. Results
 
-RESULTS
+Every figure below comes from the schematic, with estimated wire loads, and
+was made by `signoff run signoff/yarstep.toml` inside `.ci/run` on a clean
+clone of commit e49d886. No layout is drawn yet, so no figure is extracted,
+and the model is not built yet. The table gives the rows of the specification
+at each corner (tt; ss_cold is ss, 1.08 V, -40 C; ss_hot is ss, 1.08 V,
+125 C; ff_hot is ff, 1.32 V, 125 C).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| SFDR, 45.3 MHz, 200 MS/s (dBc) | at least 50 | 61.95 | 60.81 | 61.06 | 62.44 | met, schematic |
+| SFDR stretch (dBc) | at least 56 | 61.95 | 60.81 | 61.06 | 62.44 | met, schematic |
+| Power, full-scale sine, load included (mW) | at most 14 | 6.62 | | | | met, schematic |
+| Unary cell output impedance at 100 MHz (kohm) | at least 40 | 207.4 | 242.2 | 144.8 | 123.5 | met, schematic |
+| avdd tone rejection, 10 MHz (dB) | at least 40 | 39.36 | 36.01 | 32.88 | 42.20 | open, schematic |
+| Latch supply spur, stretch (dBFS) | at most -60 | -61.52 | -53.21 | -55.72 | -64.06 | missed (stretch), schematic |
+| Output swing per side, codes 0 to 255 (mA) | 4.75 to 5.25 | 4.958 | 4.857 | 4.942 | 5.167 | met, schematic (project row) |
+
+The linearity rows are judged at tt over 30 fixed-seed mismatch samples.
+
+| Row | Limit | Worst of 30 | Status |
+|---|---|---|---|
+| \|INL\|, untrimmed (LSB) | at most 0.75 | 0.280 | met, schematic |
+| \|DNL\|, untrimmed (LSB) | at most 0.5 | 0.138 | met, schematic |
+| INL predicted from test-mode currents against the sweep (LSB) | at most 0.1 | 0.0008 | met, schematic |
+
+The decoder's self-checking bench finds 0 failures in 4552 checks, and the
+Icarus reset test finds 0 unknown outputs. The rows still open, and the parts
+not built yet (the layout of the array, the model, the OpenROAD flow, the
+tester procedure, the datasheet and three of the planted faults), are listed
+in `signoff/pending`. The whole `.ci/run` took 24.6 minutes on eight cores.
+
+The spectrum of the tt run is shown below. Its largest spurs are those of the
+8-bit code table itself, whose ideal SFDR is 62.60 dBc. The plot was written
+by `benches/sfdr_post.py --plot` from the trace of that run.
+
+![SFDR spectrum at tt](doc/sfdr_spectrum_tt.png)
 
 ## 3. Set-up and use
 
