@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from yarstep.tone import read_trace, tone_amplitude  # noqa: E402
+from yarstep.spectrum import read_trace  # noqa: E402
+from yarstep.tone import tone_amplitude  # noqa: E402
 
 TONE_HZ      = 10e6
 TONE_V       = 10e-3

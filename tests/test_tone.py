@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from yarstep.tone import read_trace, tone_amplitude
+from yarstep.tone import tone_amplitude
 
 
 def trace(amplitude, frequency, phase=0.3, other=0.0, points=40001, stop=600e-9):
@@ -33,16 +33,3 @@ def test_record_outside_trace_fails():
     time, value = trace(1e-4, 10e6)
     with pytest.raises(ValueError):
         tone_amplitude(time, value, 10e6, 300e-9, 4)
-
-
-def test_garbled_and_missing_files_fail(tmp_path):
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1\n1e-9 x\n")
-    with pytest.raises(ValueError):
-        read_trace(garbled)
-    with pytest.raises(ValueError):
-        read_trace(tmp_path / "absent.txt")
-    backwards = tmp_path / "backwards.txt"
-    backwards.write_text("0 1\n2e-9 1\n1e-9 1\n")
-    with pytest.raises(ValueError):
-        read_trace(backwards)

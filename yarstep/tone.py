@@ -4,20 +4,6 @@
 import numpy as np
 
 
-def read_trace(path):
-    """Time and value columns of an ngspice wrdata file."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: unreadable trace ({error})") from None
-    if table.shape[0] < 2 or table.shape[1] < 2:
-        raise ValueError(f"{path}: no trace")
-    time, value = table[:, 0], table[:, 1]
-    if not np.all(np.isfinite(table[:, :2])) or np.any(np.diff(time) < 0):
-        raise ValueError(f"{path}: time runs backwards or values are not numbers")
-    return time, value
-
-
 def tone_amplitude(time, value, frequency, start, periods):
     """Peak amplitude of the component at frequency over whole periods from start.
 
