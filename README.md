@@ -39,7 +39,7 @@ The blocks are hand-written SPICE subcircuits, one a file, in `spice/`.
 
 Every figure below comes from the schematic, with estimated wire loads, and
 was made by `signoff run signoff/yarstep.toml` inside `.ci/run` on a clean
-clone of commit e49d886. No layout is drawn yet, so no figure is extracted,
+clone of commit deaf9fd. No layout is drawn yet, so no figure is extracted,
 and the model is not built yet. The table gives the rows of the specification
 at each corner (tt; ss_cold is ss, 1.08 V, -40 C; ss_hot is ss, 1.08 V,
 125 C; ff_hot is ff, 1.32 V, 125 C).
@@ -66,7 +66,7 @@ The decoder's self-checking bench finds 0 failures in 4552 checks, and the
 Icarus reset test finds 0 unknown outputs. The rows still open, and the parts
 not built yet (the layout of the array, the model, the OpenROAD flow, the
 tester procedure, the datasheet and three of the planted faults), are listed
-in `signoff/pending`. The whole `.ci/run` took 24.6 minutes on eight cores.
+in `signoff/pending`. The whole `.ci/run` took 21.3 minutes on eight cores.
 
 The spectrum of the tt run is shown below. Its largest spurs are those of the
 8-bit code table itself, whose ideal SFDR is 62.60 dBc. The plot was written
