@@ -72,8 +72,9 @@ Xpgnb   gnb  gn   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
 * Pull-up 6 um: raises the switch gate (19.2/0.3 um) and holds it at avdd
 * while the other gate falls. PMOS pull-down 2 um: a wider one dips vy
 * further through the switch's gate-source coupling. NMOS pull-down
-* L = 0.3 um for its lower threshold: 0.30 V of overdrive at ss_cold with vswl
-* at its loaded peak of 0.325 V (driver testbench, schematic).
+* L = 0.3 um for its lower threshold (0.45 V at ss_cold): about 0.28 V of
+* overdrive at ss_cold with vswl at its loaded peak of 0.354 V (driver
+* testbench, schematic).
 Xpupp   swp  gp   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
 Xpdpp   swp  gpb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xnpdp   swp  gp   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
