@@ -22,13 +22,18 @@ def main(argv=None):
 
     # Full scale is the nominal differential peak, 5 mA into 50 ohm.
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    result = spectrum.record_spectrum(folder / arguments.trace, RECORD_START, full_scale=FULL_SCALE_V)
-    _, ideal = codes.search_phase()
+    time, differential = spectrum.read_trace(folder / arguments.trace)
+    averages = spectrum.slot_averages(time, differential, RECORD_START)
+    result = spectrum.slot_spectrum(averages, full_scale=FULL_SCALE_V)
+    phase, ideal = codes.search_phase()
+    own = spectrum.own_spur(averages, codes.hold_averages(codes.code_table(phase)))
 
     print(f"sfdr_dbc = {result.sfdr_dbc:.3f}")
     print(f"ideal_sfdr_dbc = {ideal:.3f}")
     print(f"spur_bin = {result.spur_bin}")
     print(f"fundamental_dbfs = {result.levels_dbfs[spectrum.FUNDAMENTAL_BIN]:.3f}")
+    print(f"own_spur_dbc = {own.spur_dbc:.3f}")
+    print(f"own_spur_bin = {own.spur_bin}")
 
     # A supply tone at bin b shows at b and as sidebands of the fundamental.
     if arguments.tone_bin:

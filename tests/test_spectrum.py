@@ -259,3 +259,71 @@ def test_non_monotonic_time_fails():
     time[5000], time[5001] = time[5001], time[5000]
     with pytest.raises(RecordError):
         spectrum.spectrum(time, value, t0=0.0)
+
+
+# ------------------------------------------------------------------ circuit's own spur
+def delayed(averages, delay):
+    """Averages of a periodic record delayed by delay seconds, by the shift theorem."""
+    bins = np.fft.rfftfreq(averages.size, d=1.0 / averages.size)
+    shift = np.exp(-2j * np.pi * bins * delay / RECORD)
+    return np.fft.irfft(np.fft.rfft(averages) * shift, n=averages.size)
+
+
+def dac_record(table, gain, delay, spurs=()):
+    """Ideal hold averages scaled, delayed and offset, with tones (bin, dBc) added."""
+    ideal = codes.hold_averages(table)
+    record = 0.6 + gain * delayed(ideal, delay)
+    fundamental = abs(gain) * spectrum.slot_spectrum(ideal).fundamental
+    slots = np.arange(ideal.size)
+    for bin_, level in spurs:
+        amplitude = fundamental * 10 ** (level / 20)
+        record += amplitude * np.cos(2 * np.pi * bin_ * slots / ideal.size + 0.7)
+    return ideal, record
+
+
+@pytest.mark.parametrize("gain, delay", [(-1.96e-3, 2 * PERIOD + 0.3 * SLOT),
+                                         (1.96e-3, 101 * PERIOD + 7.6 * SLOT),
+                                         (-0.5, 0.0)])
+def test_own_spur_under_the_table_spurs(best, gain, delay):
+    _, ideal_sfdr, table = best
+    ideal, record = dac_record(table, gain, delay, [(41, -70)])
+
+    # The table's own spurs hide the tone in the plain spectrum.
+    assert spectrum.slot_spectrum(record).sfdr_dbc == pytest.approx(ideal_sfdr, abs=0.5)
+
+    own = spectrum.own_spur(record, ideal)
+    assert own.spur_bin == 41
+    assert own.spur_dbc == pytest.approx(-70, abs=1)
+
+    # code[n + 64] = 255 - code[n], so a sign flip with half a period of delay
+    # is the same fit.
+    assert abs(own.gain) == pytest.approx(abs(gain), rel=1e-3)
+    expected = delay if np.sign(own.gain) == np.sign(gain) else (delay + RECORD / 2) % RECORD
+    assert own.delay == pytest.approx(expected, abs=1e-13)
+
+
+@pytest.mark.parametrize("first, second", [(-70, -76), (-76, -70)])
+def test_own_spur_picks_the_larger_in_both_orders(best, first, second):
+    table = best[2]
+    ideal, record = dac_record(table, -1e-3, 2 * PERIOD, [(12, first), (41, second)])
+    own = spectrum.own_spur(record, ideal)
+    assert own.spur_bin == (12 if first > second else 41)
+    assert own.spur_dbc == pytest.approx(-70, abs=1)
+
+
+def test_own_spur_of_the_ideal_record_is_nothing(best):
+    table = best[2]
+    ideal, record = dac_record(table, -1e-3, 3 * PERIOD + 2 * SLOT)
+    assert spectrum.own_spur(record, ideal).spur_dbc < -150
+
+
+def test_own_spur_refuses_a_garbled_record(best):
+    table = best[2]
+    ideal, record = dac_record(table, -1e-3, 2 * PERIOD)
+    with pytest.raises(RecordError):
+        spectrum.own_spur(record[:-16], ideal)
+    record[100] = np.nan
+    with pytest.raises(RecordError):
+        spectrum.own_spur(record, ideal)
+    with pytest.raises(RecordError):
+        spectrum.own_spur(np.full_like(ideal, 0.3), ideal)

@@ -164,6 +164,60 @@ def record_spectrum(path, t0, full_scale=None, pair=0, period=CLOCK_PERIOD):
     return spectrum(time, value, t0, full_scale, period)
 
 
+# ------------------------------------------------------------------ circuit's own spur
+@dataclass
+class OwnSpur:
+    spur_bin: int
+    spur_dbc: float
+    gain:     float
+    delay:    float
+
+
+def own_spur(averages, ideal, slot=CLOCK_PERIOD / SLOTS_PER_CLOCK,
+             fundamental_bin=FUNDAMENTAL_BIN, last_bin=NYQUIST_BIN):
+    """Largest spur of the record less the ideal record after a fitted gain and delay.
+
+    The output falls as the code rises and lags it by about two clocks, so the
+    fit takes a gain of either sign and a delay anywhere in the period. The
+    fundamental's phase fixes the delay only to within a period of the
+    fundamental, so each of those delays and both signs are tried, and the one
+    that leaves the least residue in bins 1 to last_bin is kept.
+    """
+    averages = np.asarray(averages, dtype=float)
+    ideal = np.asarray(ideal, dtype=float)
+    count = averages.size
+    if ideal.shape != averages.shape:
+        raise RecordError("record and ideal record differ in length")
+    if count < 2 * last_bin + 2 or not (np.all(np.isfinite(averages)) and np.all(np.isfinite(ideal))):
+        raise RecordError("too few or invalid slot averages")
+
+    bins = np.arange(1, last_bin + 1)
+    measured = np.fft.rfft(averages)[bins]
+    reference = np.fft.rfft(ideal)[bins]
+    at_fundamental = fundamental_bin - 1
+    if abs(reference[at_fundamental]) == 0 or abs(measured[at_fundamental]) == 0:
+        raise RecordError("no fundamental in the record or the ideal record")
+
+    period = count * slot
+    ratio = measured[at_fundamental] / reference[at_fundamental]
+    best = None
+    for sign in (1.0, -1.0):
+        phase = np.angle(ratio / sign)
+        for turn in range(fundamental_bin):
+            delay = ((-phase + 2 * np.pi * turn) / (2 * np.pi * fundamental_bin) * period) % period
+            model = sign * abs(ratio) * reference * np.exp(-2j * np.pi * bins * delay / period)
+            residue = np.abs(measured - model)
+            energy = float(np.sum(residue ** 2))
+            if best is None or energy < best[0]:
+                best = (energy, residue, sign * abs(ratio), delay)
+
+    _, residue, gain, delay = best
+    residue[at_fundamental] = 0.0
+    worst = int(np.argmax(residue))
+    level = 20 * np.log10(max(residue[worst], 1e-300) / abs(measured[at_fundamental]))
+    return OwnSpur(spur_bin=int(bins[worst]), spur_dbc=float(level), gain=float(gain), delay=float(delay))
+
+
 # ------------------------------------------------------------------ plot
 def plot_spectrum(result, path, title="", last_bin=NYQUIST_BIN):
     import matplotlib
