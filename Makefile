@@ -3,6 +3,7 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 NGSPICE ?= ngspice
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
@@ -14,7 +15,7 @@ DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
 CLOCKS   ?= 200
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps build decoder logic reset codes test sfdr padcap signoff clean
+.PHONY: all deps build decoder layout layout-png logic reset codes test sfdr padcap signoff clean
 
 all: build
 
@@ -22,7 +23,7 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: deps decoder
+build: deps decoder layout
 
 # ------------------------------------------------------------------ decoder
 # vlnggen compiles with Verilator's own flags (-Os). Never add -march=native:
@@ -35,6 +36,17 @@ $(DECODER_LIB): $(DECODER_RTL)
 	cd $(DECODER_DIR) && $(NGSPICE) -b $(VLNGGEN) -- -Wall --top-module decoder_cosim \
 		$(addprefix $(CURDIR)/,$(DECODER_RTL)) > vlnggen.log 2>&1
 	test -f $@ || { cat $(DECODER_DIR)/vlnggen.log; exit 1; }
+
+# ------------------------------------------------------------------ layout
+# The array is drawn afresh on every call, so a patched script always counts.
+LAYOUT_GDS := $(BUILD)/layout/cs_array.gds
+LAYOUT_PNG := doc/cs_array_layout.png
+
+layout:
+	$(PYTHON_EXE) layout/cs_array.py --output $(LAYOUT_GDS)
+
+layout-png: layout
+	$(PYTHON_EXE) layout/cs_array.py --output $(LAYOUT_GDS) --render $(LAYOUT_PNG)
 
 # ------------------------------------------------------------------ logic benches
 # Verilator runs the self-checking bench and prints failures = N. Icarus runs

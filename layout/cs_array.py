@@ -82,6 +82,14 @@ def weight(cell):
     return BINARY_WEIGHTS[cell] if cell < len(BINARY_WEIGHTS) else UNARY_WEIGHT
 
 
+def unit_fingers(width):
+    """Fewest fingers of at most FINGER_MAX, each on the 10 nm grid."""
+    fingers = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    while abs(width * 100 / fingers - round(width * 100 / fingers)) > 1e-6:
+        fingers += 1
+    return fingers
+
+
 def image(row, column):
     return MATRIX - 1 - row, MATRIX - 1 - column
 
@@ -125,13 +133,17 @@ def matrix_plan():
             mirror_row, mirror_column = image(row, column)
             owner[mirror_row][mirror_column] = cell
 
-    counts = {}
-    for row in owner:
-        for cell in row:
-            counts[cell] = counts.get(cell, 0) + 1
+    # weights, and a centroid at the centre for every cell but the LSB
+    units = {}
+    for row in range(MATRIX):
+        for column in range(MATRIX):
+            units.setdefault(owner[row][column], []).append((row, column))
     for cell in range(CELLS):
-        assert counts.get(cell) == weight(cell), (cell, counts.get(cell))
-    assert counts.get(SPARE) == 1
+        assert len(units[cell]) == weight(cell), (cell, len(units[cell]))
+        if weight(cell) > 1:
+            centre = [sum(position[axis] for position in units[cell]) / weight(cell) for axis in (0, 1)]
+            assert centre == [7.5, 7.5], (cell, centre)
+    assert len(units[SPARE]) == 1
     return owner
 
 
@@ -440,8 +452,7 @@ def draw(path):
     owner = matrix_plan()
 
     # unit devices
-    t0_fingers = max(1, math.ceil(T0_W / FINGER_MAX - 1e-9))
-    tile = Tile(Device(layout, T0_W, T0_L, t0_fingers))
+    tile = Tile(Device(layout, T0_W, T0_L, unit_fingers(T0_W)))
     band = Band(layout)
     tiles = MATRIX + 2
 
@@ -609,10 +620,29 @@ def draw(path):
     layout.write(path, options)
 
 
+def render(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(png, 600, 800)
+
+
 def main():
     parser = argparse.ArgumentParser(description="draw the switched current-source array")
     parser.add_argument("--output", default="build/layout/cs_array.gds")
-    draw(parser.parse_args().output)
+    parser.add_argument("--render", metavar="PNG", help="render the GDS given by --output into PNG, without drawing")
+    arguments = parser.parse_args()
+    if arguments.render:
+        render(arguments.output, arguments.render)
+    else:
+        draw(arguments.output)
 
 
 if __name__ == "__main__":
