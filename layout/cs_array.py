@@ -12,38 +12,38 @@ import klayout.db as db
 # ---------------------------------------------------------------- unit sizes
 # These must equal the unit sizes of spice/cs_array.spice. Every pitch,
 # track and strap below is derived from them.
-T0_W = 14.0
-T0_L = 2.0
+T0_W     = 14.0
+T0_L     = 2.0
 SWITCH_W = 1.2
 SWITCH_L = 0.3
 
 # ---------------------------------------------------------------- array plan
 BINARY_WEIGHTS = [1, 2, 4, 8]
-UNARY_CELLS = 15
-UNARY_WEIGHT = 16
-CELLS = len(BINARY_WEIGHTS) + UNARY_CELLS
-MATRIX = 16
-SPARE = -1
-DUMMY = -2
+UNARY_CELLS    = 15
+UNARY_WEIGHT   = 16
+CELLS          = len(BINARY_WEIGHTS) + UNARY_CELLS
+MATRIX         = 16
+SPARE          = -1
+DUMMY          = -2
 
 # ---------------------------------------------------------------- kit limits
 # The kit's PCells break for fingers under 0.3 um off the 10 nm grid, and
 # fingers wider than 10 um lose the model's width dependence.
-FINGER_MAX = 10.0
+FINGER_MAX             = 10.0
 SWITCH_FINGERS_PER_ROW = 8
 
 # ---------------------------------------------------------------- spacing
-GRID = 0.005
-VIA = 0.19
-VIA_PAD = 0.29
-TRACK_W = 0.24
-TRACK_PITCH = 0.5
+GRID         = 0.005
+VIA          = 0.19
+VIA_PAD      = 0.29
+TRACK_W      = 0.24
+TRACK_PITCH  = 0.5
 HEADER_PITCH = 0.5
-BUS_W = 0.5
-TIE_H = 0.30
-BAND_TIE_H = 0.36
-PIN = 0.20
-CONT = 0.16
+BUS_W        = 0.5
+TIE_H        = 0.30
+BAND_TIE_H   = 0.36
+PIN          = 0.20
+CONT         = 0.16
 
 LAYERS = {
     "activ":   (1, 0),
@@ -373,7 +373,7 @@ class Band:
         return sum(self.device(fingers).width for _, fingers in row) + self.PIECE_GAP * (len(row) - 1)
 
     def draw_row(self, frame, row, gate_net, rail_nets, straps, span_gate):
-        """One sub-row of a cell column. Returns nothing; straps get their vias."""
+        """One sub-row of a cell column, noting where each strap crosses it."""
         pitch = self.pitch
 
         # tie
