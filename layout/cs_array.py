@@ -17,6 +17,8 @@ T0_L     = 2.0
 SWITCH_W = 1.2
 SWITCH_L = 0.3
 
+SCHEMATIC = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "cs_array.spice"))
+
 # ---------------------------------------------------------------- array plan
 BINARY_WEIGHTS = [1, 2, 4, 8]
 UNARY_CELLS    = 15
@@ -443,7 +445,22 @@ def horizontal(canvas, layer, y, x1, x2, width=TRACK_W):
     canvas.box(layer, low - VIA_PAD / 2, y - width / 2, high + VIA_PAD / 2, y + width / 2)
 
 
+def check_sizes(schematic):
+    """Stop when the unit sizes above differ from the schematic's."""
+    expected = {"XT0": (T0_W, T0_L), "XT1": (SWITCH_W, SWITCH_L), "XT2": (SWITCH_W, SWITCH_L), "XT3": (SWITCH_W, SWITCH_L)}
+    with open(schematic) as deck:
+        for line in deck:
+            words = line.split()
+            if not words or words[0].split("_")[0].upper() not in expected:
+                continue
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            found = tuple(float(values[key].rstrip("u")) for key in ("w", "l"))
+            if any(abs(a - b) > 1e-6 for a, b in zip(found, expected[words[0].split("_")[0].upper()])):
+                raise SystemExit(f"{words[0]} in {schematic} is w={found[0]}u l={found[1]}u; set the unit sizes at the top of this script")
+
+
 def draw(path):
+    check_sizes(SCHEMATIC)
     load_kit()
     layout = db.Layout()
     layout.dbu = 0.001
