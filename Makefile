@@ -15,7 +15,7 @@ DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
 CLOCKS   ?= 200
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps build decoder layout layout-png logic reset codes test sfdr padcap signoff clean
+.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr padcap signoff clean
 
 all: build
 
@@ -23,7 +23,7 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: deps decoder layout
+build: deps decoder extract
 
 # ------------------------------------------------------------------ decoder
 # vlnggen compiles with Verilator's own flags (-Os). Never add -march=native:
@@ -44,6 +44,16 @@ LAYOUT_PNG := doc/cs_array_layout.png
 
 layout:
 	$(PYTHON_EXE) layout/cs_array.py --output $(LAYOUT_GDS)
+
+# Magic's netlist holds every finger as a device, which slows the whole-DAC
+# transients about threefold. The fingers are merged into one device per
+# parallel group, and signoff matches that netlist against the schematic.
+EXTRACTED := $(BUILD)/extracted/cs_array_merged.spice
+
+extract: layout
+	signoff extract signoff/cs_array.toml cs_array -D extracted= --to $(BUILD)/magic \
+		> $(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/magic/cs_array.spice $(EXTRACTED)
 
 layout-png: layout
 	$(PYTHON_EXE) layout/cs_array.py --output $(LAYOUT_GDS) --render $(LAYOUT_PNG)
