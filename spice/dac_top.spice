@@ -122,11 +122,8 @@ Xwswn17 swn17 avss cparasitic c=10f
 Xwswp18 swp18 avss cparasitic c=10f
 Xwswn18 swn18 avss cparasitic c=10f
 
-* bias rails and output bus
-Xwvb0   vb0   avss cparasitic c=60f
-Xwvb1   vb1   avss cparasitic c=60f
+* vswl rail to the drivers. vb0, vb1 and the output bus lie inside the drawn
+* array, whose extracted netlist carries their wiring.
 Xwvswl  vswl  avss cparasitic c=120f
-Xwoutp  outp  avss cparasitic c=100f
-Xwoutn  outn  avss cparasitic c=100f
 
 .ends dac_top
