@@ -136,8 +136,9 @@ let vb1_gain = mag(v(vb1))
 let vy_gain = mag(v(xarr.vy4))
 let ntail_gain = mag(v(xarr.ntail4))
 let vswl_gain = mag(v(vswl))
+let inverted_gain = mag(v(xbias.inverted))
 print transfer rejection_db
-print vb0_gain vb1_gain vy_gain ntail_gain vswl_gain
+print vb0_gain vb1_gain vy_gain ntail_gain vswl_gain inverted_gain
 .endc
 
 .end
