@@ -29,7 +29,7 @@ Xpvb1    vb1    vbp    avdd   avdd  sg13_lv_pmos w=16u  l=1u    ng=2  m=1
 * ---------------------------------------------------------------- cascode bias
 * vb1 = VGS of a unit cascode at unit current + 19.6 uA x 10.8 kohm (tt).
 * This splits the room under the switch at ss_hot into 33 mV above vdss for
-* T0 and 40 mV for T1 (zout testbench, schematic).
+* T0 and 41 mV for T1 (zout testbench, schematic).
 Xcasdio  vb1    vb1    ncas   avss  sg13_lv_nmos w=1.6u l=0.3u         m=1
 Xrcas    ncas   avss   avss         rppd        w=0.5u l=21u
 
@@ -55,7 +55,7 @@ Xcinject inverted vb0                   cap_cmim     w=21u   l=21u
 * ---------------------------------------------------------------- driver low rail
 * vswl is a supply for the drivers' pull-down. The nmos follower from avdd sets
 * vswl one VGS below avdd, so it tracks avdd and the pull-down's own threshold.
-* The sink stands at 16 units (272 uA at tt), over four times the drivers'
+* The sink stands at 16 units (338 uA at tt), five times the drivers'
 * average inflow with the 25.6 um unary switch gates, and driver inflow only
 * displaces the follower's current.
 Xfollow  avdd   avdd   vswl   avss  sg13_lv_nmos w=2u   l=0.13u        m=3

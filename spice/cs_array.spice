@@ -13,11 +13,11 @@
 * 1.7 dB less rejection at every corner, psrr_ac testbench).
 * T1, T2 and T3 share one size, 1.6/0.3 um per unit. W/L = 5.3 lowers the
 * switch VGS at ss_hot from 0.60 to 0.57 V and the cascode's vdss with it,
-* which leaves 33 mV (T0) and 40 mV (T1) above vdss there, against 12 and
+* which leaves 33 mV (T0) and 41 mV (T1) above vdss there, against 12 and
 * 5 mV at W/L = 4. The ON switch keeps 19 mV above its vdss at ff_hot and the
-* least unary Zout is 94 kohm there (zout testbench, schematic). At W/L = 6
+* least unary Zout is 95 kohm there (zout testbench, schematic). At W/L = 6
 * the cell-to-cell skew reached 5.4 ps at ss_cold (driver testbench, limit
-* 5 ps), against 3.9 ps here.
+* 5 ps), against 4.2 ps here.
 * Switch L stays at 0.3 um, since a longer switch lowers its threshold and
 * adds gate charge for the drivers.
 * Every cell is its own set of instances so that each takes its own mismatch draw.
