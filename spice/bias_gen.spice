@@ -7,9 +7,9 @@
 * ---------------------------------------------------------------- reference
 * The reference T0 pair is diode-connected through a cascode on vb1, so it sits
 * at the array's own VDS and the full scale no longer leans on T0's low output
-* resistance. The cascode is held near triode because vb0 is only 60 mV above
-* the tail, so it is drawn twice as wide as a unit T1 to bring its source back
-* up to the array's tail voltage.
+* resistance. The cascode is held near triode because vb0 sits at most 0.16 V
+* above the tail, so it is drawn twice as wide as a unit T1 to bring its
+* source back up to the array's tail voltage.
 Xref1    iref   vb1    nref   avss  sg13_lv_nmos w=3.2u l=0.3u         m=2
 * Devices wider than 10 um are split into fingers as the array is drawn,
 * because the kit's model gives one wide finger 13 to 22 % more current than
@@ -22,7 +22,7 @@ Xlink    iref   vb0    avss         rsil        w=1u   l=1u
 * ---------------------------------------------------------------- pmos mirror
 * left uncascoded: a cascode here would need vb1, which needs this current
 Xnmir    vbp    vb0    avss   avss  sg13_lv_nmos w=14u  l=2.0u  ng=2  m=2
-* wide units, so the vb1 source stays saturated with avdd - vb1 = 0.24 V at ss_cold
+* wide units, so the vb1 source stays saturated with avdd - vb1 = 0.25 V at ss_cold
 Xpdio    vbp    vbp    avdd   avdd  sg13_lv_pmos w=16u  l=1u    ng=2  m=2
 Xpvb1    vb1    vbp    avdd   avdd  sg13_lv_pmos w=16u  l=1u    ng=2  m=1
 
@@ -69,11 +69,11 @@ Xcvbs    avss   vbs    avss   avss  sg13_lv_nmos w=10u  l=10u          m=4
 * ---------------------------------------------------------------- decoupling
 * Nmos gate capacitance (about 10 fF/um2, seven times MIM) to avss, because
 * vb0 and vb1 must hold still against the rail the array's sources sit on.
-* A 10 um channel keeps the threshold near 0.2 V, so vb0 (0.24 to 0.37 V) still
+* A 10 um channel keeps the threshold near 0.2 V, so vb0 (0.25 to 0.39 V) still
 * inverts it. vb0 carries 78 pF besides the array's 44 pF of T0 gate, and vb1
 * 61 pF in all against the cascodes' drain overlap from vy. This keeps the
-* tone on vb0 and vb1 near 1 and 6 mV/V before the feedforward acts
-* (psrr_ac testbench).
+* tone on vb0 at 0.8 to 1.5 mV/V and on vb1 at 4.9 to 6.3 mV/V before the
+* feedforward acts (psrr_ac testbench).
 Xcvb0    avss   vb0    avss   avss  sg13_lv_nmos w=10u  l=10u          m=80
 Xcvb1    avss   vb1    avss   avss  sg13_lv_nmos w=10u  l=10u          m=50
 * Gate on avdd and channel on vswl, always inverted, so it ties vswl to the
