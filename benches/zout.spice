@@ -121,14 +121,29 @@ Bn18  dn18  0 V = v(avdd) - {outp18} * (v(avdd) - v(vswl))
 Rp18  dp18  swp18  500
 Rn18  dn18  swn18  500
 
+* ---------------------------------------------------------------- headroom replicas
+* One unit of each of T0, T1 and the ON switch of cell 4, held at that cell's
+* own node voltages, so vdss is read from devices that keep their names when
+* the array is extracted. The sizes are the array's unit sizes.
+Eg0   rg0   0  vb0          0  1
+Ed0   rd0   0  xarr.ntail4  0  1
+Xr0   rd0   rg0  0    0  sg13_lv_nmos  w=14u   l=2.0u  ng=2
+Eg1   rg1   0  vb1          0  1
+Ed1   rd1   0  xarr.vy4     0  1
+Es1   rs1   0  xarr.ntail4  0  1
+Xr1   rd1   rg1  rs1  0  sg13_lv_nmos  w=1.6u  l=0.3u
+Eg2   rg2   0  swp4         0  1
+Ed2   rd2   0  outp         0  1
+Es2   rs2   0  xarr.vy4     0  1
+Xr2   rd2   rg2  rs2  0  sg13_lv_nmos  w=1.6u  l=0.3u
+
 .control
 * ---------------------------------------------------------------- headroom at full scale
-* VDSAT is the PSP model's own vdss, read by instance path, which holds in a
-* plain signoff run as well as with --schematic.
+* VDSAT is the PSP model's own vdss of the replicas.
 op
-let margin_t0_mv = 1000 * (v(xarr.ntail4) - @n.xarr.xt0_4.nsg13_lv_nmos[vdss])
-let margin_t1_mv = 1000 * (v(xarr.vy4) - v(xarr.ntail4) - @n.xarr.xt1_4.nsg13_lv_nmos[vdss])
-let margin_sw_mv = 1000 * (v(outp) - v(xarr.vy4) - @n.xarr.xt2_4.nsg13_lv_nmos[vdss])
+let margin_t0_mv = 1000 * (v(xarr.ntail4) - @n.xr0.nsg13_lv_nmos[vdss])
+let margin_t1_mv = 1000 * (v(xarr.vy4) - v(xarr.ntail4) - @n.xr1.nsg13_lv_nmos[vdss])
+let margin_sw_mv = 1000 * (v(outp) - v(xarr.vy4) - @n.xr2.nsg13_lv_nmos[vdss])
 let vgs_sw_mv = 1000 * (v(avdd) - v(xarr.vy4))
 let vswl_mv = 1000 * v(vswl)
 print margin_t0_mv margin_t1_mv margin_sw_mv vgs_sw_mv vswl_mv

@@ -14,7 +14,7 @@ import klayout.db as db
 # track and strap below is derived from them.
 T0_W     = 14.0
 T0_L     = 2.0
-SWITCH_W = 1.2
+SWITCH_W = 1.6
 SWITCH_L = 0.3
 
 SCHEMATIC = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "cs_array.spice"))
