@@ -53,8 +53,8 @@ gate) and feeds the sink's gate from vb0 through an RC of about 2 MHz. The
 psrr_ac bench reads 39.4 dB at tt, 36.1 dB at ss_cold, 32.9 dB at ss_hot and
 40.5 dB at ff_hot.
 
-1.7 Supply tone through vy (open)
----------------------------------
+1.7 Supply tone through vy
+--------------------------
 The ON switch's gate sits at avdd and its drain on the load to avdd, so vy
 follows avdd at 0.9 V/V. This is the plan's choice (R5), which keeps the
 switch's source on the output's supply. The cascode's gain of 16 to 20 and
@@ -62,11 +62,11 @@ T0's output resistance of 100 to 130 kohm then pass the tone into the cell
 current. A scratch copy of the psrr_ac bench with vb0 and vb1 held by AC
 grounds reads 0.0060 V/V (44 dB) at tt, and less at ss_hot where T0 and T1 are short of
 room. A longer L barely helps in this model (15 % more gain at twice the
-length). The psrr_avdd row stays open until the ON level or the stack
-changes.
+length). The psrr_avdd row stayed open until the supply feedforward of
+note 1.12.
 
-1.8 Headroom at ss_hot (open)
------------------------------
+1.8 Headroom at ss_hot
+----------------------
 With the kit's own VDSAT (PSP ``vdss``) the stack does not hold 50 mV on each
 of T0, T1 and the ON switch at ss_hot. The first cut gave margins of 26 mV
 (T0), -69 mV (T1) and 124 mV (switch). Raising vb1 to give T0 its margin
@@ -100,6 +100,128 @@ A first wide-swing draft kept a 0.5/0.5 um rppd between iref and vb0. The
 iref node is high impedance, so the resistor added a second pole inside the
 diode connection. A silicide link replaces it, and a step of iref from 39.2
 to 43 uA settles vb0 without overshoot at tt and ff_hot.
+
+1.12 Supply tone, third attempt
+-------------------------------
+The second cut rejected the avdd tone by 39.42 dB (tt), 36.07 dB (ss_cold),
+32.92 dB (ss_hot) and 40.50 dB (ff_hot) in the psrr_ac testbench. An
+estimate of each path from the same runs (gm0 times the vb0 swing, and the
+tail swing over ro0, summed over 255 units into 50 ohm) put the vb0 path at
+0.0040 to 0.0090 V/V and the stack path at 0.0053 to 0.0135 V/V, so vb0 was
+as large as the stack at every corner. T0's drain overlap (8.3 fF a unit,
+2.1 pF in all against 92 pF on vb0) carried about three quarters of the vb0
+swing at tt.
+
+Sizing was taken first. The shared T1, T2 and T3 size went from 1.2/0.3 to
+1.6/0.3 um a unit, which lowers the switch VGS at ss_hot from 604 to 570 mV
+and leaves 33 mV (T0) and 41 mV (T1) above vdss there instead of 13 and
+5 mV. The cascode bias resistor went from 19.5 to 21 um to split that room.
+vb0 decoupling went from 40 to 80 units and vb1 from 30 to 50. With sizing
+alone the testbench reads 41.47, 38.97, 37.68 and 42.69 dB (psrr_ac with the
+injection MIM removed). The stack's own impedance, ro0 times the ratio of
+vy to tail swing, is then 2.06, 1.53, 1.26 and 2.37 Mohm, so the stack
+misses the 1.8 Mohm budget at ss_cold and ss_hot. Wider or longer cascodes
+bought only about 1 dB more, at a cost in Zout and switch skew (note 1.14).
+
+The fix is a supply feedforward in bias_gen. A matched NMOS pair on two
+units of current inverts the avdd tone, which is sensed through a 1 pF MIM
+and a 54 kohm rhigh on one gate. A 0.66 pF MIM adds the inverted tone to
+vb0, which holds 130 pF, so the cell currents are pulled back by about the
+amount that the stack and bias paths push them up. The high pass pole near
+3 MHz gives the injection about 16 degrees of lead, which matches the
+capacitive part of the cell error at 10 MHz. The stage has no loop, carries
+no DC into vb0 and draws about 45 uA at tt.
+
+The split of the paths with the feedforward in place is given below (psrr_ac
+testbench, schematic). Gains are magnitudes at 10 MHz in V/V, and the vb0
+figure now holds the injected tone.
+
+::
+
+  corner   rejection dB  vb0      vb1      vy      tail    inverted
+  tt       51.32         0.00282  0.00518  0.912   0.0504  0.708
+  ss_cold  46.91         0.00336  0.00615  0.911   0.0599  0.773
+  ss_hot   46.94         0.00234  0.00628  0.903   0.0807  0.669
+  ff_hot   52.04         0.00181  0.00481  0.916   0.0466  0.540
+
+The whole-DAC psrr testbench reads 51.65 dB (tt), 47.48 dB (ss_cold),
+46.63 dB (ss_hot) and 51.78 dB (ff_hot), schematic. Over mismatch seeds 1 to
+8 at each corner, run by hand in the psrr_ac testbench with the kit's
+mismatch libraries, the least figures are 50.0 dB (tt), 45.2 dB (ss_cold),
+46.6 dB (ss_hot) and 51.8 dB (ff_hot). The injection is fixed while the
+error that it cancels grows with temperature, so cold corners at high supply
+are over-cancelled. The psrr_ac testbench reads 42.1 dB at ss, 1.32 V,
+-40 C, 44.0 to 46.5 dB at the other cold crossings (sf and fs at 1.32 V, tt
+at 1.2 V, ff at 1.32 V) and 44.5 to 56.9 dB at the hot ones, schematic.
+The whole-DAC psrr testbench at ss_cold with avdd at 1.32 V (vddl 1.08 V)
+reads 42.37 dB.
+The 0.66 pF injection is sized against the vb0 decoupling and must be
+resized with it.
+
+The other figures of the same change, all schematic, are these. The least
+unary Zout is 164, 199, 128 and 95 kohm (zout testbench). Full scale reads
+4.952, 4.867, 4.946 and 5.114 mA (linearity testbench). Worst of 30 samples
+at tt, INL is 0.266 LSB, DNL 0.185 LSB and the prediction error 0.00087
+LSB. SFDR reads 62.23 dBc at tt and 61.21 dBc at ss_hot, with 6.83 mW at tt
+(sfdr testbench).
+
+1.13 vb1 filter that filtered nothing
+-------------------------------------
+A 22 kohm rhigh between the vb1 generator and the decoupled vb1 line left
+the tone on vb1 at 0.0108 to 0.0126 V/V with 2.4 um cascodes (psrr_ac
+testbench, all four corners). The tone does not come from the PMOS source
+but from the cascodes' own drain overlap to vy, which swings at 0.9 V/V.
+The filter was dropped and vb1 got more decoupling instead.
+
+1.14 Wider switches and the driver
+----------------------------------
+The switch gate load grows with the shared size. In the driver testbench at
+ss_cold the cell-to-cell skew was 1.3 ps at 1.2/0.3 um, 3.9 ps at 1.6/0.3
+um, 5.4 ps at 1.8/0.3 um, 10.2 ps at 2.4/0.3 um and 18.5 ps at 2.4/0.4 um,
+against a 5 ps budget, with the binary cells crossing early. vswl moved
+28 to 37 mV in the busiest clock at 2.0 to 2.4 um against its 20 mV budget.
+The shared size stops at 1.6/0.3 um, the vswl decoupling grows to 38 units
+and the sink to 16 units. With the fingered devices of note 1.17 the driver
+testbench reads 4.2 ps of skew, 18.0 mV of vswl movement, a 22.9 mV vy dip
+and -1.5 ps of hand-off difference at ss_cold. The sink then stands at
+338 uA at tt, and vswl sits at 0.277 V at ss_cold instead of 0.336 V, which
+widens the gate swing and the pull-down overdrive.
+
+1.15 Binary dummies on vy
+-------------------------
+Tying the binary cells' dummy switch channels to the cell's own vy, so that
+their gate load would look like a real switch's, raised the skew to 54.8 ps
+(driver testbench, ss_cold, 1.8 um). The dummies' capacitance swamps the
+small vy node of the low-weight cells. The dummies stay on avss.
+
+1.16 Wider T0
+-------------
+A 20/2.0 um T0 in place of 14/2.0 um lowered the rejection by 1.4 to 1.7 dB
+at every corner (psrr_ac testbench, 2.4 um cascodes). The lower vdss was
+worth less than the lost ro0 and the larger drain overlap on vb0.
+
+1.17 Single wide fingers
+------------------------
+In the kit's model one 14 um finger carries 22 % more current than two 7 um
+fingers at VGS = 0.35 V and 13 % more at 0.5 V (tt, L = 2 um), and one 10 um
+finger 21 % more than two 5 um fingers. The array is drawn with fingers of
+at most 10 um, so every device wider than that now carries ng: the unit T0,
+Xref0 and Xnmir in two 7 um fingers, and the 16 um PMOS in two 8 um
+fingers. The reference scales with the array, so the margins barely move:
+T0 keeps 33 mV at ss_hot (zout testbench) and full scale reads 4.952 mA at
+tt instead of 4.973 mA. vb0 rises, and the vswl sink, whose 10 um finger
+follows vb0, carries 338 uA instead of 272 uA at tt. The figures of note
+1.12 are those of the fingered netlist.
+
+1.18 Planted fault
+------------------
+The fault reference_cascode_unit_width draws Xref1 as one unit T1 instead
+of two units of twice the unit width. Full scale then reads 5.852 mA at
+ff_hot and 5.463 mA at ss_hot against 5.114 and 4.946 mA on the clean
+netlist (linearity testbench without samples, a patched copy), so the
+full_scale row fails. Drawn at the unit width but still two units, the
+same slip gave only 5.294 mA at ff_hot, too close to the 5.25 mA bound to
+be a sure catch.
 
 2. Drivers and clock
 ====================
