@@ -346,3 +346,70 @@ two periods of the tone, 200 ns.
 A transient that stopped at exactly 680 ns ended a rounding error short of
 the last slot edge, and the spectrum code refused the record. The transient
 now runs to 681 ns.
+
+4.6 Matrix solver
+-----------------
+The whole-DAC transients were timed with both of ngspice's direct solvers on
+the first 60 ns of the sfdr deck at tt (schematic, one core). Sparse took
+38.2 s and KLU 41.3 s, because the run is set by device evaluation in a
+circuit of about 800 nodes and not by the matrix. Sparse, ngspice's default
+here, is kept.
+
+4.7 Extracted fingers in the whole-DAC transients
+-------------------------------------------------
+Magic's netlist of the drawn array holds every finger as a device, 1511 of
+them against 84 instances in the schematic. With it in place of the
+schematic the same 60 ns of the sfdr deck took 126.4 s instead of 38.2 s,
+which would have put the four corners of sfdr and latch_supply alone past
+the CI budget. Fingers that share their four nets, model, width and length
+are one PSP device with nf fingers, so ``layout/merge_fingers.py`` writes
+each parallel group as one instance with the total width, ng and the summed
+junction areas and perimeters, drops the 236 dummies whose terminals all sit
+on avss, and keeps every capacitor. The merged netlist has 84 devices, signoff
+matches it against the schematic in LVS, and the 60 ns took 49.4 s. Power
+over that window read 5.4189 mW merged against 5.4202 mW with every finger.
+
+4.8 Headroom read by device name
+--------------------------------
+The zout testbench read the PSP ``vdss`` of T0, T1 and the ON switch of
+cell 4 by instance path. The extracted netlist renumbers its devices, so
+every corner stopped with "no such device". The testbench now holds one unit
+of each device at cell 4's own node voltages through controlled sources and
+reads ``vdss`` from these replicas. On the schematic it prints the same
+margins as before (88.5, 213.2 and 127.5 mV at tt), and a test holds the
+replicas to the array's unit sizes.
+
+5. Layout
+=========
+
+5.1 First matrix against the DRC deck
+-------------------------------------
+The first GDS of ``layout/cs_array.py`` broke seven rules of the kit's
+KLayout deck (pSD.c1, Cnt.b, Cnt.g2, M1.e, V1.b, Pin.f on Metal2 and
+Metal3). pSD stopped flush with the ties' active area, the switch-band tie
+left its contacts 5 nm too close to the pSD edge, tie lines ran 0.19 um from
+the next row's gate line where 0.22 um is needed, the ties of the T2 and T3
+rows met at the mirror axis with their contacts 0.17 um apart, and the pin
+boxes were wider than their tracks. pSD now overlaps every tie by 0.03 um,
+the band tie is 0.36 um high, the unit tile pitch is the finger width plus
+1.45 um, the merged tie takes one Via1 at each end of the band, and the pin
+boxes are 0.2 um squares. The second GDS was clean and matched in LVS at the
+first try.
+
+5.2 Drawn array against the schematic's wide finger
+---------------------------------------------------
+The first extracted array gave 3.943 mA of full scale at tt against 4.958 mA
+on the schematic (zout testbench operating point). The schematic's unit T0
+was one 14 um finger, while the drawn unit is two 7 um fingers, and the
+kit's model gives one wide finger 13 to 22 % more current. Every device
+wider than 10 um now carries ng in the schematic (note 1.17), and the drawn
+and schematic arrays agree.
+
+5.3 Extracted Zout above the schematic's
+----------------------------------------
+The least unary Zout at 100 MHz reads two to three and a half times the
+schematic's figure on the extracted array. The drawn fingers share their
+inner diffusion strips, so vy carries about half the junction capacitance
+that the schematic's unshared units get, and the extracted devices run
+with ``pre_layout=0``, which drops the model's own fringe estimate (492.4
+kohm at tt with ``pre_layout=1`` against 695.3 kohm without, first layout).
