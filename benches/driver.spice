@@ -79,7 +79,7 @@ Xbuf17  d17  da17  vdd 0 sg13g2_buf_1
 Xbuf18  d18  da18  vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- clock tree and drivers
-Xclock clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 vddl 0 clk_tree
+Xclock clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 avdd 0 clk_tree
 Xdriver0   d0   ck0   swp0   swn0   vddl 0 avdd vswl 0 sw_driver
 Xdriver1   d1   ck1   swp1   swn1   vddl 0 avdd vswl 0 sw_driver
 Xdriver2   d2   ck2   swp2   swn2   vddl 0 avdd vswl 0 sw_driver
@@ -113,6 +113,74 @@ Rloadp avdd outp 50
 Rloadn avdd outn 50
 Cpadp  outp 0 0.25p
 Cpadn  outn 0 0.25p
+
+
+* ---------------------------------------------------------------- wire loads, as in dac_top
+* tree leaves to latches, 40 um each
+Xwck0   ck0   0 cparasitic c=8f
+Xwck1   ck1   0 cparasitic c=8f
+Xwck2   ck2   0 cparasitic c=8f
+Xwck3   ck3   0 cparasitic c=8f
+Xwck4   ck4   0 cparasitic c=8f
+Xwck5   ck5   0 cparasitic c=8f
+Xwck6   ck6   0 cparasitic c=8f
+Xwck7   ck7   0 cparasitic c=8f
+Xwck8   ck8   0 cparasitic c=8f
+Xwck9   ck9   0 cparasitic c=8f
+Xwck10  ck10  0 cparasitic c=8f
+Xwck11  ck11  0 cparasitic c=8f
+Xwck12  ck12  0 cparasitic c=8f
+Xwck13  ck13  0 cparasitic c=8f
+Xwck14  ck14  0 cparasitic c=8f
+Xwck15  ck15  0 cparasitic c=8f
+Xwck16  ck16  0 cparasitic c=8f
+Xwck17  ck17  0 cparasitic c=8f
+Xwck18  ck18  0 cparasitic c=8f
+* driver to switch gates, 50 um each, both sides equal
+Xwswp0   swp0   0 cparasitic c=10f
+Xwswn0   swn0   0 cparasitic c=10f
+Xwswp1   swp1   0 cparasitic c=10f
+Xwswn1   swn1   0 cparasitic c=10f
+Xwswp2   swp2   0 cparasitic c=10f
+Xwswn2   swn2   0 cparasitic c=10f
+Xwswp3   swp3   0 cparasitic c=10f
+Xwswn3   swn3   0 cparasitic c=10f
+Xwswp4   swp4   0 cparasitic c=10f
+Xwswn4   swn4   0 cparasitic c=10f
+Xwswp5   swp5   0 cparasitic c=10f
+Xwswn5   swn5   0 cparasitic c=10f
+Xwswp6   swp6   0 cparasitic c=10f
+Xwswn6   swn6   0 cparasitic c=10f
+Xwswp7   swp7   0 cparasitic c=10f
+Xwswn7   swn7   0 cparasitic c=10f
+Xwswp8   swp8   0 cparasitic c=10f
+Xwswn8   swn8   0 cparasitic c=10f
+Xwswp9   swp9   0 cparasitic c=10f
+Xwswn9   swn9   0 cparasitic c=10f
+Xwswp10  swp10  0 cparasitic c=10f
+Xwswn10  swn10  0 cparasitic c=10f
+Xwswp11  swp11  0 cparasitic c=10f
+Xwswn11  swn11  0 cparasitic c=10f
+Xwswp12  swp12  0 cparasitic c=10f
+Xwswn12  swn12  0 cparasitic c=10f
+Xwswp13  swp13  0 cparasitic c=10f
+Xwswn13  swn13  0 cparasitic c=10f
+Xwswp14  swp14  0 cparasitic c=10f
+Xwswn14  swn14  0 cparasitic c=10f
+Xwswp15  swp15  0 cparasitic c=10f
+Xwswn15  swn15  0 cparasitic c=10f
+Xwswp16  swp16  0 cparasitic c=10f
+Xwswn16  swn16  0 cparasitic c=10f
+Xwswp17  swp17  0 cparasitic c=10f
+Xwswn17  swn17  0 cparasitic c=10f
+Xwswp18  swp18  0 cparasitic c=10f
+Xwswn18  swn18  0 cparasitic c=10f
+* bias rails and output bus
+Xwvb0    vb0    0 cparasitic c=60f
+Xwvb1    vb1    0 cparasitic c=60f
+Xwvswl   vswl   0 cparasitic c=120f
+Xwoutp   outp   0 cparasitic c=100f
+Xwoutn   outn   0 cparasitic c=100f
 
 * ---------------------------------------------------------------- latch start
 * The clock starts low, so the slaves follow the masters. Each master is set

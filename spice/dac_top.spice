@@ -12,7 +12,7 @@ Xdecoder clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 test_en ts0 ts1 ts2 ts3 ts4
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 vdd vss decoder
 
 * ---------------------------------------------------------------- clock tree
-Xclock clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 vddl vssl clk_tree
+Xclock clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 avdd avss clk_tree
 
 * ---------------------------------------------------------------- drivers
 Xdriver0  q0  ck0  swp0  swn0  vddl vssl avdd vswl avss sw_driver
@@ -62,25 +62,25 @@ Xwq17   q17   vss  cparasitic c=15f
 Xwq18   q18   vss  cparasitic c=15f
 
 * tree leaves to latches, 40 um each
-Xwck0   ck0   vssl cparasitic c=8f
-Xwck1   ck1   vssl cparasitic c=8f
-Xwck2   ck2   vssl cparasitic c=8f
-Xwck3   ck3   vssl cparasitic c=8f
-Xwck4   ck4   vssl cparasitic c=8f
-Xwck5   ck5   vssl cparasitic c=8f
-Xwck6   ck6   vssl cparasitic c=8f
-Xwck7   ck7   vssl cparasitic c=8f
-Xwck8   ck8   vssl cparasitic c=8f
-Xwck9   ck9   vssl cparasitic c=8f
-Xwck10  ck10  vssl cparasitic c=8f
-Xwck11  ck11  vssl cparasitic c=8f
-Xwck12  ck12  vssl cparasitic c=8f
-Xwck13  ck13  vssl cparasitic c=8f
-Xwck14  ck14  vssl cparasitic c=8f
-Xwck15  ck15  vssl cparasitic c=8f
-Xwck16  ck16  vssl cparasitic c=8f
-Xwck17  ck17  vssl cparasitic c=8f
-Xwck18  ck18  vssl cparasitic c=8f
+Xwck0   ck0   avss cparasitic c=8f
+Xwck1   ck1   avss cparasitic c=8f
+Xwck2   ck2   avss cparasitic c=8f
+Xwck3   ck3   avss cparasitic c=8f
+Xwck4   ck4   avss cparasitic c=8f
+Xwck5   ck5   avss cparasitic c=8f
+Xwck6   ck6   avss cparasitic c=8f
+Xwck7   ck7   avss cparasitic c=8f
+Xwck8   ck8   avss cparasitic c=8f
+Xwck9   ck9   avss cparasitic c=8f
+Xwck10  ck10  avss cparasitic c=8f
+Xwck11  ck11  avss cparasitic c=8f
+Xwck12  ck12  avss cparasitic c=8f
+Xwck13  ck13  avss cparasitic c=8f
+Xwck14  ck14  avss cparasitic c=8f
+Xwck15  ck15  avss cparasitic c=8f
+Xwck16  ck16  avss cparasitic c=8f
+Xwck17  ck17  avss cparasitic c=8f
+Xwck18  ck18  avss cparasitic c=8f
 
 * driver to switch gates, 50 um each, both sides equal
 Xwswp0  swp0  avss cparasitic c=10f

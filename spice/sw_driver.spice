@@ -11,6 +11,10 @@ Xndb    db   d    vssl vssl sg13_lv_nmos w=0.5u  l=0.13u
 Xpdb    db   d    vddl vddl sg13_lv_pmos w=1.0u  l=0.13u
 
 * ---------------------------------------------------------------- master, written while ck is high
+* ck comes from the avdd tree, so it may swing 0.24 V above or below vddl.
+* Above, the clock NMOS only gets more drive. Below, a gate at 1.08 V still
+* writes a master on 1.32 V well inside the half period (driver testbench,
+* ss_cold with vddl at 1.32 V).
 * The master settles half a period ahead, so one 1 um NMOS stack a side is
 * enough to flip it, and a 1 um clock NMOS keeps the load on the clock leaf low.
 Xnwm    m    d    mt   vssl sg13_lv_nmos w=1.0u  l=0.13u
