@@ -14,7 +14,7 @@ DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
 CLOCKS   ?= 200
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps build decoder logic reset codes test sfdr padcap signoff clean
+.PHONY: all deps build decoder logic reset codes test sfdr padcap linearity300 crossings signoff clean
 
 all: build
 
@@ -81,6 +81,27 @@ padcap:
 	printf 'set num_threads=1\nosdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi\nosdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi\n' > $(PAD_DIR)/.spiceinit
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|g' benches/pad_cap.spice > $(PAD_DIR)/pad_cap.spice
 	cd $(PAD_DIR) && SPICE_USERINIT_DIR=. $(NGSPICE) -b pad_cap.spice | grep '^c_pad'
+
+# ------------------------------------------------------------------ long runs, outside CI
+# Each writes a summary to build/ and fails after writing it when a run did.
+JOBS ?= 3
+
+# 300 mismatch samples of the linearity bench at tt. signoff's own table
+# gives the worst of each figure and its sample; a sample whose states fail
+# the node-range or current-sum check is listed with the bench's message.
+LINEARITY_RUN := $(BUILD)/linearity300
+
+linearity300:
+	mkdir -p $(BUILD)
+	status=0; signoff sim signoff/yarstep.toml linearity --corner tt --samples 300 -j $(JOBS) \
+		--out $(LINEARITY_RUN) > $(LINEARITY_RUN).log 2>&1 || status=$$?; \
+	{ echo "# Linearity, 300 mismatch samples at tt, schematic"; echo; \
+	  cat $(LINEARITY_RUN)/spec/table.md 2>/dev/null || echo "no table: the run did not finish"; echo; \
+	  echo "## Failed samples"; echo; \
+	  grep -H '^linearity:' $(LINEARITY_RUN)/spec/linearity/*/command.log 2>/dev/null \
+	    | sed 's|^$(LINEARITY_RUN)/spec/linearity/||; s|/command.log:| |' || true; \
+	  echo; echo "signoff sim exit status: $$status"; } > $(LINEARITY_RUN).md; \
+	cat $(LINEARITY_RUN).md; exit $$status
 
 # ------------------------------------------------------------------ sign-off
 signoff: build

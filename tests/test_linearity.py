@@ -151,25 +151,95 @@ def test_bad_test_mode_input_raises():
         linearity.worst([])
 
 
-def test_bench_states_table(tmp_path):
+# ---------------------------------------------------------------- bench state table
+COLUMNS = ["avdd", "avdd", "state", "steer0", "vb0", "xarr.vy4", "outp", "outn",
+           "vsensep#branch", "vsensen#branch", "xbias.xlink.dt"]
+
+
+def state_row(index, vy=0.5, sensed_p=2.5e-3, sensed_n=2.5e-3):
+    # the first column is ngspice's scale, a copy of the first vector
+    return [1.2, 1.2, index, index % 2, 0.31, vy, 1.2 - 50 * sensed_p, 1.2 - 50 * sensed_n,
+            sensed_p, sensed_n, 0.0]
+
+
+def write_table(folder, rows, columns=COLUMNS):
+    path = folder / "states.txt"
+    lines = []
+    for row in rows:
+        lines.append(" ".join(columns))
+        lines.append(" ".join(f"{value:.10e}" if isinstance(value, float) or isinstance(value, int) else value
+                              for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def clean_rows():
+    # differential current 0, +1 mA and -1 mA, same 5 mA sum
+    return [state_row(0), state_row(1, sensed_p=3.0e-3, sensed_n=2.0e-3),
+            state_row(2, sensed_p=2.0e-3, sensed_n=3.0e-3)]
+
+
+def test_state_labels():
+    assert linearity.state_label(0) == "state 0 (code 0)"
+    assert linearity.state_label(255) == "state 255 (code 255)"
+    assert linearity.state_label(256) == "state 256 (cell 0 alone to outp)"
+    assert linearity.state_label(274) == "state 274 (cell 18 alone to outp)"
+    assert linearity.state_label(275) == "state 275 (all cells to outn)"
+
+
+def test_bench_reads_a_clean_table(tmp_path):
     bench = load_bench()
-    rows = [f"{index:.1f} {index * 1e-5:.6e}" for index in range(276)]
+    differential = bench.read_states(write_table(tmp_path, clean_rows()), 3)
+    assert differential == pytest.approx([0.0, 1.0e-3, -1.0e-3], abs=1e-12)
 
-    def table(lines):
-        path = tmp_path / "states.txt"
-        path.write_text("\n".join(lines) + "\n")
-        return path
 
-    assert bench.read_states(table(rows), 276)[275] == pytest.approx(275e-5)
-    with pytest.raises(ValueError):
-        bench.read_states(table(rows[:17] + rows[18:]), 276)
-    with pytest.raises(ValueError):
-        bench.read_states(table(rows[:17] + [rows[18]] + rows[18:]), 276)
-    with pytest.raises(ValueError):
-        bench.read_states(table(rows[:17] + ["17.0 nan"] + rows[18:]), 276)
-    with pytest.raises(ValueError):
-        bench.read_states(table(rows[:17] + ["17.0 1.7e-0x4"] + rows[18:]), 276)
-    with pytest.raises(ValueError):
-        bench.read_states(table([]), 276)
-    with pytest.raises(OSError):
-        bench.read_states(tmp_path / "absent.txt", 276)
+def test_bench_refuses_a_jumped_state(tmp_path):
+    bench = load_bench()
+    rows = clean_rows()
+    rows[2] = state_row(2, vy=-21.0, sensed_p=2.0e-3, sensed_n=3.0e-3)
+    with pytest.raises(linearity.StateError, match=r"state 2 \(code 2\): node xarr\.vy4"):
+        bench.read_states(write_table(tmp_path, rows), 3)
+
+
+def test_bench_refuses_a_node_just_above_avdd(tmp_path):
+    bench = load_bench()
+    rows = clean_rows()
+    rows[1] = state_row(1, vy=1.31, sensed_p=3.0e-3, sensed_n=2.0e-3)
+    with pytest.raises(linearity.StateError, match=r"state 1 \(code 1\): node xarr\.vy4"):
+        bench.read_states(write_table(tmp_path, rows), 3)
+    rows[1] = state_row(1, vy=1.29, sensed_p=3.0e-3, sensed_n=2.0e-3)
+    assert bench.read_states(write_table(tmp_path, rows), 3)[1] == pytest.approx(1.0e-3)
+
+
+def test_bench_refuses_a_broken_current_sum(tmp_path):
+    bench = load_bench()
+    rows = clean_rows()
+    # 5.0 mA against 5.0075 mA is 0.15 % off, 5.004 mA is 0.08 % and passes
+    rows[1] = state_row(1, sensed_p=3.0e-3, sensed_n=2.004e-3)
+    assert bench.read_states(write_table(tmp_path, rows), 3)[1] == pytest.approx(0.996e-3)
+    rows[1] = state_row(1, sensed_p=3.0e-3, sensed_n=2.0075e-3)
+    with pytest.raises(linearity.StateError, match=r"state 1 \(code 1\): the output currents"):
+        bench.read_states(write_table(tmp_path, rows), 3)
+
+
+def test_bench_refuses_a_table_it_cannot_check(tmp_path):
+    bench = load_bench()
+    rows = clean_rows()
+    with pytest.raises(linearity.StateError, match="states, not 3"):
+        bench.read_states(write_table(tmp_path, rows[:2]), 3)
+    with pytest.raises(linearity.StateError, match="not 0 to 2 in order"):
+        bench.read_states(write_table(tmp_path, [rows[0], rows[2], rows[1]]), 3)
+    garbled = [list(row) for row in rows]
+    garbled[1][6] = "1.1x5"
+    with pytest.raises(linearity.StateError, match="state 1 holds a value"):
+        bench.read_states(write_table(tmp_path, garbled), 3)
+    garbled[1][6] = "nan"
+    with pytest.raises(linearity.StateError, match="state 1, outp is not finite"):
+        bench.read_states(write_table(tmp_path, garbled), 3)
+    unsensed = [row[:-3] + row[-1:] for row in rows]
+    with pytest.raises(linearity.StateError, match="no vsensep#branch"):
+        bench.read_states(write_table(tmp_path, unsensed, COLUMNS[:-3] + COLUMNS[-1:]), 3)
+    with pytest.raises(linearity.StateError):
+        bench.read_states(write_table(tmp_path, []), 3)
+    with pytest.raises(linearity.StateError):
+        bench.read_states(tmp_path / "absent.txt", 3)

@@ -96,3 +96,90 @@ def prediction_error(transfer, all_to_outn, single_to_outp):
     """max over codes of |INL predicted from test mode - INL of the sweep|."""
     predicted = predicted_transfer(cell_currents(all_to_outn, single_to_outp))
     return worst(inl(predicted) - inl(transfer))
+
+
+# ---------------------------------------------------------------- state table
+SUPPLY_SLACK_V = 0.1
+CURRENT_SUM_TOLERANCE = 1e-3
+
+
+class StateError(ValueError):
+    """A state of the bench is not a physical solution, or its table is unreadable."""
+
+
+def read_state_table(path, count):
+    """Node voltages and branch currents of states 0 to count - 1.
+
+    The table holds a header of vector names before every row, as ngspice's
+    wrdata writes it with appendwrite, and the first column is the plot's
+    scale. Returns the names and a (count, names) array, the scale dropped.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise StateError(f"{path}: {error.strerror}") from None
+    if len(lines) != 2 * count:
+        raise StateError(f"{path}: {len(lines) // 2} states, not {count}")
+
+    names = lines[0]
+    rows = []
+    for number in range(count):
+        header, row = lines[2 * number], lines[2 * number + 1]
+        if header != names or len(row) != len(names):
+            raise StateError(f"{path}: state {number} has other columns than state 0")
+        try:
+            rows.append([float(value) for value in row])
+        except ValueError:
+            raise StateError(f"{path}: state {number} holds a value that is not a number") from None
+    table = np.array(rows)[:, 1:]
+    names = names[1:]
+    if not np.all(np.isfinite(table)):
+        state, column = np.argwhere(~np.isfinite(table))[0]
+        raise StateError(f"{path}: state {state}, {names[column]} is not finite")
+    return names, table
+
+
+def state_label(state):
+    """The bench's state index in words: a code, one cell alone, or all to outn."""
+    if state < CODES:
+        return f"state {state} (code {state})"
+    if state < CODES + CELLS:
+        return f"state {state} (cell {state - CODES} alone to outp)"
+    return f"state {state} (all cells to outn)"
+
+
+def is_voltage(name):
+    """Node voltages, model-internal nodes included. Branch currents, the
+    kit resistors' internal flows and their self-heating nodes are not."""
+    return not (name.endswith("#branch") or "#flow(" in name or name.endswith(".dt"))
+
+
+def check_states(names, table, supply="avdd", sensors=("vsensep#branch", "vsensen#branch"), stimulus=(),
+                 label=lambda state: f"state {state}"):
+    """Refuse a state with a node outside avss to avdd by more than
+    SUPPLY_SLACK_V, or whose two output currents add up to more than
+    CURRENT_SUM_TOLERANCE away from state 0's sum."""
+    for name in (supply,) + tuple(sensors):
+        if name not in names:
+            raise StateError(f"the state table has no {name}, so the states cannot be checked")
+    table = np.asarray(table, dtype=float)
+    ceiling = table[:, names.index(supply)] + SUPPLY_SLACK_V
+    for column, name in enumerate(names):
+        if name in stimulus or not is_voltage(name):
+            continue
+        voltage = table[:, column]
+        outside = np.flatnonzero((voltage < -SUPPLY_SLACK_V) | (voltage > ceiling))
+        if outside.size:
+            state = outside[0]
+            raise StateError(f"{label(state)}: node {name} at {voltage[state]:.4g} V is outside avss to avdd")
+
+    total = sum(table[:, names.index(sensor)] for sensor in sensors)
+    if total[0] == 0:
+        raise StateError("state 0 carries no output current")
+    drift = np.abs(total / total[0] - 1)
+    moved = np.flatnonzero(drift > CURRENT_SUM_TOLERANCE)
+    if moved.size:
+        state = moved[0]
+        raise StateError(f"{label(state)}: the output currents add up to {100 * drift[state]:.3g} % "
+                         f"away from state 0's sum")
