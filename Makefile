@@ -103,6 +103,29 @@ linearity300:
 	  echo; echo "signoff sim exit status: $$status"; } > $(LINEARITY_RUN).md; \
 	cat $(LINEARITY_RUN).md; exit $$status
 
+# Short benches at the crossings that the specification's ranges allow, from
+# benches/crossings.toml: driver at every case, zout where supplies are not
+# split, psrr where they are.
+CROSSINGS        := $(BUILD)/crossings
+CROSSING_CASES   := ss_cold,ff_hot_low,sf,fs,ss_cold_split_up,ss_cold_split_down,ff_hot_split_up,ff_hot_split_down,ss_cold_passives_bcs,ff_hot_passives_wcs
+CROSSING_UNSPLIT := ss_cold,ff_hot_low,sf,fs,ss_cold_passives_bcs,ff_hot_passives_wcs
+CROSSING_SPLIT   := ss_cold_split_up,ss_cold_split_down,ff_hot_split_up,ff_hot_split_down
+
+crossings:
+	signoff validate benches/crossings.toml
+	mkdir -p $(CROSSINGS)
+	status=0; \
+	signoff sim benches/crossings.toml driver --corner $(CROSSING_CASES) -j $(JOBS) \
+		--out $(CROSSINGS)/driver > $(CROSSINGS)/driver.log 2>&1 || status=1; \
+	signoff sim benches/crossings.toml zout --corner $(CROSSING_UNSPLIT) -j $(JOBS) \
+		--out $(CROSSINGS)/zout > $(CROSSINGS)/zout.log 2>&1 || status=1; \
+	signoff sim benches/crossings.toml psrr --corner $(CROSSING_SPLIT) -j $(JOBS) \
+		--out $(CROSSINGS)/psrr > $(CROSSINGS)/psrr.log 2>&1 || status=1; \
+	$(PYTHON) benches/crossings_table.py --output $(CROSSINGS).md \
+		$(CROSSINGS)/driver $(CROSSINGS)/zout $(CROSSINGS)/psrr || status=1; \
+	grep -h '^row ' $(CROSSINGS)/driver.log $(CROSSINGS)/zout.log $(CROSSINGS)/psrr.log | grep -v ' met ' || true; \
+	exit $$status
+
 # ------------------------------------------------------------------ sign-off
 signoff: build
 	signoff run signoff/yarstep.toml
