@@ -205,26 +205,29 @@ meas tran clock_big when clock_level=0.5 fall=2
 meas tran clock_one when clock_level=0.5 fall=4
 
 * crossings in the 19-cell step
-meas tran cross0 when v(swp0)=v(swn0) cross=1 from=8n to=10n
-meas tran cross1 when v(swp1)=v(swn1) cross=1 from=8n to=10n
-meas tran cross2 when v(swp2)=v(swn2) cross=1 from=8n to=10n
-meas tran cross3 when v(swp3)=v(swn3) cross=1 from=8n to=10n
-meas tran cross4 when v(swp4)=v(swn4) cross=1 from=8n to=10n
-meas tran cross5 when v(swp5)=v(swn5) cross=1 from=8n to=10n
-meas tran cross6 when v(swp6)=v(swn6) cross=1 from=8n to=10n
-meas tran cross7 when v(swp7)=v(swn7) cross=1 from=8n to=10n
-meas tran cross8 when v(swp8)=v(swn8) cross=1 from=8n to=10n
-meas tran cross9 when v(swp9)=v(swn9) cross=1 from=8n to=10n
-meas tran cross10 when v(swp10)=v(swn10) cross=1 from=8n to=10n
-meas tran cross11 when v(swp11)=v(swn11) cross=1 from=8n to=10n
-meas tran cross12 when v(swp12)=v(swn12) cross=1 from=8n to=10n
-meas tran cross13 when v(swp13)=v(swn13) cross=1 from=8n to=10n
-meas tran cross14 when v(swp14)=v(swn14) cross=1 from=8n to=10n
-meas tran cross15 when v(swp15)=v(swn15) cross=1 from=8n to=10n
-meas tran cross16 when v(swp16)=v(swn16) cross=1 from=8n to=10n
-meas tran cross17 when v(swp17)=v(swn17) cross=1 from=8n to=10n
-meas tran cross18 when v(swp18)=v(swn18) cross=1 from=8n to=10n
-meas tran cross_one when v(swp11)=v(swn11) cross=1 from=18n to=20n
+* The last crossing counts. With a fast rise and a slow release (ss, avdd
+* 1.32 V) both gates sit within a few mV of avdd for about 300 ps and can
+* touch there, which is no hand-off, since both switches are fully on.
+meas tran cross0 when v(swp0)=v(swn0) cross=last from=8n to=10n
+meas tran cross1 when v(swp1)=v(swn1) cross=last from=8n to=10n
+meas tran cross2 when v(swp2)=v(swn2) cross=last from=8n to=10n
+meas tran cross3 when v(swp3)=v(swn3) cross=last from=8n to=10n
+meas tran cross4 when v(swp4)=v(swn4) cross=last from=8n to=10n
+meas tran cross5 when v(swp5)=v(swn5) cross=last from=8n to=10n
+meas tran cross6 when v(swp6)=v(swn6) cross=last from=8n to=10n
+meas tran cross7 when v(swp7)=v(swn7) cross=last from=8n to=10n
+meas tran cross8 when v(swp8)=v(swn8) cross=last from=8n to=10n
+meas tran cross9 when v(swp9)=v(swn9) cross=last from=8n to=10n
+meas tran cross10 when v(swp10)=v(swn10) cross=last from=8n to=10n
+meas tran cross11 when v(swp11)=v(swn11) cross=last from=8n to=10n
+meas tran cross12 when v(swp12)=v(swn12) cross=last from=8n to=10n
+meas tran cross13 when v(swp13)=v(swn13) cross=last from=8n to=10n
+meas tran cross14 when v(swp14)=v(swn14) cross=last from=8n to=10n
+meas tran cross15 when v(swp15)=v(swn15) cross=last from=8n to=10n
+meas tran cross16 when v(swp16)=v(swn16) cross=last from=8n to=10n
+meas tran cross17 when v(swp17)=v(swn17) cross=last from=8n to=10n
+meas tran cross18 when v(swp18)=v(swn18) cross=last from=8n to=10n
+meas tran cross_one when v(swp11)=v(swn11) cross=last from=18n to=20n
 
 * hand-off time, reference cell
 let handoff_ps_big = (cross11-clock_big)*1e12
