@@ -54,13 +54,12 @@ Xrsb    sb   gp   avss rhigh w=0.5e-6 l=5.5e-6
 * ---------------------------------------------------------------- gate control
 * gp and gn fall fast with the written node and rise late with the held one,
 * so a switch gate is pulled up at once and let go only after the other has
-* risen. 2/4 um drives the 10 um pull-up, the NMOS pull-down and the
-* resistor, and squares up the slow RC edge. At 1/2 um the release ramp was
-* slow enough to weaken the pull-up while the other gate still rose.
-Xngp    gp   s    avss avss sg13_lv_nmos w=2.0u  l=0.13u
-Xpgp    gp   s    avdd avdd sg13_lv_pmos w=4.0u  l=0.13u
-Xngn    gn   sb   avss avss sg13_lv_nmos w=2.0u  l=0.13u
-Xpgn    gn   sb   avdd avdd sg13_lv_pmos w=4.0u  l=0.13u
+* risen. 1/2 um drives the 6 um pull-up, the NMOS pull-down and the resistor
+* in about 40 ps and squares up the slow RC edge.
+Xngp    gp   s    avss avss sg13_lv_nmos w=1.0u  l=0.13u
+Xpgp    gp   s    avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
+Xngn    gn   sb   avss avss sg13_lv_nmos w=1.0u  l=0.13u
+Xpgn    gn   sb   avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
 
 * The second inverter turns the PMOS pull-down on one stage after the pull-up
 * is off, so no current runs from avdd into vswl. 0.5/1 um for one 2 um gate.
@@ -74,19 +73,19 @@ Xpgnb   gnb  gn   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
 * Its current is set by the falling gate itself and not by vswl, so the
 * crossing does not move when vswl lifts with activity. The NMOS pulls the
 * last part of the way to vswl, below the PMOS threshold.
-* Pull-up 10 um: raises the switch gate (19.2/0.3 um) and holds it at avdd
-* while the other gate rises and lifts vy. A unary gate couples to vy through
-* all of its switch, a binary gate partly to dummies, so a weaker hold kicks
-* the unary gate higher and crosses it later (9.5 ps of skew at 6 um with ss
-* MOS and bcs passives, driver testbench). PMOS pull-down 2 um: a wider one dips vy
-* further through the switch's gate-source coupling. NMOS pull-down
-* L = 0.3 um for its lower threshold (0.45 V at ss_cold): about 0.28 V of
-* overdrive at ss_cold with vswl at its loaded peak of 0.354 V (driver
-* testbench, schematic).
-Xpupp   swp  gp   avdd avdd sg13_lv_pmos w=10.0u l=0.13u
+* Pull-up 6 um: raises the switch gate (19.2/0.3 um) and holds it at avdd
+* while the other gate falls. Do not widen it or delay the release to even
+* out binary and unary crossings (9.5 ps apart with ss MOS and bcs passives).
+* At 10 um the hand-off with 19 cells switching moved to -2.9 ps at ss_cold,
+* and SFDR fell by about 3 dB through the third harmonic (latch_supply).
+* PMOS pull-down 2 um: a wider one dips vy further through the switch's
+* gate-source coupling. NMOS pull-down L = 0.3 um for its lower threshold
+* (0.45 V at ss_cold): about 0.27 V of overdrive at ss_cold with vswl at its
+* loaded peak of 0.358 V (driver testbench with wire loads, schematic).
+Xpupp   swp  gp   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
 Xpdpp   swp  gpb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xnpdp   swp  gp   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
-Xpupn   swn  gn   avdd avdd sg13_lv_pmos w=10.0u l=0.13u
+Xpupn   swn  gn   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
 Xpdpn   swn  gnb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xnpdn   swn  gn   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
 
