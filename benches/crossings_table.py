@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 # ---------------------------------------------------------------- columns
-# (row or bench figure, heading); rows come from signoff's values.csv, the
+# bench, row or figure, heading. Rows come from signoff's values.csv, the
 # delay straight from the driver deck's own print.
 COLUMNS = [
     ("driver", "delay", "clock to crossing, 1 cell (ps)"),
@@ -36,7 +36,7 @@ def describe(corner):
 
 
 def gather(runs):
-    """Figures by case and column, and the cases whose run gave nothing."""
+    """Figures by case and column, marked failed where a run gave none."""
     figures = {}
     for run in runs:
         values = run / "spec" / "values.csv"

@@ -45,9 +45,10 @@ Xpsbck  sb   ck   sba  avdd sg13_lv_pmos w=2.0u  l=0.13u
 
 * Each latch node is held through a resistor from the gate-control inverter
 * of the other node, which closes the loop. The resistor is also the release
-* delay. At about 16 kOhm (0.5/5.5 um rhigh) the old high node passes the
-* gate-control trip about 260 ps after the write (tt), when the rising switch
-* gate has been at avdd for about 80 ps, and the write sees only 75 uA against it.
+* delay. At about 16 kOhm (0.5/5.5 um rhigh) the old high node passes
+* avdd/2 about 200 ps after the write (tt, driver testbench with wire loads),
+* as the rising switch gate reaches 98 % of avdd, and the write sees only
+* 75 uA against it.
 Xrs     s    gn   avss rhigh w=0.5e-6 l=5.5e-6
 Xrsb    sb   gp   avss rhigh w=0.5e-6 l=5.5e-6
 
