@@ -15,7 +15,7 @@ DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
 CLOCKS   ?= 200
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr padcap signoff clean
+.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr padcap linearity300 crossings signoff clean
 
 all: build
 
@@ -103,6 +103,50 @@ padcap:
 	printf 'set num_threads=1\nosdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi\nosdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi\n' > $(PAD_DIR)/.spiceinit
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|g' benches/pad_cap.spice > $(PAD_DIR)/pad_cap.spice
 	cd $(PAD_DIR) && SPICE_USERINIT_DIR=. $(NGSPICE) -b pad_cap.spice | grep '^c_pad'
+
+# ------------------------------------------------------------------ long runs, outside CI
+# Each writes a summary to build/ and fails after writing it when a run did.
+JOBS ?= 3
+
+# 300 mismatch samples of the linearity bench at tt. signoff's own table
+# gives the worst of each figure and its sample; a sample whose states fail
+# the node-range or current-sum check is listed with the bench's message.
+LINEARITY_RUN := $(BUILD)/linearity300
+
+linearity300:
+	mkdir -p $(BUILD)
+	status=0; signoff sim signoff/yarstep.toml linearity --corner tt --samples 300 -j $(JOBS) \
+		--out $(LINEARITY_RUN) > $(LINEARITY_RUN).log 2>&1 || status=$$?; \
+	{ echo "# Linearity, 300 mismatch samples at tt, schematic"; echo; \
+	  cat $(LINEARITY_RUN)/spec/table.md 2>/dev/null || echo "no table: the run did not finish"; echo; \
+	  echo "## Failed samples"; echo; \
+	  grep -H '^linearity:' $(LINEARITY_RUN)/spec/linearity/*/command.log 2>/dev/null \
+	    | sed 's|^$(LINEARITY_RUN)/spec/linearity/||; s|/command.log:| |' || true; \
+	  echo; echo "signoff sim exit status: $$status"; } > $(LINEARITY_RUN).md; \
+	cat $(LINEARITY_RUN).md; exit $$status
+
+# Short benches at the crossings that the specification's ranges allow, from
+# benches/crossings.toml: driver at every case, zout where supplies are not
+# split, psrr where they are.
+CROSSINGS        := $(BUILD)/crossings
+CROSSING_CASES   := ss_cold,ff_hot_low,sf,fs,ss_cold_split_up,ss_cold_split_down,ff_hot_split_up,ff_hot_split_down,ss_cold_passives_bcs,ff_hot_passives_wcs
+CROSSING_UNSPLIT := ss_cold,ff_hot_low,sf,fs,ss_cold_passives_bcs,ff_hot_passives_wcs
+CROSSING_SPLIT   := ss_cold_split_up,ss_cold_split_down,ff_hot_split_up,ff_hot_split_down
+
+crossings:
+	signoff validate benches/crossings.toml
+	mkdir -p $(CROSSINGS)
+	status=0; \
+	signoff sim benches/crossings.toml driver --corner $(CROSSING_CASES) -j $(JOBS) \
+		--out $(CROSSINGS)/driver > $(CROSSINGS)/driver.log 2>&1 || status=1; \
+	signoff sim benches/crossings.toml zout --corner $(CROSSING_UNSPLIT) -j $(JOBS) \
+		--out $(CROSSINGS)/zout > $(CROSSINGS)/zout.log 2>&1 || status=1; \
+	signoff sim benches/crossings.toml psrr --corner $(CROSSING_SPLIT) -j $(JOBS) \
+		--out $(CROSSINGS)/psrr > $(CROSSINGS)/psrr.log 2>&1 || status=1; \
+	$(PYTHON) benches/crossings_table.py --output $(CROSSINGS).md \
+		$(CROSSINGS)/driver $(CROSSINGS)/zout $(CROSSINGS)/psrr || status=1; \
+	grep -h '^row ' $(CROSSINGS)/driver.log $(CROSSINGS)/zout.log $(CROSSINGS)/psrr.log | grep -v ' met ' || true; \
+	exit $$status
 
 # ------------------------------------------------------------------ sign-off
 signoff: build

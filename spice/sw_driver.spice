@@ -11,6 +11,10 @@ Xndb    db   d    vssl vssl sg13_lv_nmos w=0.5u  l=0.13u
 Xpdb    db   d    vddl vddl sg13_lv_pmos w=1.0u  l=0.13u
 
 * ---------------------------------------------------------------- master, written while ck is high
+* ck comes from the avdd tree, so it may swing 0.24 V above or below vddl.
+* Above, the clock NMOS only gets more drive. Below, a gate at 1.08 V still
+* writes a master on 1.32 V well inside the half period (driver testbench,
+* ss_cold with vddl at 1.32 V).
 * The master settles half a period ahead, so one 1 um NMOS stack a side is
 * enough to flip it, and a 1 um clock NMOS keeps the load on the clock leaf low.
 Xnwm    m    d    mt   vssl sg13_lv_nmos w=1.0u  l=0.13u
@@ -41,9 +45,10 @@ Xpsbck  sb   ck   sba  avdd sg13_lv_pmos w=2.0u  l=0.13u
 
 * Each latch node is held through a resistor from the gate-control inverter
 * of the other node, which closes the loop. The resistor is also the release
-* delay. At about 16 kOhm (0.5/5.5 um rhigh) the old high node passes the
-* gate-control trip about 260 ps after the write (tt), when the rising switch
-* gate has been at avdd for about 80 ps, and the write sees only 75 uA against it.
+* delay. At about 16 kOhm (0.5/5.5 um rhigh) the old high node passes
+* avdd/2 about 200 ps after the write (tt, driver testbench with wire loads),
+* as the rising switch gate reaches 98 % of avdd, and the write sees only
+* 75 uA against it.
 Xrs     s    gn   avss rhigh w=0.5e-6 l=5.5e-6
 Xrsb    sb   gp   avss rhigh w=0.5e-6 l=5.5e-6
 
@@ -70,11 +75,14 @@ Xpgnb   gnb  gn   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
 * crossing does not move when vswl lifts with activity. The NMOS pulls the
 * last part of the way to vswl, below the PMOS threshold.
 * Pull-up 6 um: raises the switch gate (19.2/0.3 um) and holds it at avdd
-* while the other gate falls. PMOS pull-down 2 um: a wider one dips vy
-* further through the switch's gate-source coupling. NMOS pull-down
-* L = 0.3 um for its lower threshold (0.45 V at ss_cold): about 0.28 V of
-* overdrive at ss_cold with vswl at its loaded peak of 0.354 V (driver
-* testbench, schematic).
+* while the other gate falls. Do not widen it or delay the release to even
+* out binary and unary crossings (9.5 ps apart with ss MOS and bcs passives).
+* At 10 um the hand-off with 19 cells switching moved to -2.9 ps at ss_cold,
+* and SFDR fell by about 3 dB through the third harmonic (latch_supply).
+* PMOS pull-down 2 um: a wider one dips vy further through the switch's
+* gate-source coupling. NMOS pull-down L = 0.3 um for its lower threshold
+* (0.45 V at ss_cold): about 0.27 V of overdrive at ss_cold with vswl at its
+* loaded peak of 0.358 V (driver testbench with wire loads, schematic).
 Xpupp   swp  gp   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
 Xpdpp   swp  gpb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xnpdp   swp  gp   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
