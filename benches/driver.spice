@@ -114,7 +114,6 @@ Rloadn avdd outn 50
 Cpadp  outp 0 0.25p
 Cpadn  outn 0 0.25p
 
-
 * ---------------------------------------------------------------- wire loads, as in dac_top
 * tree leaves to latches, 40 um each
 Xwck0   ck0   0 cparasitic c=8f
@@ -175,12 +174,8 @@ Xwswp17  swp17  0 cparasitic c=10f
 Xwswn17  swn17  0 cparasitic c=10f
 Xwswp18  swp18  0 cparasitic c=10f
 Xwswn18  swn18  0 cparasitic c=10f
-* bias rails and output bus
-Xwvb0    vb0    0 cparasitic c=60f
-Xwvb1    vb1    0 cparasitic c=60f
+* vswl rail. vb0, vb1 and the output bus lie inside the drawn array.
 Xwvswl   vswl   0 cparasitic c=120f
-Xwoutp   outp   0 cparasitic c=100f
-Xwoutn   outn   0 cparasitic c=100f
 
 * ---------------------------------------------------------------- latch start
 * The clock starts low, so the slaves follow the masters. Each master is set
