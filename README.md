@@ -20,7 +20,7 @@ and the pad capacitance.
  test_sel-+   | reg @ clk ^  | 4 binary  | sg13g2_ |     | latch @ clk v    |  avdd   | 15 unary x16 | outn - 50 ohm -+
  rst_n ------>+--------------+           | buf_1   |     | (vddl), output   |  ..vswl | 4 binary 1-8 | (+ C_PAD each)
  clk ------------------------------------------------->  | stage avdd..vswl |         +------^-------+
-              clk_tree (vddl) ------------------------->+------------------+                | vb0 vb1
+              clk_tree (avdd) ------------------------->+------------------+                | vb0 vb1
  iref --------------------------------------------------> bias_gen -- vswl (sink + decap) ---+
 ```
 
