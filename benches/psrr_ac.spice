@@ -139,6 +139,12 @@ let vswl_gain = mag(v(vswl))
 let inverted_gain = mag(v(xbias.inverted))
 print transfer rejection_db
 print vb0_gain vb1_gain vy_gain ntail_gain vswl_gain inverted_gain
+
+* ---------------------------------------------------------------- least rejection, 1 to 100 MHz
+ac dec 20 1meg 100meg
+let band_db = -20 * log10(mag(v(outp) - v(outn)) / mag(v(avdd)))
+let least_rejection_db = vecmin(band_db)
+print least_rejection_db
 .endc
 
 .end
