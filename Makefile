@@ -15,7 +15,7 @@ DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
 CLOCKS   ?= 200
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr padcap linearity300 crossings signoff clean
+.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr padcap linearity300 crossings startup signoff clean
 
 all: build
 
@@ -126,12 +126,26 @@ linearity300:
 	cat $(LINEARITY_RUN).md; exit $$status
 
 # Short benches at the crossings that the specification's ranges allow, from
-# benches/crossings.toml: driver at every case, zout where supplies are not
-# split, psrr where they are.
+# benches/crossings.toml: driver and psrr_ac at every case, zout where
+# supplies are not split, the whole-DAC psrr where they are and at the
+# passives case where the rejection is least.
 CROSSINGS        := $(BUILD)/crossings
-CROSSING_CASES   := ss_cold,ff_hot_low,sf,fs,ss_cold_split_up,ss_cold_split_down,ff_hot_split_up,ff_hot_split_down,ss_cold_passives_bcs,ff_hot_passives_wcs
+CROSSING_CASES   := ss_cold,ff_hot_low,sf,fs,ss_cold_split_up,ss_cold_split_down,ff_hot_split_up,ff_hot_split_down,ss_cold_passives_bcs,ff_hot_passives_wcs,ss_hot_passives_bcs
 CROSSING_UNSPLIT := ss_cold,ff_hot_low,sf,fs,ss_cold_passives_bcs,ff_hot_passives_wcs
-CROSSING_SPLIT   := ss_cold_split_up,ss_cold_split_down,ff_hot_split_up,ff_hot_split_down
+CROSSING_SPLIT   := ss_cold_split_up,ss_cold_split_down,ff_hot_split_up,ff_hot_split_down,ss_hot_passives_bcs
+
+# Power-up from zero at the slow-cold and fast-hot corners, and once at tt
+# with iref absent
+STARTUP := $(BUILD)/startup
+
+startup:
+	signoff sim benches/crossings.toml startup --corner ss_cold,ff_hot -j $(JOBS) \
+		--out $(STARTUP)/with_iref > $(STARTUP)_with_iref.log 2>&1; \
+	status=$$?; \
+	signoff sim benches/crossings.toml startup --corner tt --at iref_on=0 -j $(JOBS) \
+		--out $(STARTUP)/without_iref > $(STARTUP)_without_iref.log 2>&1 || status=1; \
+	grep -h '^startup' $(STARTUP)_with_iref.log $(STARTUP)_without_iref.log; \
+	exit $$status
 
 crossings:
 	signoff validate benches/crossings.toml
@@ -141,11 +155,13 @@ crossings:
 		--out $(CROSSINGS)/driver > $(CROSSINGS)/driver.log 2>&1 || status=1; \
 	signoff sim benches/crossings.toml zout --corner $(CROSSING_UNSPLIT) -j $(JOBS) \
 		--out $(CROSSINGS)/zout > $(CROSSINGS)/zout.log 2>&1 || status=1; \
+	signoff sim benches/crossings.toml psrr_ac --corner $(CROSSING_CASES) -j $(JOBS) \
+		--out $(CROSSINGS)/psrr_ac > $(CROSSINGS)/psrr_ac.log 2>&1 || status=1; \
 	signoff sim benches/crossings.toml psrr --corner $(CROSSING_SPLIT) -j $(JOBS) \
 		--out $(CROSSINGS)/psrr > $(CROSSINGS)/psrr.log 2>&1 || status=1; \
 	$(PYTHON) benches/crossings_table.py --output $(CROSSINGS).md \
-		$(CROSSINGS)/driver $(CROSSINGS)/zout $(CROSSINGS)/psrr || status=1; \
-	grep -h '^row ' $(CROSSINGS)/driver.log $(CROSSINGS)/zout.log $(CROSSINGS)/psrr.log | grep -v ' met ' || true; \
+		$(CROSSINGS)/driver $(CROSSINGS)/zout $(CROSSINGS)/psrr_ac $(CROSSINGS)/psrr || status=1; \
+	grep -h '^row ' $(CROSSINGS)/driver.log $(CROSSINGS)/zout.log $(CROSSINGS)/psrr_ac.log $(CROSSINGS)/psrr.log | grep -v ' met ' || true; \
 	exit $$status
 
 # ------------------------------------------------------------------ sign-off

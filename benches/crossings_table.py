@@ -18,7 +18,8 @@ COLUMNS = [
     ("driver", "vy_dip", "vy dip (mV)"),
     ("driver", "vswl_movement", "vswl movement, 19 cells (mV)"),
     ("zout", "zout_unary", "Zout (kohm)"),
-    ("psrr", "psrr_avdd", "avdd rejection (dB)"),
+    ("psrr_ac", "psrr_ac_avdd", "avdd rejection, array and bias (dB)"),
+    ("psrr", "psrr_avdd", "avdd rejection, whole DAC (dB)"),
 ]
 DELAY = re.compile(r"^handoff_ps_one\s*=\s*(\S+)", re.MULTILINE)
 
@@ -68,7 +69,7 @@ def main(argv=None):
     cases = corners(arguments.config)
     figures = gather(arguments.runs)
     lines = [
-        "# Crossing runs, schematic with wire loads",
+        "# Crossing runs, extracted array with wire loads",
         "",
         "Each case is one corner of benches/crossings.toml. A blank cell is a bench not run",
         "at that case, and \"failed\" a run that gave no figure. signoff's verdict on each",
