@@ -6,7 +6,11 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working from the specification and the plan alone. Each finding below has a
 failing case that was worked through by hand, the fix taken into the plan,
 and the test or run that covers it. A second set of cases (S1 onwards) was
-found by reading the plan and the specification later.
+found by reading the plan and the specification later, and while building.
+Findings R11 to R17 came from a review of the first landing, R18 to R22 from
+a review of the revised plan, and F1 to F5 from a review of the supply
+feedforward added to bias_gen (design note 1.12), which changed the
+architecture.
 
 1. Findings
 ===========
@@ -56,54 +60,56 @@ The table lists each finding with its severity and its fix.
      - serious
      - The crossing is stated as a vy dip of at most 50 mV. The driver pulls
        a gate up at once and releases the other after a delay.
-     - Driver bench, section 2: vy dips 19.4 mV (tt) and 16.5 mV (ss_cold).
-       sf and fs are not run yet.
+     - Driver bench, section 2, and the crossing runs (section 3), sf and fs
+       included: the vy dip is at most 18.8 mV in every case.
    * - R5
      - With the switch source on vddl, avdd 1.08 V and vddl 1.32 V put the ON
        switch in triode and Zout near 12 kohm.
      - serious
      - The drivers' output stage runs between avdd and vswl behind a level
        shift.
-     - Crossing runs with the supplies split both ways, not run yet. They
-       belong with the corner work.
+     - Crossing runs with the supplies split both ways at ss -40 C and
+       ff 125 C (section 3): the driver and psrr_ac work in every case.
    * - R6
      - At ss, 1.08 V, 125 C the stack of T0 and T1 needs 0.44 to 0.52 V
        while vy is 0.36 to 0.47 V.
      - serious
      - Corner ss_hot added, unit T0 10/1.4 um.
-     - zout bench margins at every corner. At ss_hot T0 has 12 mV and T1
-       5 mV against 50 mV (design note 1.8), while Zout is 144.8 kohm.
-       Still open.
+     - zout bench margins at every corner (section 2). At ss_hot T0 keeps
+       33 mV and T1 41 mV above the model's VDSAT with the 1.6/0.3 um shared
+       size (design note 1.12). The 50 mV of the plan is not reached, and the
+       rows judge instead (R12).
    * - R7
      - The fast corner's switch bound assumed a VDSAT that cannot occur at
        125 C.
      - moderate
      - VGS window 0.49 to 0.65 V at the unary current, margins of 50 mV.
-     - zout bench prints ``vgs_sw_mv``: 589 mV (tt), 641 mV (ss_cold),
-       605 mV (ss_hot), 535 mV (ff_hot), inside the window. The ON switch
-       keeps 32 mV above the model's VDSAT at ff_hot, short of 50 mV (design
-       note 1.8). Still open.
+     - zout bench prints ``vgs_sw_mv`` and the ON switch's margin at every
+       corner (section 2). With the wider switch the ON switch keeps 19 mV at
+       ff_hot, where the rows hold with margin (R12).
    * - R8
      - An iref resistor from avdd sets the supply rejection, not the IP.
      - moderate
      - Every bench feeds iref from a 39.2 uA Norton source with 10 Mohm
        returned to avss.
-     - psrr bench. The run with the return moved to avdd is not made yet.
+     - psrr bench. A scratch copy of psrr_ac at tt with the return moved to
+       avdd read 56.70 dB (10 Mohm) and 49.17 dB (100 kohm, full scale
+       5.88 mA) against 56.43 dB with the return to avss, at avdd 1.08 V.
+       The vb0 decoupling now filters most of this path.
    * - R9
      - A 20 mV vddl tone moves the switching instant by 15 to 22 ps.
      - moderate
      - Budget of 3 ps per 20 mV at ss_cold, output stage on avdd.
-     - latch_supply bench: -61.5 dBFS (tt), -53.2 dBFS (ss_cold),
-       -55.7 dBFS (ss_hot), -64.0 dBFS (ff_hot) against the -60 dBFS stretch
-       row. The first driver measured 27 ps per 20 mV at ss_cold (design note
-       2.7). Still open.
+     - latch_supply at every corner (README section 2) after the clock path
+       moved to avdd (R14, R21), and the driver bench at ss_cold with vddl at
+       1.06 and 1.10 V: 0.76 ps per 20 mV (design note 2.8).
    * - R10
      - CI time left out the planted faults.
      - moderate
      - Faults aim at short benches; the sfdr run is timed.
-     - The sfdr run takes 13.7 CPU minutes at tt and 14.9 at ss_cold
-       (section 2), over the 12 minute budget. The one planted fault so far
-       aims at the logic bench and takes 13 s.
+     - The CPU minutes of each bench from the clean-clone CI run are in the
+       README. The planted faults aim at the logic bench, the linearity
+       bench without samples (full_scale) and DRC or LVS of the array.
    * - S1
      - A bias error that scales every unit current passes every row, since
        SFDR is in dBc, INL in fitted LSB and the spur in dBFS.
@@ -114,6 +120,160 @@ The table lists each finding with its severity and its fix.
      - Row ``full_scale``: 4.958 mA (tt), 4.857 mA (ss_cold), 4.942 mA
        (ss_hot), 5.167 mA (ff_hot) after the wide-swing reference (design
        note 1.9). The first cut read 4.572 mA at ss_cold.
+   * - R11
+     - The ON gate at avdd makes vy follow the supply at 0.9 V/V, so the
+       stack under the switch carries the tone: 39.4, 36.0, 32.9 and 42.2 dB
+       at tt, ss_cold, ss_hot and ff_hot.
+     - serious
+     - Third attempt (design notes 1.12 and 1.19): the shared size of T1, T2
+       and T3 went to 1.6/0.3 um, the bias decoupling grew, and a supply
+       feedforward in bias_gen injects the inverted tone into vb0 through a
+       MIM, with a degenerated sense device so that the correction grows
+       with temperature as the error does.
+     - Row psrr_avdd at every corner on the extracted array (README section
+       2), the project row psrr_ac_supply_range (ss_cold and ss_hot at 1.08
+       and 1.32 V), psrr_ac's split of the paths per corner (design note
+       1.12) and the crossing runs (section 3).
+   * - R12
+     - The plan's headroom budget needs about 0.72 V of VDSAT against 0.67 V
+       of room at ss_hot.
+     - serious
+     - The margins stay printed and the rows judge. Room at ss_hot came from
+       the wider shared size (R20).
+     - zout margins and Zout at every corner (README section 2, design note
+       1.12): T0 33 mV and T1 41 mV at ss_hot, the ON switch 19 mV at
+       ff_hot, least Zout 182 kohm extracted.
+   * - R13
+     - SFDR reads the code table's own spurs. The circuit's own third
+       harmonic sits under them.
+     - moderate
+     - The sfdr bench prints ``own_spur_dbc``: the record less the ideal
+       table after a fitted gain of either sign and a delay anywhere in the
+       period.
+     - ``tests/test_spectrum.py``: a -70 dBc tone under the table's spurs
+       read within 1 dB at three gains and delays, the larger of two tones
+       in both orders, a garbled record refused. A tt run of the first
+       landing's circuit (schematic) read -64.54 dBc at bin 41, as the
+       review found. The
+       third harmonic stays near -64 dBc (design note 1.20) and is not
+       lowered to -66 dBc; the rails were ruled out.
+   * - R14
+     - The clock tree on vddl sets the latch-supply spur.
+     - moderate
+     - Receiver and tree on avdd.
+     - latch_supply at every corner (README section 2).
+   * - R15
+     - CI time grows past its budget with extraction and the model.
+     - moderate
+     - The extracted array's parallel fingers are merged into one device per
+       group (design note 4.7), which keeps the whole-DAC decks within about
+       30 % of the schematic's time.
+     - CPU minutes of each bench from the clean-clone CI run, README.
+   * - R16
+     - Start-up and a missing reference are not shown.
+     - moderate
+     - A start-up testbench ramps every supply from zero over 1 us, then
+       iref, releases reset and starts the clock at 4.2 us.
+     - ``make startup``, section 4.
+   * - R17
+     - The linearity bench's DC sweep can land on a non-physical solution.
+     - serious
+     - Each state is its own operating point from state 0's bias (design
+       note 4.9). The bench fails, naming the state and node, on any node
+       0.1 V outside the supplies or a current sum 0.1 % off.
+     - ``make linearity300``: no sample of 300 refused, worst INL 0.287,
+       DNL 0.214 and prediction error 0.00077 LSB (schematic array, before
+       the third attempt). ``tests/test_linearity.py`` refuses a jumped
+       state and a broken current sum.
+   * - R18
+     - The PSRR budget gave the stack the whole 40 dB.
+     - serious
+     - Budget split: Z_stack at least 1.8 Mohm per unit, bias paths at most
+       -50 dB.
+     - psrr_ac's split (design note 1.12). Z_stack reads 2.08, 1.54, 1.26
+       and 2.38 Mohm at tt, ss_cold, ss_hot and ff_hot, short at the slow
+       corners, and the row is met only with the feedforward's correction.
+   * - R19
+     - CI passes 200 CPU-minutes before extraction adds to it.
+     - serious
+     - Faults aim at short benches. Sparse and KLU were timed (design note
+       4.6), the merged extraction keeps the decks short (note 4.7), and the
+       decks save only the trace and supplies.
+     - CPU minutes from the clean-clone CI run, README.
+   * - R20
+     - Room taken from T0 at fixed area costs PSRR.
+     - moderate
+     - T0 stays 14/2.0 um. Room came from the shared size of T1, T2 and T3.
+     - A 20/2.0 um T0 read 1.4 to 1.7 dB less rejection (design note 1.16).
+   * - R21
+     - A clock received on vddl still carries the latch supply into every
+       edge.
+     - moderate
+     - The receiver is an avdd inverter, whose threshold does not depend on
+       vddl.
+     - Driver bench at ss_cold, vddl 1.06 and 1.10 V: 0.76 ps per 20 mV
+       (design note 2.8). latch_supply at every corner.
+   * - R22
+     - R17's check could read only the nodes that it holds.
+     - moderate
+     - Every node of every state is checked, model-internal nodes included,
+       and the sum of the two output currents.
+     - ``tests/test_linearity.py``: a jumped state and a broken current sum
+       are refused.
+   * - F1
+     - At ss MOS with bcs passives, 1.08 V and 125 C the first feedforward
+       read 39.61 dB (psrr_ac) and 39.52 dB (whole DAC), and 22 of 30
+       mismatch samples fell below 40 dB.
+     - serious
+     - The correction now grows with temperature and at bcs (design note
+       1.19).
+     - Crossing runs, case ss_hot_passives_bcs (section 3): psrr_ac and the
+       whole-DAC psrr. The 56-crossing grid and the mismatch runs of note
+       1.19 are scratch runs, since signoff does not move passives alone.
+   * - F2
+     - At ss_cold with avdd 1.32 V the first feedforward over-corrected:
+       40.93 dB nominal and 39.37 dB in the worst of 30 samples, below the
+       42.4 dB of no feedforward.
+     - serious
+     - As F1, and the pair grew against mismatch.
+     - Project row psrr_ac_supply_range in CI, and ``signoff sim ...
+       psrr_ac --corner ss_cold --at vdd=1.32 --samples 30``: 55.75 to
+       57.78 dB (design note 1.19).
+   * - F3
+     - The correction acts near 10 MHz only and lowers the rejection above
+       about 35 MHz below that of no feedforward.
+     - moderate
+     - Not mended. The cell error leads with frequency while the stage lags
+       (design note 1.19). No row is at another frequency.
+     - psrr_ac prints ``least_rejection_db`` over 1 to 100 MHz (33.4 dB at
+       tt, design note 1.19).
+   * - F4
+     - The first feedforward was tuned on the schematic, but the row is
+       judged on the extracted array.
+     - minor
+     - Tuned and quoted on the extracted array.
+     - psrr_ac and psrr at the four corners, extracted.
+   * - F5
+     - The stage's comments claimed more than the circuit did.
+     - minor
+     - Comments rewritten with the second stage. The stage's loop through
+       vb0 and the PMOS mirror has a gain of at most 0.011 (note 1.19).
+     - None needed.
+   * - S2
+     - The kit's model gives one finger wider than 10 um 13 to 22 % more
+       current than narrower fingers, so the drawn array gave 20 % less full
+       scale than the schematic.
+     - serious
+     - Every device wider than 10 um carries ng (design notes 1.17 and 5.2).
+     - Row full_scale on the extracted array, and cs_array's LVS.
+   * - S3
+     - The zout bench read device internals by instance path, which the
+       extracted netlist renumbers.
+     - moderate
+     - Headroom read from unit replicas at cell 4's node voltages (design
+       note 4.8).
+     - ``tests/test_netlists.py`` holds the replicas to the array's unit
+       sizes. zout runs in both configurations.
 
 2. Review runs
 ==============
