@@ -278,52 +278,272 @@ The table lists each finding with its severity and its fix.
 2. Review runs
 ==============
 
-The driver bench was run once at each of two corners on the schematic, with
-``signoff sim signoff/yarstep.toml driver --corner CORNER``. It steps
-0x0F to 0xF0 (all 19 cells switch) and 0x70 to 0x80 (one cell switches), and
-unary cell 8 is the reference cell. The table gives its figures.
+The driver bench was run at the four corners on the extracted array with
+``signoff sim signoff/yarstep.toml driver --corner tt,ss_cold,ss_hot,ff_hot``.
+It steps 0x0F to 0xF0 (all 19 cells switch) and 0x70 to 0x80 (one cell
+switches), and unary cell 8 is the reference cell. The table gives its
+figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 12 12 30
+   :widths: 40 12 12 12 12 12
 
    * - Figure
      - tt
      - ss_cold
+     - ss_hot
+     - ff_hot
      - Budget
    * - vswl peak movement, 19 cells (mV)
-     - 18.8
-     - 19.4
+     - 17.38
+     - 18.16
+     - 18.25
+     - 16.33
      - at most 20
    * - vswl peak movement, 1 cell (mV)
-     - 1.10
-     - 1.10
+     - 1.00
+     - 1.06
+     - 0.93
+     - 0.86
      -
-   * - clock fall to crossing, 19 cells (ps)
-     - 571.5
-     - 902.0
+   * - clock to crossing, 19 cells (ps)
+     - 612.48
+     - 966.23
+     - 892.77
+     - 417.65
      -
-   * - clock fall to crossing, 1 cell (ps)
-     - 572.4
-     - 903.4
+   * - clock to crossing, 1 cell (ps)
+     - 612.54
+     - 967.11
+     - 891.06
+     - 417.29
      -
    * - hand-off difference (ps)
-     - -0.86
-     - -1.38
+     - -0.06
+     - -0.88
+     - 1.71
+     - 0.36
      - at most 5 in magnitude
    * - cell-to-cell skew (ps)
-     - 1.24
-     - 1.26
+     - 0.91
+     - 4.71
+     - 5.60
+     - 2.87
      - at most 5
    * - vy dip during a transition (mV)
-     - 19.4
-     - 16.5
+     - 16.34
+     - 15.64
+     - 11.52
+     - 15.18
      - at most 50
-   * - least T0 drain during a transition (V)
-     - 0.231
-     - 0.213
-     -
 
-The sfdr bench was timed with ``signoff sim`` on one core each: 13.7 minutes
-at tt and 14.9 minutes at ss_cold, at reltol 1e-3. At reltol 1e-4 the tt run
-took 26.3 minutes and read 62.18 dBc against 62.14 dBc.
+The skew at ss_hot is that of the four binary cells against the unary ones
+(design note 2.10). The same bench at ss_cold with vddl at 1.06 and 1.10 V
+read 970.28 and 971.79 ps from the clock pin to the reference cell's
+crossing with the tree on avdd, before the third supply-rejection attempt
+(design note 2.8).
+
+The matrix solvers were timed on the first 60 ns of the sfdr deck at tt:
+Sparse 38.2 s and KLU 41.3 s on the schematic, and 49.4 s with the merged
+extracted array against 126.4 s with every finger (design notes 4.6, 4.7).
+
+3. Crossing runs
+================
+
+``make crossings`` runs the short benches at the crossings that the
+specification's ranges allow, from ``benches/crossings.toml`` (outside CI),
+on the extracted array, and writes ``build/crossings.md``. The table below
+is that file's content from the run of this revision. The project's rows
+there hold psrr_ac and psrr at 40 dB, Zout at 40 kohm and the driver to the
+budgets of section 2. Every row holds in every case except the skew, which
+reads 8.15 ps at ss MOS with bcs passives at -40 C and 12.72 ps at 125 C,
+again between the binary and the unary cells (design note 2.10). SFDR is
+not run at the crossings. At ff MOS, 125 C and avdd 1.08 V the ON switch
+sits 3 mV inside triode at its vdss (zout margins) and Zout still reads
+141 kohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 9 9 7 7 8 8 8 8
+
+   * - Case
+     - Conditions
+     - Clock to crossing, 1 cell (ps)
+     - Hand-off difference (ps)
+     - Skew (ps)
+     - vy dip (mV)
+     - vswl, 19 cells (mV)
+     - Zout (kohm)
+     - psrr_ac (dB)
+     - psrr (dB)
+   * - ss_cold
+     - ss, -40 C, avdd 1.08 V, vddl 1.08 V, passives wcs
+     - 967.1
+     - -0.877
+     - 4.711
+     - 15.64
+     - 18.16
+     - 761.5
+     - 52.41
+     -  
+   * - ff_hot_low
+     - ff, 125 C, avdd 1.08 V, vddl 1.08 V, passives bcs
+     - 553.8
+     - 1.414
+     - 4.624
+     - 11.33
+     - 15.64
+     - 141.2
+     - 55.98
+     -  
+   * - sf
+     - sf, 27 C, avdd 1.20 V, vddl 1.20 V, passives typ
+     - 600.5
+     - -0.172
+     - 0.451
+     - 15.93
+     - 17.79
+     - 552.2
+     - 53.29
+     -  
+   * - fs
+     - fs, 27 C, avdd 1.20 V, vddl 1.20 V, passives typ
+     - 624.6
+     - 0.194
+     - 1.386
+     - 16.46
+     - 16.93
+     - 425.5
+     - 52.68
+     -  
+   * - ss_cold_split_up
+     - ss, -40 C, avdd 1.08 V, vddl 1.32 V, passives wcs
+     - 974.4
+     - -0.977
+     - 4.529
+     - 15.62
+     - 18.16
+     -  
+     - 52.41
+     - 51.78
+   * - ss_cold_split_down
+     - ss, -40 C, avdd 1.32 V, vddl 1.08 V, passives wcs
+     - 655.3
+     - -0.656
+     - 1.194
+     - 17.96
+     - 19.23
+     -  
+     - 57.34
+     - 55.99
+   * - ff_hot_split_up
+     - ff, 125 C, avdd 1.08 V, vddl 1.32 V, passives bcs
+     - 557.4
+     - 1.452
+     - 4.724
+     - 11.34
+     - 15.64
+     -  
+     - 55.98
+     - 55.53
+   * - ff_hot_split_down
+     - ff, 125 C, avdd 1.32 V, vddl 1.08 V, passives bcs
+     - 418.0
+     - 0.181
+     - 2.592
+     - 15.08
+     - 16.31
+     -  
+     - 49.17
+     - 49.51
+   * - ss_cold_passives_bcs
+     - ss, -40 C, avdd 1.08 V, vddl 1.08 V, passives bcs
+     - 896.9
+     - 1.352
+     - 8.146
+     - 17.89
+     - 17.96
+     - 790.1
+     - 61.22
+     -  
+   * - ff_hot_passives_wcs
+     - ff, 125 C, avdd 1.32 V, vddl 1.32 V, passives wcs
+     - 463.6
+     - 0.49
+     - 2.201
+     - 13.78
+     - 16.69
+     - 182.6
+     - 49.1
+     -  
+   * - ss_hot_passives_bcs
+     - ss, 125 C, avdd 1.08 V, vddl 1.08 V, passives bcs
+     - 880.2
+     - 3.419
+     - 12.72
+     - 13.25
+     - 18.03
+     -  
+     - 44.84
+     - 44.57
+
+4. Start-up
+===========
+
+``make startup`` ramps every supply from zero over 1 us, starts iref at
+1 us, releases reset at 1.1 us and starts the clock at 4.2 us, then applies
+codes 0, 255, 128 and 0 for 200 ns each (``benches/startup.spice``, whole
+DAC, extracted array). The table gives the bias nodes as they settle and
+the differential output current at the end of each code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - tt, no iref
+   * - vb0 at 2 / 3 / 4 us (V)
+     - 0.462 / 0.396 / 0.393
+     - 0.298 / 0.265 / 0.254
+     - 0.004 / 0.005 / 0.005
+   * - vb0 at the end (V)
+     - 0.3927
+     - 0.2530
+     - 0.0051
+   * - vb1 at 2 / 3 / 4 us (V)
+     - 0.528 / 0.805 / 0.822
+     - 0.358 / 0.640 / 0.667
+     - 0.019 / 0.019 / 0.020
+   * - vb1 at the end (V)
+     - 0.8262
+     - 0.6691
+     - 0.0212
+   * - vswl at 2 / 3 / 4 us (V)
+     - 0.199 / 0.267 / 0.277
+     - 0.586 / 0.599 / 0.619
+     - 0.931 / 0.926 / 0.921
+   * - vswl at the end (V)
+     - 0.2773
+     - 0.6209
+     - 0.9473
+   * - output before the clock (mA)
+     - -4.8720
+     - -5.1376
+     - -1.1e-04
+   * - code 0, 255, 128, 0 (mA)
+     - -4.8704 / 4.8695 / 0.0191 / -4.8683
+     - -5.1280 / 5.1224 / 0.0201 / -5.1168
+     - -1.1e-04 / 1.0e-04 / -1.0e-06 / -1.1e-04
+
+The bias takes a few microseconds because 39.2 uA of iref charges about
+130 pF on vb0 and the vb1 source charges about 61 pF. By 4 us every bias
+node is within 4 mV of its value at 5 us, and the full scale at code 0
+moves by 0.04 % (ss_cold) and 0.2 % (ff_hot) from 4.4 to 5.0 us, where vb1
+is still settling at ff_hot. Before the clock the latches held the
+all-to-outn state in both runs, which nothing in the circuit forces. With
+the clock running the outputs follow the codes from the first code at
+either corner. With iref absent the outputs carry about 0.1 uA, and vswl
+rises toward avdd with its sink off. The bias has no self-biased loop, so
+no second operating state.
