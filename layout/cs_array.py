@@ -62,10 +62,10 @@ LAYERS = {
     "via4":    (66, 0),
     "metal5":  (67, 0),
 }
-METAL_NUMBER = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50, "metal5": 67}
 VIA_BETWEEN = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2",
                ("metal3", "metal4"): "via3", ("metal4", "metal5"): "via4"}
 METAL_ORDER = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+METAL_NUMBER = {metal: LAYERS[metal][0] for metal in METAL_ORDER}
 
 
 def dbu(value):

@@ -28,12 +28,25 @@ The blocks are hand-written SPICE subcircuits, one a file, in `spice/`.
 
 | Block | File | Contents |
 |---|---|---|
-| cs_array | `spice/cs_array.spice` | 15 unary and 4 binary cells, each T0, T1, T2 and T3, every cell its own instances |
-| bias_gen | `spice/bias_gen.spice` | reference diode of two unit T0s, vb1 from a cascode replica, vswl from an NMOS follower over a 235 uA sink with about 38 pF of MOS decoupling |
-| sw_driver | `spice/sw_driver.spice` | falling-edge master-slave latch on vddl, level shift, timed-release output stage between avdd and vswl |
-| clk_tree | `spice/clk_tree.spice` | receiver and a balanced two-level tree of inverters to the 19 latches |
+| cs_array | `spice/cs_array.spice`, `layout/cs_array.py` | 15 unary and 4 binary cells, each T0, T1, T2 and T3, every cell its own instances; drawn as a common-centroid matrix |
+| bias_gen | `spice/bias_gen.spice` | wide-swing reference of two unit T0s, vb1 from a cascode replica, a supply feedforward into vb0, vswl from an NMOS follower over a 338 uA sink, and MOS decoupling |
+| sw_driver | `spice/sw_driver.spice` | falling-edge master latch on vddl, slave on avdd, timed-release output stage between avdd and vswl |
+| clk_tree | `spice/clk_tree.spice` | avdd receiver and a balanced two-level tree of inverters to the 19 latches, all on avdd |
 | decoder | `rtl/decoder.sv`, `spice/decoder.spice` | input and output registers, 4-to-15 thermometer, test-mode select, run in ngspice through d_cosim and Verilator |
-| top level | `spice/dac_top.spice` | the blocks joined with estimated wire loads (`cparasitic`) |
+| top level | `spice/dac_top.spice` | the blocks joined with estimated wire loads (`cparasitic`) outside the drawn array |
+
+The array alone is drawn. `layout/cs_array.py` places the kit's PCells with
+klayout.db: a 16 x 16 matrix of unit T0s (240 unary, 15 binary, one spare
+tied off) in a ring of dummies, each unary cell in four point-symmetric
+groups about the centre and the binary units at the centre, with T1, T2 and
+T3 of each cell in a band above and outp and outn as mirrored buses of equal
+length. The array measures 138.96 x 187.90 um (26110 um2, printed by
+`make layout`). Magic extracts it for capacitance, and
+`layout/merge_fingers.py` writes each group of parallel fingers as one
+device, which signoff matches against the schematic. Every whole-DAC row
+runs on that extracted array.
+
+![cs_array layout](doc/cs_array_layout.png)
 
 ## 2. Results
 
@@ -78,12 +91,15 @@ by `benches/sfdr_post.py --plot` from the trace of that run.
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and is not part of this repository. Its last line is its verdict, and
-only `SIGNOFF PASS` is signed off. ngspice 45, Verilator, Icarus Verilog and
-the IHP SG13G2 PDK under `$PDK_ROOT` must also be present.
+only `SIGNOFF PASS` is signed off. ngspice 45, Verilator, Icarus Verilog,
+Magic, netgen, KLayout's Python module (`$PYTHON_EXE`, by default
+`/opt/eda/bin/python3`) and the IHP SG13G2 PDK under `$PDK_ROOT` must also
+be present.
 
-On a fresh machine two commands do all the set-up. The first runs the main
-job, the SFDR bench at typical, and writes its spectrum to
-`build/sfdr_spectrum.png`. The second passes the tests.
+On a fresh machine two commands do all the set-up. The first builds the
+decoder, draws and extracts the array, runs the main job, the SFDR bench at
+typical, and writes its spectrum to `build/sfdr_spectrum.png`. The second
+passes the tests.
 
 ```
 make sfdr
@@ -92,18 +108,29 @@ make test
 
 Each bench can be run alone at one corner, for example
 `signoff sim signoff/yarstep.toml zout --corner ss_hot`. The whole sign-off
-is `signoff run signoff/yarstep.toml`, and `.ci/run` does everything that CI
-does. Figures not yet met, and parts not yet built, are listed in
-`signoff/pending`.
+is `signoff run signoff/yarstep.toml` and `signoff run signoff/cs_array.toml`,
+and `.ci/run` does everything that CI does. Figures not yet met, and parts
+not yet built, are listed in `signoff/pending`.
+
+The longer runs are make targets outside CI, each recorded in
+`doc/design_review.rst`.
+
+| Target | Runs |
+|---|---|
+| `make crossings` | driver, zout, psrr_ac and psrr at the crossings of the specification's ranges, into `build/crossings.md` |
+| `make startup` | power-up from zero at ss_cold and ff_hot, and once without iref |
+| `make linearity300` | the linearity bench over 300 mismatch samples at tt, into `build/linearity300.md` |
+| `make layout-png` | the picture of the array in `doc/cs_array_layout.png` |
 
 ## 4. Files
 
 | Folder | Contents |
 |---|---|
 | `spice/` | block subcircuits and the top level |
+| `layout/` | the array's layout script and the finger merge of its extracted netlist |
 | `rtl/` | decoder, its d_cosim wrapper, its self-checking bench and reset test |
-| `benches/` | ngspice decks and their post-processing scripts |
+| `benches/` | ngspice decks, their post-processing scripts and the crossing configuration |
 | `yarstep/` | spectrum, code table, linearity and tone arithmetic |
-| `tests/` | pytest tests; `tests/cases/` holds inputs written for them |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review record and design notes |
+| `tests/` | pytest tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review record, design notes and plots |
