@@ -50,36 +50,73 @@ runs on that extracted array.
 
 ## 2. Results
 
-Every figure below comes from the schematic, with estimated wire loads, and
-was made by `signoff run signoff/yarstep.toml` inside `.ci/run` on a clean
-clone of commit deaf9fd. No layout is drawn yet, so no figure is extracted,
-and the model is not built yet. The table gives the rows of the specification
-at each corner (tt; ss_cold is ss, 1.08 V, -40 C; ss_hot is ss, 1.08 V,
-125 C; ff_hot is ff, 1.32 V, 125 C).
+Every figure below was made by `signoff run` on both configurations inside
+`.ci/run`, on a clean clone of commit @COMMIT@ with an empty HOME. The array
+in these runs is the drawn one, extracted for capacitance, and the other
+blocks are schematics with estimated wire loads. signoff labels such a row
+"on the schematic" because some of its blocks are. The model is not built
+yet. The table gives the rows of the specification at each corner (tt;
+ss_cold is ss, 1.08 V, -40 C; ss_hot is ss, 1.08 V, 125 C; ff_hot is ff,
+1.32 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| SFDR, 45.3 MHz, 200 MS/s (dBc) | at least 50 | 61.95 | 60.81 | 61.06 | 62.44 | met, schematic |
-| SFDR stretch (dBc) | at least 56 | 61.95 | 60.81 | 61.06 | 62.44 | met, schematic |
-| Power, full-scale sine, load included (mW) | at most 14 | 6.62 | | | | met, schematic |
-| Unary cell output impedance at 100 MHz (kohm) | at least 40 | 207.4 | 242.2 | 144.8 | 123.5 | met, schematic |
-| avdd tone rejection, 10 MHz (dB) | at least 40 | 39.36 | 36.01 | 32.88 | 42.20 | open, schematic |
-| Latch supply spur, stretch (dBFS) | at most -60 | -61.52 | -53.21 | -55.72 | -64.06 | missed (stretch), schematic |
-| Output swing per side, codes 0 to 255 (mA) | 4.75 to 5.25 | 4.958 | 4.857 | 4.942 | 5.167 | met, schematic (project row) |
+| SFDR, 45.3 MHz, 200 MS/s (dBc) | at least 50 | 61.82 | 60.68 | 61.46 | 62.45 | met, extracted array |
+| SFDR stretch (dBc) | at least 56 | 61.82 | 60.68 | 61.46 | 62.45 | met, extracted array |
+| Power, full-scale sine, load included (mW) | at most 14 | 6.89 | | | | met, extracted array |
+| Unary cell output impedance at 100 MHz (kohm) | at least 40 | 486.6 | 761.5 | 292.2 | 182.1 | met, extracted array, both configurations |
+| avdd tone rejection, 10 MHz (dB) | at least 40 | 53.43 | 51.78 | 48.30 | 48.26 | met, extracted array |
+| Latch supply spur, stretch (dBFS) | at most -60 | -64.33 | -64.78 | -64.31 | -64.13 | met, extracted array |
+| Output swing per side, codes 0 to 255 (mA) | 4.75 to 5.25 | 4.952 | 4.867 | 4.946 | 5.114 | met, extracted array (project row) |
 
 The linearity rows are judged at tt over 30 fixed-seed mismatch samples.
 
 | Row | Limit | Worst of 30 | Status |
 |---|---|---|---|
-| \|INL\|, untrimmed (LSB) | at most 0.75 | 0.280 | met, schematic |
-| \|DNL\|, untrimmed (LSB) | at most 0.5 | 0.138 | met, schematic |
-| INL predicted from test-mode currents against the sweep (LSB) | at most 0.1 | 0.0008 | met, schematic |
+| \|INL\|, untrimmed (LSB) | at most 0.75 | 0.214 | met, extracted array |
+| \|DNL\|, untrimmed (LSB) | at most 0.5 | 0.192 | met, extracted array |
+| INL predicted from test-mode currents against the sweep (LSB) | at most 0.1 | 0.0007 | met, extracted array |
 
-The decoder's self-checking bench finds 0 failures in 4552 checks, and the
-Icarus reset test finds 0 unknown outputs. The rows still open, and the parts
-not built yet (the layout of the array, the model, the OpenROAD flow, the
-tester procedure, the datasheet and three of the planted faults), are listed
-in `signoff/pending`. The whole `.ci/run` took 21.3 minutes on eight cores.
+The project's row psrr_ac_supply_range holds the array and bias at 40 dB at
+ss_cold and ss_hot with avdd at 1.08 and 1.32 V. It reads 52.41 and
+57.34 dB at ss_cold and 48.55 and 49.30 dB at ss_hot. The drawn array's own
+configuration, `signoff/cs_array.toml`, passes DRC and LVS and ends
+SIGNOFF PASS. The decoder's self-checking bench finds 0 failures, and the
+Icarus reset test finds 0 unknown outputs. The three planted faults (a
+thermometer off by one, the reference cascode drawn at unit width, a missing
+via under the switch gates) are each caught.
+
+The same runs print the figures below, which are not rows. The circuit's own
+largest spur is the record less the ideal code table after a fitted gain
+and delay. It is the third harmonic at every corner (design note 1.20).
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| circuit's own largest spur, bin 41 (dBc) | -64.19 | -62.88 | -63.87 | -65.22 |
+| T0 above its VDSAT, full scale (mV) | 88.5 | 101.9 | 33.4 | 48.7 |
+| T1 above its VDSAT (mV) | 213.2 | 77.1 | 40.9 | 344.9 |
+| ON switch above its VDSAT (mV) | 127.5 | 211.2 | 94.8 | 19.0 |
+
+The rows still open, and the parts not built yet (the model, the OpenROAD
+flow, the tester procedure, the datasheet and the planted fault that moves a
+model figure), are listed in `signoff/pending`. The crossing runs, the
+start-up runs, the 300-sample linearity run and the supply feedforward's
+review are recorded in `doc/design_review.rst`, and each design failure in
+`doc/design_notes.rst`.
+
+The whole `.ci/run` took @WALL@ minutes on eight cores and @CPU@ CPU minutes.
+The table gives the time of each bench's runs, summed over its corners and
+samples, from the run folders of the same CI run.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| sfdr | 4 | 27.2 |
+| latch_supply | 4 | 24.6 |
+| psrr | 4 | 9.3 |
+| linearity | 34 | 4.8 |
+| zout, both configurations | 8 | 0.6 |
+| psrr_ac | 4 | 0.1 |
+| logic | 1 | 0.1 |
 
 The spectrum of the tt run is shown below. Its largest spurs are those of the
 8-bit code table itself, whose ideal SFDR is 62.60 dBc. The plot was written
