@@ -117,7 +117,7 @@ linearity300:
 	mkdir -p $(BUILD)
 	status=0; signoff sim signoff/yarstep.toml linearity --corner tt --samples 300 -j $(JOBS) \
 		--out $(LINEARITY_RUN) > $(LINEARITY_RUN).log 2>&1 || status=$$?; \
-	{ echo "# Linearity, 300 mismatch samples at tt, schematic"; echo; \
+	{ echo "# Linearity, 300 mismatch samples at tt, extracted array"; echo; \
 	  cat $(LINEARITY_RUN)/spec/table.md 2>/dev/null || echo "no table: the run did not finish"; echo; \
 	  echo "## Failed samples"; echo; \
 	  grep -H '^linearity:' $(LINEARITY_RUN)/spec/linearity/*/command.log 2>/dev/null \

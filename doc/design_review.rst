@@ -181,9 +181,9 @@ The table lists each finding with its severity and its fix.
      - Each state is its own operating point from state 0's bias (design
        note 4.9). The bench fails, naming the state and node, on any node
        0.1 V outside the supplies or a current sum 0.1 % off.
-     - ``make linearity300``: no sample of 300 refused, worst INL 0.287,
-       DNL 0.214 and prediction error 0.00077 LSB (schematic array, before
-       the third attempt). ``tests/test_linearity.py`` refuses a jumped
+     - ``make linearity300`` on the extracted array: no sample of 300
+       refused, worst INL 0.295, DNL 0.223 and prediction error 0.0007 LSB
+       (README section 2). ``tests/test_linearity.py`` refuses a jumped
        state and a broken current sum.
    * - R18
      - The PSRR budget gave the stack the whole 40 dB.

@@ -51,7 +51,7 @@ runs on that extracted array.
 ## 2. Results
 
 Every figure below was made by `signoff run` on both configurations inside
-`.ci/run`, on a clean clone of commit @COMMIT@ with an empty HOME. The array
+`.ci/run`, on a clean clone of commit 665235f with an empty HOME. The array
 in these runs is the drawn one, extracted for capacitance, and the other
 blocks are schematics with estimated wire loads. signoff labels such a row
 "on the schematic" because some of its blocks are. The model is not built
@@ -97,6 +97,12 @@ and delay. It is the third harmonic at every corner (design note 1.20).
 | T1 above its VDSAT (mV) | 213.2 | 77.1 | 40.9 | 344.9 |
 | ON switch above its VDSAT (mV) | 127.5 | 211.2 | 94.8 | 19.0 |
 
+`make linearity300` ran the linearity bench over 300 mismatch samples at
+tt on the same commit, extracted array, in 45 CPU minutes. No sample was
+refused by the bench's checks, and the worst figures were 0.295 LSB of INL
+(sample 112), 0.223 LSB of DNL (sample 96) and 0.0007 LSB of prediction
+error (sample 53).
+
 The rows still open, and the parts not built yet (the model, the OpenROAD
 flow, the tester procedure, the datasheet and the planted fault that moves a
 model figure), are listed in `signoff/pending`. The crossing runs, the
@@ -104,19 +110,19 @@ start-up runs, the 300-sample linearity run and the supply feedforward's
 review are recorded in `doc/design_review.rst`, and each design failure in
 `doc/design_notes.rst`.
 
-The whole `.ci/run` took @WALL@ minutes on eight cores and @CPU@ CPU minutes.
+The whole `.ci/run` took 11.1 minutes on eight cores and 69 CPU minutes.
 The table gives the time of each bench's runs, summed over its corners and
 samples, from the run folders of the same CI run.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| sfdr | 4 | 27.2 |
-| latch_supply | 4 | 24.6 |
+| sfdr | 4 | 26.6 |
+| latch_supply | 4 | 26.1 |
 | psrr | 4 | 9.3 |
-| linearity | 34 | 4.8 |
-| zout, both configurations | 8 | 0.6 |
+| linearity | 34 | 4.5 |
+| zout, both configurations | 8 | 0.5 |
 | psrr_ac | 4 | 0.1 |
-| logic | 1 | 0.1 |
+| logic | 1 | 0.2 |
 
 The spectrum of the tt run is shown below. Its largest spurs are those of the
 8-bit code table itself, whose ideal SFDR is 62.60 dBc. The plot was written
