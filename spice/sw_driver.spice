@@ -74,15 +74,16 @@ Xpgnb   gnb  gn   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
 * Its current is set by the falling gate itself and not by vswl, so the
 * crossing does not move when vswl lifts with activity. The NMOS pulls the
 * last part of the way to vswl, below the PMOS threshold.
-* Pull-up 6 um: raises the switch gate (19.2/0.3 um) and holds it at avdd
+* Pull-up 6 um: raises the switch gate (25.6/0.3 um) and holds it at avdd
 * while the other gate falls. Do not widen it or delay the release to even
-* out binary and unary crossings (9.5 ps apart with ss MOS and bcs passives).
+* out binary and unary crossings (up to 12.7 ps apart with ss MOS and bcs
+* passives, crossing runs).
 * At 10 um the hand-off with 19 cells switching moved to -2.9 ps at ss_cold,
 * and SFDR fell by about 3 dB through the third harmonic (latch_supply).
 * PMOS pull-down 2 um: a wider one dips vy further through the switch's
 * gate-source coupling. NMOS pull-down L = 0.3 um for its lower threshold
-* (0.45 V at ss_cold): about 0.27 V of overdrive at ss_cold with vswl at its
-* loaded peak of 0.358 V (driver testbench with wire loads, schematic).
+* (0.45 V at ss_cold): about 0.33 V of overdrive at ss_cold with vswl at its
+* loaded peak of 0.296 V (driver testbench, extracted array).
 Xpupp   swp  gp   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
 Xpdpp   swp  gpb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xnpdp   swp  gp   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
