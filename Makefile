@@ -15,7 +15,8 @@ DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
 CLOCKS   ?= 200
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr padcap linearity300 crossings startup signoff clean
+.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr sfdr-png padcap linearity300 crossings startup \
+	linearity-plot zout-plot test-mode signoff clean
 
 all: build
 
@@ -86,13 +87,21 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------ main job
-# The SFDR bench at typical, then its spectrum as a PNG.
+# The SFDR bench at typical, then its spectrum as a PNG. sfdr-png redraws
+# the spectrum from the last run without simulating again.
+COMMIT   := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 SFDR_RUN := $(BUILD)/signoff/yarstep.sim.sfdr/spec/sfdr/tt
+SFDR_PNG := doc/sfdr_spectrum_tt.png
 
 sfdr: build
 	signoff sim signoff/yarstep.toml sfdr --corner tt
-	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) benches/sfdr_post.py --plot $(BUILD)/sfdr_spectrum.png
-	@echo "spectrum: $(BUILD)/sfdr_spectrum.png"
+	$(MAKE) sfdr-png
+
+sfdr-png:
+	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) benches/sfdr_post.py --plot $(SFDR_PNG) \
+		--label "sfdr bench, tt, extracted array, commit $(COMMIT)"
+	cp $(SFDR_PNG) $(BUILD)/sfdr_spectrum.png
+	@echo "spectrum: $(SFDR_PNG)"
 
 # ------------------------------------------------------------------ pad capacitance
 # One-off measurement at tt; the benches carry its figure.
@@ -163,6 +172,32 @@ crossings:
 		$(CROSSINGS)/driver $(CROSSINGS)/zout $(CROSSINGS)/psrr_ac $(CROSSINGS)/psrr || status=1; \
 	grep -h '^row ' $(CROSSINGS)/driver.log $(CROSSINGS)/zout.log $(CROSSINGS)/psrr_ac.log $(CROSSINGS)/psrr.log | grep -v ' met ' || true; \
 	exit $$status
+
+# ------------------------------------------------------------------ datasheet plots
+# Each plot names its bench, corner and commit. linearity-plot also writes
+# the test-mode states of its worst sample as the tester's example log.
+LINEARITY30 := $(BUILD)/linearity30
+ZOUT_SWEEP  := $(BUILD)/zout_sweep
+TEST_MODE   := $(BUILD)/test_mode
+
+linearity-plot:
+	signoff sim signoff/yarstep.toml linearity --corner tt --samples 30 -j $(JOBS) \
+		--out $(LINEARITY30) > $(LINEARITY30).log 2>&1 || { tail -20 $(LINEARITY30).log; exit 1; }
+	$(PYTHON) benches/linearity_record.py $(LINEARITY30) --png doc/linearity_tt.png \
+		--log tests/cases/tester_tt_worst_inl.csv --label "tt, extracted array, commit $(COMMIT)"
+
+zout-plot:
+	signoff sim signoff/yarstep.toml zout_sweep --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
+		--out $(ZOUT_SWEEP) > $(ZOUT_SWEEP).log 2>&1 || { tail -20 $(ZOUT_SWEEP).log; exit 1; }
+	grep '^zout_sweep' $(ZOUT_SWEEP).log
+	$(PYTHON) benches/zout_sweep.py --plot $(ZOUT_SWEEP) doc/zout_unary.png \
+		--label "extracted array, commit $(COMMIT)"
+
+# The whole DAC in test mode at tt: the reading of each state and its settling
+test-mode:
+	signoff sim benches/crossings.toml test_mode --corner tt -j 1 \
+		--out $(TEST_MODE) > $(TEST_MODE).log 2>&1 || { tail -20 $(TEST_MODE).log; exit 1; }
+	grep '^test_mode' $(TEST_MODE).log
 
 # ------------------------------------------------------------------ sign-off
 signoff: build

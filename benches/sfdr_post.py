@@ -18,6 +18,7 @@ def main(argv=None):
     parser.add_argument("--trace", default="sfdr_trace.txt")
     parser.add_argument("--tone-bin", type=int, help="bin of a supply tone; prints its worst spur")
     parser.add_argument("--plot", type=Path, help="write the spectrum to this PNG")
+    parser.add_argument("--label", default="", help="words that name the run, for the plot's title")
     arguments = parser.parse_args(argv)
 
     # Full scale is the nominal differential peak, 5 mA into 50 ohm.
@@ -43,7 +44,8 @@ def main(argv=None):
         print(f"spur_dbfs = {max(result.levels_dbfs[b] for b in bins):.3f}")
 
     if arguments.plot:
-        spectrum.plot_spectrum(result, arguments.plot, title="Yarstep, 45.3 MHz full-scale sine")
+        title = ", ".join(filter(None, ["Yarstep, 45.3 MHz full-scale sine", arguments.label]))
+        spectrum.plot_spectrum(result, arguments.plot, title=title)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,71 @@
+Yarstep test mode: one cell at a time to outp, whole DAC
+* ==============================================================================
+* test_mode.spice  Test-mode states and their settling, whole DAC
+* ==============================================================================
+* test_sel steps 31, 4, 0, 31 with test_en high throughout: all cells to outn,
+* unary cell 4 alone, binary cell 0 alone, then all to outn again. The data
+* inputs sit at 0xFF, which test mode must ignore.
+
+.include ../spice/decoder.spice
+.include ../spice/dac_top.spice
+
+.model decoder_logic d_cosim simulation="$ROOT/build/decoder/decoder_cosim.so" delay=10p
+
+* ---------------------------------------------------------------- supplies
+Vavdd  avdd  0 {vdd}
+Vvddl  vddl  0 {vddl}
+Vvdd   vdd   0 {vdd}
+
+* ---------------------------------------------------------------- clock and reset
+* The clock rises at 2.5 ns + n x 5 ns. Each test_sel value is applied at a
+* falling edge, half a period ahead of the rising edge that takes it.
+Vclk   clk_source 0 PULSE(0 {vddl} 2.5n 50p 50p 2.45n 5n)
+Rclk   clk_source clk 50
+Vrst   rst_source 0 PWL(0 0 2n 0 2.1n {vdd})
+Rrst   rst_source rst_n 1k
+
+* ---------------------------------------------------------------- test mode
+* test_sel is 31 until 40 ns, 4 until 140 ns, 0 until 240 ns, then 31.
+Vtest  test_source 0 {vdd}
+Rtest  test_source test_en 1k
+Vsel   sel_source  0 PWL(0 {vdd} 40n {vdd} 40.1n 0 240n 0 240.1n {vdd})
+Vsel2  sel2_source 0 PWL(0 {vdd} 140n {vdd} 140.1n 0 240n 0 240.1n {vdd})
+Rsel0  sel_source  ts0 1k
+Rsel1  sel_source  ts1 1k
+Rsel2  sel2_source ts2 1k
+Rsel3  sel_source  ts3 1k
+Rsel4  sel_source  ts4 1k
+
+* ---------------------------------------------------------------- data held at 0xFF
+Vdata  data_source 0 {vdd}
+Rd0    data_source dac_d0 100
+Rd1    data_source dac_d1 100
+Rd2    data_source dac_d2 100
+Rd3    data_source dac_d3 100
+Rd4    data_source dac_d4 100
+Rd5    data_source dac_d5 100
+Rd6    data_source dac_d6 100
+Rd7    data_source dac_d7 100
+
+* ---------------------------------------------------------------- reference, DAC and loads
+Iref   0    iref 39.2u
+Rref   iref 0    10meg
+
+Xdac clk rst_n dac_d0 dac_d1 dac_d2 dac_d3 dac_d4 dac_d5 dac_d6 dac_d7 test_en ts0 ts1 ts2 ts3 ts4 iref outp outn
++ avdd 0 vddl 0 vdd 0 dac_top
+Rloadp avdd outp 50
+Rloadn avdd outn 50
+Cpadp  outp 0 0.25p
+Cpadn  outn 0 0.25p
+
+.control
+save v(outp) v(outn)
+* The bench's reltol of 1e-4 is kept: 1e-3 of the 0.25 V swing would be
+* 0.13 LSB, larger than the settling tolerance.
+tran 50p 341n
+
+* differential current I(outp) - I(outn) into the pins, from the load drops
+let differential = (v(outn) - v(outp)) / 50
+wrdata test_mode_trace.txt differential
+.endc
+.end
