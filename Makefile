@@ -89,7 +89,7 @@ test: build
 # ------------------------------------------------------------------ main job
 # The SFDR bench at typical, then its spectrum as a PNG. sfdr-png redraws
 # the spectrum from the last run without simulating again.
-COMMIT   := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+COMMIT   := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 SFDR_RUN := $(BUILD)/signoff/yarstep.sim.sfdr/spec/sfdr/tt
 SFDR_PNG := doc/sfdr_spectrum_tt.png
 
