@@ -120,7 +120,7 @@ def plot(run_folder, corners, path, label):
         cell = re.search(r"cell (\d+)", source.read_text().splitlines()[0]).group(1)
         frequency, kohm = np.loadtxt(source, unpack=True)
         axes.loglog(frequency / 1e6, kohm, linewidth=1.2, label=f"{corner} (cell {cell})")
-    axes.axhline(LIMIT_KOHM, color="black", linestyle="--", linewidth=0.8, label="limit at 100 MHz")
+    axes.plot(ROW_HZ / 1e6, LIMIT_KOHM, "v", color="black", label=f"limit, {LIMIT_KOHM} kohm at 100 MHz")
     axes.axvline(ROW_HZ / 1e6, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("Zout (kohm)")
