@@ -1,0 +1,390 @@
+===========================================
+Yarstep 8-bit 200 MS/s current-steering DAC
+===========================================
+
+1. Description
+==============
+
+Yarstep is an 8-bit, 200 MS/s current-steering transmit DAC for the baseband
+of a radio transceiver, delivered as a hard macro on IHP SG13G2 with sg13_lv
+MOS at 1.2 V. It drives 5 mA of differential full scale into 50 ohm per side
+to the analog supply, a swing of 250 mV per side, and holds 50 dBc of SFDR
+at 45.3 MHz output at every corner.
+
+Every cell is a cascoded current source (T0, T1) under a differential
+switch pair (T2, T3), where the cascode and both switches share one size.
+This keeps the charge fed through the switches small while the output
+impedance holds across Nyquist. Fifteen unary cells of 16 units and four
+binary cells of 1, 2, 4 and 8 units make up the 255 units of full scale. A
+production test mode steers one cell at a time to outp, so that a tester can
+measure every cell current and predict INL without a code sweep.
+
+The blocks are shown in the diagram below. The decoder registers the code on
+the rising clock edge, and each cell's latch passes it to the switch driver
+on the falling edge half a period later. The drivers swing the switch gates
+between avdd and vswl, a rail that the bias generator holds 0.7 to 0.8 V
+below avdd, so the switch source follows the output's own supply.
+
+::
+
+   d[7:0] --+   +--------------+ 15 therm  +---------+     +------------------+ swp/swn +--------------+ outp - 50 ohm -+
+   test_en  +-->| decoder (SV) +---------->| kit     +---->| sw_driver x19    +-------->| cs_array     |               avdd
+   test_sel-+   | reg @ clk ^  | 4 binary  | sg13g2_ |     | latch @ clk v    |  avdd   | 15 unary x16 | outn - 50 ohm -+
+   rst_n ------>+--------------+           | buf_1   |     | (vddl), output   |  ..vswl | 4 binary 1-8 | (+ C_PAD each)
+   clk ------------------------------------------------->  | stage avdd..vswl |         +------^-------+
+                clk_tree (avdd) ------------------------->+------------------+                | vb0 vb1
+   iref --------------------------------------------------> bias_gen -- vswl (sink + decap) ---+
+
+2. Pins
+=======
+
+The macro's pins are listed below in the order of its top-level subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 24 50
+
+   * - Pin
+     - Dir
+     - Level
+     - Function
+   * - clk
+     - in
+     - vddl CMOS
+     - sample clock, 200 MHz, received by an avdd stage
+   * - rst_n
+     - in
+     - vdd logic
+     - asynchronous reset, active low; steers every cell to outn
+   * - d0 to d7
+     - in
+     - vdd logic
+     - code, offset binary, taken at the rising edge of clk
+   * - test_en
+     - in
+     - vdd logic
+     - test mode, taken at the rising edge of clk
+   * - ts0 to ts4
+     - in
+     - vdd logic
+     - test_sel[4:0], the cell steered alone to outp in test mode
+   * - iref
+     - in
+     - one VGS above avss
+     - reference current, 39.2 uA into the pin
+   * - outp, outn
+     - out
+     - avdd - 0.25 V to avdd
+     - current outputs, 50 ohm each to avdd
+   * - avdd, avss
+     - supply
+     - 1.2 V
+     - array, bias, clock tree, latch slaves, driver output stages
+   * - vddl, vssl
+     - supply
+     - 1.2 V
+     - data input and latch masters
+   * - vdd, vss
+     - supply
+     - 1.2 V
+     - decoder
+
+The current into outp is c units and the current into outn is 255 - c units
+at code c, so the differential current I(outp) - I(outn) runs from -5 mA at
+code 0 to +5 mA at code 255. The unit current is half of iref, 19.6 uA.
+
+3. Operating conditions
+=======================
+
+Each supply may sit anywhere from 1.08 to 1.32 V, independently of the
+others, at -40 to 125 C. The reference is 39.2 uA from a source of 10 Mohm
+or more returned to avss. Each output carries 50 ohm to avdd and the analog
+pad's capacitance, 0.25 pF (``make padcap`` at tt read 0.254 pF at 45.3 MHz
+and 0.251 pF at 100 MHz). The figures of this datasheet are given at the four
+corners of the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 24 18 28
+
+   * - Corner
+     - MOS
+     - avdd, vddl, vdd (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08
+     - 125
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32
+     - 125
+     - bcs
+
+The short testbenches were also run at the crossings of these ranges (sf and
+fs, fast and hot at low supply, supplies split both ways, passives against
+MOS), as the design review record gives in its section 3.
+
+4. Performance
+==============
+
+Every figure in this section was made by the sign-off command in the
+clean-clone CI run of commit 665235f. The array in these runs is the drawn
+layout, extracted for capacitance, and the other blocks are schematics with
+estimated wire loads. The table gives the specification's rows at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Testbench
+   * - SFDR, 45.3 MHz out, 200 MS/s (dBc)
+     - at least 50
+     - 61.82
+     - 60.68
+     - 61.46
+     - 62.45
+     - sfdr, whole DAC
+   * - SFDR, stretch (dBc)
+     - at least 56
+     - 61.82
+     - 60.68
+     - 61.46
+     - 62.45
+     - sfdr, whole DAC
+   * - Unary cell Zout at 100 MHz (kohm)
+     - at least 40
+     - 486.6
+     - 761.5
+     - 292.2
+     - 182.1
+     - zout, array and bias
+   * - avdd tone rejection, 10 MHz, full scale (dB)
+     - at least 40
+     - 53.43
+     - 51.78
+     - 48.30
+     - 48.26
+     - psrr, whole DAC
+   * - Spur from a 20 mV vddl tone, stretch (dBFS)
+     - at most -60
+     - -64.33
+     - -64.78
+     - -64.31
+     - -64.13
+     - latch_supply, whole DAC
+   * - Power, full-scale sine, load included (mW)
+     - at most 14
+     - 6.89
+     -
+     -
+     -
+     - sfdr, whole DAC
+   * - Output current per side, codes 0 to 255 (mA)
+     - 4.75 to 5.25
+     - 4.952
+     - 4.867
+     - 4.946
+     - 5.114
+     - linearity, array and bias
+
+The output current per side is a row of the project, which holds the scale
+of the unit current that SFDR in dBc and INL in LSB cannot see. Power is
+specified at tt alone.
+
+The static rows are judged at tt over 30 fixed-seed mismatch samples, with
+the results given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 20 25
+
+   * - Row
+     - Limit
+     - Worst of 30
+   * - \|INL\|, untrimmed (LSB)
+     - at most 0.75
+     - 0.214
+   * - \|DNL\|, untrimmed (LSB)
+     - at most 0.5
+     - 0.192
+   * - INL from test-mode currents against the code sweep (LSB)
+     - at most 0.1
+     - 0.0007
+
+``make linearity300`` ran the same testbench over 300 samples at tt on the
+same commit. Its worst figures were 0.295 LSB of INL (sample 112), 0.223 LSB
+of DNL (sample 96) and 0.0007 LSB of prediction error (sample 53).
+
+The spectrum of the tt run is shown below. Its largest spurs are those of the
+8-bit code table itself, whose ideal SFDR is 62.60 dBc. The circuit's own
+largest spur, the record less the ideal code table after a fitted gain and
+delay, is the third harmonic at bin 41 (64.1 MHz) at -64.19, -62.88, -63.87
+and -65.22 dBc at tt, ss_cold, ss_hot and ff_hot.
+
+.. image:: sfdr_spectrum_tt.png
+   :alt: Spectrum of the 45.3 MHz full-scale sine at tt
+
+The INL and DNL of the worst of the 30 samples (sample 10) are plotted
+below, from ``make linearity-plot`` at commit 0cb34f1 (linearity testbench,
+tt, extracted array), which reads the same 0.214 LSB.
+
+.. image:: linearity_tt.png
+   :alt: INL and DNL against code, worst of 30 mismatch samples at tt
+
+5. Timing
+=========
+
+A code taken at a rising edge of clk passes the decoder's output register at
+the next rising edge and the cells' latches at the falling edge after it.
+The switches therefore cross 1.5 clock periods after the edge that takes the
+code, plus the delay from the falling edge to the crossing. The table gives
+that delay for one switching cell (driver testbench, extracted array, design
+review record section 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Falling clk edge to switch crossing (ps)
+     - 612.5
+     - 967.1
+     - 891.1
+     - 417.3
+   * - Cell-to-cell skew, 19 cells switching (ps)
+     - 0.91
+     - 4.71
+     - 5.60
+     - 2.87
+
+6. Test mode
+============
+
+With test_en high, the cell numbered by test_sel (0 to 18) steers alone to
+outp and every other cell to outn, and a value from 19 to 31 steers every
+cell to outn. The data inputs are then ignored. test_en and test_sel pass
+the same registers and latches as the code, so the clock must run. The
+tester reads the currents into both outputs in these 20 states and computes
+each cell's current, the transfer of every code and its INL and DNL.
+The procedure, the pins to set, the settling time and the tool are given in
+the Yarstep production test procedure.
+
+7. Output impedance
+===================
+
+The output impedance of a unary cell is the change of outp's admittance when
+that cell alone moves to outn, with outp held at its full-scale level. The
+plot below gives it from 1 MHz to 1 GHz for the unary cell whose impedance
+at 100 MHz is least, at each corner, from ``make zout-plot`` at commit
+0cb34f1 (zout_sweep testbench, array and bias, extracted array). The
+testbench reuses the circuit of the zout testbench.
+
+.. image:: zout_unary.png
+   :alt: Output impedance of one unary cell against frequency at four corners
+
+The same run reads the figures below. Cell 8 is the least at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Zout of unary cell 8 (kohm)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 1 MHz
+     - 1484
+     - 1452
+     - 722.4
+     - 970
+   * - 100 MHz
+     - 486.6
+     - 761.7
+     - 292.2
+     - 182.1
+   * - 1 GHz
+     - 45.02
+     - 67.24
+     - 28.95
+     - 17.82
+
+The zout testbench of the CI run reads 761.5 kohm at ss_cold. Its
+admittances pass through a printed string of six digits, which accounts for
+the difference of 0.2 kohm.
+
+8. Layout
+=========
+
+The switched current-source array is drawn, and the other blocks are
+schematics. The array measures 138.96 x 187.90 um (26110 um2, printed by
+``make layout``). Its unit T0s form a 16 x 16 matrix of 240 unary units,
+15 binary units and one spare in a ring of dummies. Each unary cell is placed
+in four groups point-symmetric about the centre, with the binary units at the
+centre. T1, T2 and T3 of every cell sit in a band above the matrix, and outp
+and outn run as mirrored buses of equal length. The array is clean in the
+kit's DRC and matches its schematic in LVS. The picture below is written by
+``make layout-png``.
+
+.. image:: cs_array_layout.png
+   :alt: Layout of the switched current-source array
+
+9. Power
+========
+
+With a full-scale 45.3 MHz sine at 200 MS/s the whole DAC draws 6.89 mW at
+tt from avdd, vddl and vdd together (sfdr testbench, CI run of 665235f,
+extracted array), against the specification's 14 mW. The 5 mA of load
+current from avdd makes up 6.0 mW of it. The decoder's logic runs as a
+cycle model in these simulations, so the figure holds the power of its kit
+output buffers alone.
+
+10. Open items
+==============
+
+The items below are still open, as the project's pending list records them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - State
+   * - Model agreement row
+     - The Python model of static error, code-dependent output impedance,
+       glitch charge and output noise, and its testbench, are not built, so
+       the row that holds model and transistors within 3 dB of SFDR is open.
+   * - Decoder flow rows
+     - The OpenROAD flow of the decoder is not built, so routing violations
+       and setup and hold slack at the slow and fast corners are open.
+   * - Planted circuit fault
+     - The second planted circuit fault, one that moves a figure of the
+       model, is not built.
+
+One budget of the design, which is not a row of the specification, is
+missed. The skew between the binary and the unary cells reads 5.60 ps at
+ss_hot against 5 ps (design note 2.10), while SFDR holds at every corner.
