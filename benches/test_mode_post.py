@@ -24,27 +24,35 @@ STATES = [
 ]
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, differential = read_trace(folder / "test_mode_trace.txt")
+def figures(time, differential):
+    """Final clock average of every state, and for each step the time from
+    the edge that takes test_sel to the end of the last clock outside the
+    tolerance, the drift over the final clocks and the ripple of the last."""
+    result = {}
 
     # A meter reads the clock average, so each clock is averaged whole and the
     # clock feedthrough inside it counts by its charge.
     for name, edge, clocks in STATES:
         averages = slot_averages(time, differential, edge, period=PERIOD, slots=clocks, per_clock=1)
         final = averages[-FINAL_CLOCKS:].mean()
-        print(f"{name}_ma = {1e3 * final:.6f}")
+        result[f"{name}_ma"] = 1e3 * final
         if name == "all_outn":
             continue
 
         outside = np.flatnonzero(np.abs(averages - final) > TOLERANCE_LSB * LSB_A)
-        settled = (outside[-1] + 1) * PERIOD if outside.size else 0.0
-        print(f"{name}_settle_ns = {1e9 * settled:.1f}")
-        print(f"{name}_drift_lsb = {np.ptp(averages[-FINAL_CLOCKS:]) / LSB_A:.4f}")
+        result[f"{name}_settle_ns"] = 1e9 * (outside[-1] + 1) * PERIOD if outside.size else 0.0
+        result[f"{name}_drift_lsb"] = np.ptp(averages[-FINAL_CLOCKS:]) / LSB_A
 
-        # clock feedthrough in the last clock, seen by a fast meter only
         last = (time >= edge + (clocks - 1) * PERIOD) & (time <= edge + clocks * PERIOD)
-        print(f"{name}_ripple_lsb = {np.ptp(differential[last]) / LSB_A:.3f}")
+        result[f"{name}_ripple_lsb"] = np.ptp(differential[last]) / LSB_A
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, differential = read_trace(folder / "test_mode_trace.txt")
+    for name, value in figures(time, differential).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

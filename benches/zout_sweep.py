@@ -76,6 +76,16 @@ def read_admittance(path):
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
+def least_cell(frequency, all_to_outp, flipped):
+    """The cell of least Zout at 100 MHz, its Zout in kohm at every
+    frequency, and the index of 100 MHz. 1/Zout is the change of outp's
+    admittance when that cell alone moves to outn."""
+    row = int(np.argmin(np.abs(np.log(np.asarray(frequency) / ROW_HZ))))
+    impedance = {cell: 1e-3 / np.abs(all_to_outp - admittance) for cell, admittance in flipped.items()}
+    least = min(impedance, key=lambda cell: impedance[cell][row])
+    return least, impedance[least], row
+
+
 # ---------------------------------------------------------------- run
 def run():
     folder = Path(environment("SIGNOFF_DIR"))
@@ -87,23 +97,20 @@ def run():
     if result.returncode != 0 or re.search(r"^\s*(Error|error:)", log, re.MULTILINE):
         sys.exit(f"zout_sweep: ngspice failed, see {folder}/zout_sweep.log")
 
-    # 1/Zout is the change of outp's admittance when the cell moves to outn
     frequency, all_to_outp = read_admittance(folder / "admittance_all.txt")
-    row = int(np.argmin(np.abs(np.log(frequency / ROW_HZ))))
-    impedance = {}
+    flipped = {}
     for cell in UNARY_CELLS:
-        cell_frequency, flipped = read_admittance(folder / f"admittance_{cell}")
+        cell_frequency, flipped[cell] = read_admittance(folder / f"admittance_{cell}")
         if not np.allclose(cell_frequency, frequency):
             sys.exit(f"zout_sweep: cell {cell} was swept at other frequencies")
-        impedance[cell] = 1e-3 / np.abs(all_to_outp - flipped)
+    least, impedance, row = least_cell(frequency, all_to_outp, flipped)
 
-    least = min(impedance, key=lambda cell: impedance[cell][row])
-    np.savetxt(folder / "zout_sweep.txt", np.column_stack([frequency, impedance[least]]),
+    np.savetxt(folder / "zout_sweep.txt", np.column_stack([frequency, impedance]),
                header=f"frequency_hz zout_kohm of unary cell {least}")
     print(f"zout_cell = {least}")
-    print(f"zout_kohm = {impedance[least][row]:.4g}")
-    print(f"zout_1meg_kohm = {impedance[least][0]:.4g}")
-    print(f"zout_1g_kohm = {impedance[least][-1]:.4g}")
+    print(f"zout_kohm = {impedance[row]:.4g}")
+    print(f"zout_1meg_kohm = {impedance[0]:.4g}")
+    print(f"zout_1g_kohm = {impedance[-1]:.4g}")
 
 
 # ---------------------------------------------------------------- plot

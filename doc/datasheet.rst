@@ -140,8 +140,8 @@ MOS), as the design review record gives in its section 3.
 4. Performance
 ==============
 
-Every figure in this section was made by the sign-off command in the
-clean-clone CI run of commit 665235f. The array in these runs is the drawn
+Every figure in the tables of this section was made by the sign-off command
+in the clean-clone CI run of commit 665235f. The array in these runs is the drawn
 layout, extracted for capacitance, and the other blocks are schematics with
 estimated wire loads. The table gives the specification's rows at each
 corner.

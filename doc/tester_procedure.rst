@@ -103,16 +103,16 @@ positive. Lines that begin with ``#`` are notes.
 A new test_sel value is taken at a rising edge of clk, passes the output
 register at the next rising edge and the cells' latches at the falling edge
 after it, so the outputs move 1.5 clock periods after the edge that takes it.
-The testbench ``make test-mode`` runs the whole DAC at tt with the extracted
-array (``benches/test_mode.spice``). It steps test_sel from 31 to 4, 0 and 31
-with the data inputs held at 0xFF. The output crosses half its step 8.15 to
-8.18 ns after the edge, and the clock average of the differential current is
-within 0.001 LSB of its final value from 10 ns after the edge onwards. Over
-the last four clocks of each 100 ns state it moves by at most 0.0001 LSB. The
-clock feeds through as a ripple of 0.1 LSB peak to peak inside every clock
-period, which the averaging removes. The 1 us wait leaves a hundred times
-the simulated settling for the tester's own wiring. The states read as
-follows.
+``make test-mode`` runs the whole DAC in test mode at tt with the extracted
+array (``benches/test_mode.spice``, run at commit db243a5). It steps test_sel
+from 31 to 4, 0 and 31, 100 ns apart, with the data inputs held at 0xFF. In
+the trace of that run the output crosses half its step 8.15 to 8.18 ns after
+the edge. The clock average of the differential current is within 0.01 LSB
+of its final value from 10 ns after the edge onwards, and moves by at most
+0.0001 LSB over the last four clocks of each state. The clock feeds through
+as a ripple of 0.09 to 0.11 LSB peak to peak inside every clock period, which the
+averaging removes. The 1 us wait leaves a hundred times the simulated
+settling for the tester's own wiring. The states read as follows.
 
 .. list-table::
    :header-rows: 1
@@ -134,9 +134,10 @@ follows.
      - -4.9523
      - 10
 
-The all_outn state reads the same before and after, and the testbench's
-4.9523 mA is the full scale per side that the linearity testbench prints at
-tt. Data held at 0xFF did not reach the cells.
+The all_outn state reads the same before and after, and its 4.9523 mA is
+the full scale per side that the linearity testbench prints at tt. In normal
+operation code 0xFF would steer every cell to outp, so these readings also
+show that test mode overrides the data inputs.
 
 3. Arithmetic
 =============

@@ -189,8 +189,12 @@ def test_garbled_log_is_refused(tmp_path, edit, message):
         tester.read_log(path)
 
 
-def test_absent_log_is_refused(tmp_path):
+def test_absent_or_binary_log_is_refused(tmp_path):
     assert tester.main([str(tmp_path / "absent.csv")]) == tester.EXIT_REFUSED
+    binary = tmp_path / "binary.csv"
+    binary.write_bytes(b"state,i_outp_a,i_outn_a\n\xff\xfe\x00\x81\n")
+    with pytest.raises(tester.ReadingError, match="not a text file"):
+        tester.read_log(binary)
 
 
 def test_readings_without_a_step_are_refused(tmp_path):

@@ -40,6 +40,8 @@ def read_log(path):
                         if line.strip() and not line.lstrip().startswith("#")]
     except OSError as error:
         raise ReadingError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise ReadingError(f"{path}: not a text file") from None
     if not numbered:
         raise ReadingError(f"{path}: no readings")
 
