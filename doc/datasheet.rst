@@ -55,7 +55,8 @@ The macro's pins are listed below in the order of its top-level subcircuit.
    * - rst_n
      - in
      - vdd logic
-     - asynchronous reset, active low; steers every cell to outn
+     - asynchronous reset of the decoder, active low. With the clock
+       running, every cell then steers to outn
    * - d0 to d7
      - in
      - vdd logic
@@ -358,10 +359,10 @@ kit's DRC and matches its schematic in LVS. The picture below is written by
 
 With a full-scale 45.3 MHz sine at 200 MS/s the whole DAC draws 6.89 mW at
 tt from avdd, vddl and vdd together (sfdr testbench, CI run of 665235f,
-extracted array), against the specification's 14 mW. The 5 mA of load
-current from avdd makes up 6.0 mW of it. The decoder's logic runs as a
-cycle model in these simulations, so the figure holds the power of its kit
-output buffers alone.
+extracted array), against the specification's 14 mW. The load current
+of about 5 mA from avdd makes up about 6 mW of it. The decoder's logic runs
+as a Verilator model inside the simulator, so the figure holds the power of
+its kit output buffers alone.
 
 10. Open items
 ==============

@@ -25,8 +25,8 @@ The pins are set as in the table below for the whole procedure.
      - Setting
      - Reason
    * - avdd, vddl, vdd
-     - 1.2 V (any value from 1.08 to 1.32 V)
-     - normal supplies; the limits hold across this range
+     - 1.2 V
+     - the typical supplies, at which the linearity rows are judged
    * - iref
      - 39.2 uA into the pin, source impedance of 10 Mohm or more to avss
      - sets the unit current of 19.6 uA
@@ -37,7 +37,8 @@ The pins are set as in the table below for the whole procedure.
        0.1 LSB agreement was shown with these loads
    * - rst_n
      - high
-     - reset clears the registers and steers every cell to outn
+     - reset holds the decoder's registers cleared, which steers every
+       cell to outn
    * - clk
      - 200 MHz, running
      - test_en and test_sel pass through the decoder's registers and the
@@ -47,7 +48,7 @@ The pins are set as in the table below for the whole procedure.
      - selects test mode
    * - test_sel[4:0]
      - 0 to 18, or 31
-     - the cell steered alone to outp; 31 (any value from 19 to 31)
+     - the cell steered alone to outp. 31 (or any value from 19 to 31)
        steers every cell to outn
    * - d[7:0]
      - any static value
