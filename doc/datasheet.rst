@@ -60,7 +60,7 @@ The macro's pins are listed below in the order of its top-level subcircuit.
    * - d0 to d7
      - in
      - vdd logic
-     - code, offset binary, taken at the rising edge of clk
+     - code, offset binary (d0 the LSB), taken at the rising edge of clk
    * - test_en
      - in
      - vdd logic
@@ -68,7 +68,8 @@ The macro's pins are listed below in the order of its top-level subcircuit.
    * - ts0 to ts4
      - in
      - vdd logic
-     - test_sel[4:0], the cell steered alone to outp in test mode
+     - test_sel[4:0] (ts0 the LSB), the cell steered alone to outp in
+       test mode
    * - iref
      - in
      - one VGS above avss
@@ -149,7 +150,7 @@ corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 9 9 9 9 18
+   :widths: 30 11 8 8 8 8 27
 
    * - Row
      - Limit
@@ -157,56 +158,56 @@ corner.
      - ss_cold
      - ss_hot
      - ff_hot
-     - Testbench
+     - Testbench, run
    * - SFDR, 45.3 MHz out, 200 MS/s (dBc)
      - at least 50
      - 61.82
      - 60.68
      - 61.46
      - 62.45
-     - sfdr, whole DAC
+     - sfdr, CI run of 665235f, extracted array
    * - SFDR, stretch (dBc)
      - at least 56
      - 61.82
      - 60.68
      - 61.46
      - 62.45
-     - sfdr, whole DAC
+     - sfdr, CI run of 665235f, extracted array
    * - Unary cell Zout at 100 MHz (kohm)
      - at least 40
      - 486.6
      - 761.5
      - 292.2
      - 182.1
-     - zout, array and bias
+     - zout, CI run of 665235f, extracted array
    * - avdd tone rejection, 10 MHz, full scale (dB)
      - at least 40
      - 53.43
      - 51.78
      - 48.30
      - 48.26
-     - psrr, whole DAC
+     - psrr, CI run of 665235f, extracted array
    * - Spur from a 20 mV vddl tone, stretch (dBFS)
      - at most -60
      - -64.33
      - -64.78
      - -64.31
      - -64.13
-     - latch_supply, whole DAC
+     - latch_supply, CI run of 665235f, extracted array
    * - Power, full-scale sine, load included (mW)
      - at most 14
      - 6.89
      -
      -
      -
-     - sfdr, whole DAC
+     - sfdr, CI run of 665235f, extracted array
    * - Output current per side, codes 0 to 255 (mA)
      - 4.75 to 5.25
      - 4.952
      - 4.867
      - 4.946
      - 5.114
-     - linearity, array and bias
+     - linearity, CI run of 665235f, extracted array
 
 The output current per side is a row of the project, which holds the scale
 of the unit current that SFDR in dBc and INL in LSB cannot see. Power is
@@ -217,20 +218,24 @@ the results given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 55 20 25
+   :widths: 40 15 15 30
 
    * - Row
      - Limit
      - Worst of 30
+     - Testbench, run
    * - \|INL\|, untrimmed (LSB)
      - at most 0.75
      - 0.214
+     - linearity, CI run of 665235f, extracted array
    * - \|DNL\|, untrimmed (LSB)
      - at most 0.5
      - 0.192
+     - linearity, CI run of 665235f, extracted array
    * - INL from test-mode currents against the code sweep (LSB)
      - at most 0.1
      - 0.0007
+     - linearity, CI run of 665235f, extracted array
 
 ``make linearity300`` ran the same testbench over 300 samples at tt on the
 same commit. Its worst figures were 0.295 LSB of INL (sample 112), 0.223 LSB
