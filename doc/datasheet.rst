@@ -287,6 +287,30 @@ review record section 2).
      - 5.60
      - 2.87
 
+The decoder is synthesised and routed by the PDK's stock OpenROAD flow
+(``flow`` testbench, commit 0fe3aa2). Its registers are timed with the
+200 MHz clock at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of
+the standard cells, each corner on its own with a 5 % derate, with the
+results given below. Inputs change 0.3 ns after the rising edge, and the
+outputs are taken by the latches at the falling edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Worst corner, path
+   * - Routing violations
+     - 0
+     -
+   * - Worst setup slack (ns)
+     - 1.09
+     - slow, output q[11]
+   * - Worst hold slack (ns)
+     - 0.167
+     - fast, code[2] to q[2]
+
 6. Test mode
 ============
 
@@ -359,6 +383,9 @@ kit's DRC and matches its schematic in LVS. The picture below is written by
 .. image:: cs_array_layout.png
    :alt: Layout of the switched current-source array
 
+The decoder is placed and routed apart from the array, in 163 cells of
+2845 um2 (``flow`` testbench, commit 0fe3aa2, fill cells left out).
+
 9. Power
 ========
 
@@ -367,7 +394,10 @@ tt from avdd, vddl and vdd together (sfdr testbench, CI run of 665235f,
 extracted array), against the specification's 14 mW. The load current
 of about 5 mA from avdd makes up about 6 mW of it. The decoder's logic runs
 as a Verilator model inside the simulator, so the figure holds the power of
-its kit output buffers alone.
+its kit output buffers alone. The routed decoder's own power is 0.646 mW at
+the fast corner and 0.423 mW at the slow one (``flow`` testbench, commit
+0fe3aa2), at OpenSTA's default activity of 0.1 transitions per clock period
+on each input.
 
 10. Open items
 ==============
@@ -384,9 +414,6 @@ The items below are still open, as the project's pending list records them.
      - The Python model of static error, code-dependent output impedance,
        glitch charge and output noise, and its testbench, are not built, so
        the row that holds model and transistors within 3 dB of SFDR is open.
-   * - Decoder flow rows
-     - The OpenROAD flow of the decoder is not built, so routing violations
-       and setup and hold slack at the slow and fast corners are open.
    * - Planted circuit fault
      - The second planted circuit fault, one that moves a figure of the
        model, is not built.
