@@ -15,7 +15,7 @@ DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
 CLOCKS   ?= 200
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr padcap linearity300 crossings startup signoff clean
+.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr padcap linearity300 crossings startup model-frequency model-mismatch model-budget signoff clean
 
 all: build
 
@@ -162,6 +162,60 @@ crossings:
 	$(PYTHON) benches/crossings_table.py --output $(CROSSINGS).md \
 		$(CROSSINGS)/driver $(CROSSINGS)/zout $(CROSSINGS)/psrr_ac $(CROSSINGS)/psrr || status=1; \
 	grep -h '^row ' $(CROSSINGS)/driver.log $(CROSSINGS)/zout.log $(CROSSINGS)/psrr_ac.log $(CROSSINGS)/psrr.log | grep -v ' met ' || true; \
+	exit $$status
+
+# Model sweeps at tt from the model's own fits (benches/model.toml). Each
+# writes a summary and a plot under build/, and fails after writing them when
+# a run did. model-frequency also renews the datasheet's curve in doc/.
+MODEL_FITS     := $(BUILD)/model_fits
+MODEL_FITS_RUN := $(MODEL_FITS)/spec/model_fits/tt
+MODEL_STATIC   := $(BUILD)/model_static
+
+$(MODEL_FITS_RUN)/model.json:
+	signoff sim benches/model.toml model_fits --corner tt -j $(JOBS) --out $(MODEL_FITS) \
+		> $(MODEL_FITS).log 2>&1 || { cat $(MODEL_FITS).log; exit 1; }
+
+model-frequency:
+	rm -rf $(MODEL_FITS)
+	mkdir -p $(BUILD)
+	status=0; $(MAKE) -s $(MODEL_FITS_RUN)/model.json || status=$$?; \
+	$(PYTHON) benches/model_sweeps.py frequency --fits $(MODEL_FITS_RUN)/model.json \
+		--run "model_fits bench at tt, extracted array, commit $$(git rev-parse --short HEAD)" \
+		--output $(BUILD)/model_frequency.md --plot $(BUILD)/model_frequency.png \
+		--datasheet-plot doc/model_sfdr_frequency.png || status=$$?; \
+	[ $$status = 0 ] || { echo "# Model SFDR against tone and amplitude"; echo; \
+		echo "The run failed (status $$status); see $(MODEL_FITS).log."; } > $(BUILD)/model_frequency.md; \
+	cat $(BUILD)/model_frequency.md; exit $$status
+
+# The cell currents of mismatch samples 1 to 30 (seed k for sample k),
+# every other fit nominal at tt
+model-mismatch:
+	rm -rf $(MODEL_FITS) $(MODEL_STATIC)
+	mkdir -p $(BUILD)
+	status=0; $(MAKE) -s $(MODEL_FITS_RUN)/model.json || status=$$?; \
+	signoff sim benches/model.toml model_static --corner tt --samples 30 -j $(JOBS) --out $(MODEL_STATIC) \
+		> $(MODEL_STATIC).log 2>&1 || status=$$?; \
+	$(PYTHON) benches/model_sweeps.py mismatch --fits $(MODEL_FITS_RUN)/model.json \
+		--samples $(MODEL_STATIC)/spec/model_static --expected 30 \
+		--run "model_fits at tt and model_static over 30 samples, extracted array, commit $$(git rev-parse --short HEAD)" \
+		--output $(BUILD)/model_mismatch.md --plot $(BUILD)/model_mismatch.png || status=$$?; \
+	[ -s $(BUILD)/model_mismatch.md ] || { echo "# Model SFDR with mismatch samples"; echo; \
+		echo "The run failed (status $$status); see $(MODEL_FITS).log and $(MODEL_STATIC).log."; } \
+		> $(BUILD)/model_mismatch.md; \
+	echo "signoff and sweep exit status: $$status" >> $(BUILD)/model_mismatch.md; \
+	cat $(BUILD)/model_mismatch.md; exit $$status
+
+# The switching fits at tt against the budgets of feedthrough charge per
+# unary edge and of hand-off time between 1 and 19 cells switching. The
+# bench's message names a figure over its budget.
+MODEL_BUDGET := $(BUILD)/model_budget
+
+model-budget:
+	mkdir -p $(BUILD)
+	status=0; signoff sim benches/model.toml model_budget --corner tt -j $(JOBS) --out $(MODEL_BUDGET) \
+		> $(MODEL_BUDGET).log 2>&1 || status=$$?; \
+	grep -h '^model' $(MODEL_BUDGET)/spec/model_budget/tt/command.log 2>/dev/null || true; \
+	grep -h '^model_budget' $(MODEL_BUDGET).log || true; \
 	exit $$status
 
 # ------------------------------------------------------------------ sign-off

@@ -7,10 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from yarstep import codes, spectrum  # noqa: E402
-
-RECORD_START = 40e-9
-FULL_SCALE_V = 0.25
+from yarstep import record, spectrum  # noqa: E402
 
 
 def main(argv=None):
@@ -20,20 +17,16 @@ def main(argv=None):
     parser.add_argument("--plot", type=Path, help="write the spectrum to this PNG")
     arguments = parser.parse_args(argv)
 
-    # Full scale is the nominal differential peak, 5 mA into 50 ohm.
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, differential = spectrum.read_trace(folder / arguments.trace)
-    averages = spectrum.slot_averages(time, differential, RECORD_START)
-    result = spectrum.slot_spectrum(averages, full_scale=FULL_SCALE_V)
-    phase, ideal = codes.search_phase()
-    own = spectrum.own_spur(averages, codes.hold_averages(codes.code_table(phase)))
+    sine = record.read_trace(folder / arguments.trace)
+    result = sine.result
 
     print(f"sfdr_dbc = {result.sfdr_dbc:.3f}")
-    print(f"ideal_sfdr_dbc = {ideal:.3f}")
+    print(f"ideal_sfdr_dbc = {sine.ideal_sfdr_dbc:.3f}")
     print(f"spur_bin = {result.spur_bin}")
     print(f"fundamental_dbfs = {result.levels_dbfs[spectrum.FUNDAMENTAL_BIN]:.3f}")
-    print(f"own_spur_dbc = {own.spur_dbc:.3f}")
-    print(f"own_spur_bin = {own.spur_bin}")
+    print(f"own_spur_dbc = {sine.own.spur_dbc:.3f}")
+    print(f"own_spur_bin = {sine.own.spur_bin}")
 
     # A supply tone at bin b shows at b and as sidebands of the fundamental.
     if arguments.tone_bin:

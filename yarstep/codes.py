@@ -24,9 +24,11 @@ OFFSET       = 0.0
 
 
 # ------------------------------------------------------------------ table
-def code_table(phase):
+def code_table(phase, cycles=CYCLES, amplitude=1.0):
+    """Codes of a sine of the given cycles in 128 clocks, amplitude relative
+    to full scale."""
     n = np.arange(CODES)
-    ideal = MID_SCALE + MID_SCALE * np.sin(2 * np.pi * CYCLES * n / CODES + phase)
+    ideal = MID_SCALE + amplitude * MID_SCALE * np.sin(2 * np.pi * cycles * n / CODES + phase)
     # Round half up, so a code never depends on numpy's half-to-even rule
     return np.clip(np.floor(ideal + 0.5), 0, TOP_CODE).astype(int)
 
@@ -36,18 +38,21 @@ def hold_averages(table):
     return np.repeat(np.asarray(table, dtype=float), spectrum.SLOTS_PER_CLOCK)
 
 
-def ideal_sfdr(table):
-    return spectrum.slot_spectrum(hold_averages(table)).sfdr_dbc
+def ideal_sfdr(table, cycles=CYCLES):
+    return spectrum.slot_spectrum(hold_averages(table), fundamental_bin=cycles).sfdr_dbc
 
 
-def search_phase(steps=PHASE_STEPS):
+def search_phase(steps=PHASE_STEPS, cycles=CYCLES, amplitude=1.0):
     """Phase of best ideal SFDR on a fixed grid.
 
     A phase step of 2 pi / 128 only rotates the table (29 and 128 are coprime),
-    so the grid spans [0, 2 pi / 128) alone. Ties keep the lower phase.
+    so the grid spans [0, 2 pi / 128) alone. Ties keep the lower phase. Other
+    tones must also have an odd number of cycles.
     """
+    if cycles % 2 == 0:
+        raise ValueError("the tone needs an odd number of cycles, coprime with 128")
     phases = np.arange(steps) * (2 * np.pi / CODES) / steps
-    figures = np.array([ideal_sfdr(code_table(phase)) for phase in phases])
+    figures = np.array([ideal_sfdr(code_table(phase, cycles, amplitude), cycles) for phase in phases])
     best = int(np.argmax(figures))
     return float(phases[best]), float(figures[best])
 
