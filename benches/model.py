@@ -79,20 +79,19 @@ def read_table(path, names):
         raise BenchError(f"{path}: no such simulation output")
     header = None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1)]
+    for number, fields in (item for item in lines if item[1]):
         try:
-            rows.append([float(value) for value in fields])
+            values = [float(value) for value in fields]
         except ValueError:
             if header is None:
                 header = fields
             elif fields != header:
                 raise BenchError(f"{path}:{number}: a block with other columns, or a garbled row") from None
             continue
-        if header is None or len(rows[-1]) != len(header):
+        if header is None or len(values) != len(header):
             raise BenchError(f"{path}:{number}: a row that does not match the column names")
+        rows.append(values)
     if not rows:
         raise BenchError(f"{path}: no rows")
     table = np.array(rows)
@@ -213,13 +212,7 @@ def admittance_deck(header, netlist, first, pad):
             "let ini = imag(i(vproben))",
             "wrdata admittance.txt hz state_index inject vpr vpi vnr vni ipr ipi inr ini",
         ]
-    return "\n".join(lines + [""] + array_bench.nodesets(first) + [
-        "",
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "set appendwrite",
-    ] + array_bench.state_loop(CODES_AC, body) + [
+    body = array_bench.state_loop(CODES_AC, body) + [
         "* noise at full scale, every cell to outp. The test current only names",
         "* an input, which .noise needs an AC value on.",
         "alter iacp acmag = 1",
@@ -228,10 +221,8 @@ def admittance_deck(header, netlist, first, pad):
         NOISE_SWEEP,
         "setplot previous",
         "wrdata noise.txt onoise_spectrum",
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]
+    return "\n".join(lines + [""] + array_bench.nodesets(first) + array_bench.control(body, append=True))
 
 
 def read_admittance(path):

@@ -73,18 +73,15 @@ def circuit(header, netlist, title="Yarstep static linearity, code sweep and tes
     return lines
 
 
+def control(body, append=False):
+    """A control block whose wrdata tables name their columns and share one
+    scale, appended to when append is set, and the deck's end."""
+    settings = ["set wr_vecnames", "set wr_singlescale"] + (["set appendwrite"] if append else [])
+    return ["", ".control"] + settings + list(body) + [".endc", ".end", ""]
+
+
 def first_deck(lines):
-    return "\n".join(lines + [
-        "",
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "op",
-        "wrdata first.txt all",
-        ".endc",
-        ".end",
-        "",
-    ])
+    return "\n".join(lines + control(["op", "wrdata first.txt all"]))
 
 
 def held(name):
@@ -127,17 +124,8 @@ def state_loop(states, body):
 
 
 def sweep_deck(lines, first, states):
-    return "\n".join(lines + [""] + nodesets(first) + [
-        "",
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "set appendwrite",
-    ] + state_loop(states, ["op", "wrdata states.txt all"]) + [
-        ".endc",
-        ".end",
-        "",
-    ])
+    body = state_loop(states, ["op", "wrdata states.txt all"])
+    return "\n".join(lines + [""] + nodesets(first) + control(body, append=True))
 
 
 # ---------------------------------------------------------------- run
