@@ -376,6 +376,8 @@ def fit_figures(fitted):
     return [
         ("glitch_on_fc", 1e15 * on),
         ("glitch_off_fc", 1e15 * off),
+        ("glitch_binary_on_fc", 1e15 * np.mean([side.binary_on for side in glitch])),
+        ("glitch_binary_off_fc", 1e15 * np.mean([side.binary_off for side in glitch])),
         ("feedthrough_fc_per_unary_edge", 1e15 * feedthrough),
         ("handoff_ps_one", 1e12 * single),
         ("handoff_ps_all", 1e12 * every),

@@ -42,7 +42,7 @@ def plot(path, x, series, xlabel, title):
     axes.set_xlabel(xlabel)
     axes.set_ylabel("SFDR (dBc)")
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="lower left", fontsize=8)
+    axes.legend(loc="best", fontsize=8)
     axes.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
@@ -76,7 +76,8 @@ def frequency(fitted, run, output, picture, datasheet):
 
     megahertz = [bin_mhz(cycles) for cycles, _ in tones]
     series = [("model", [sine.result.sfdr_dbc for _, sine in tones], "o-"),
-              ("ideal code table", [sine.ideal_sfdr_dbc for _, sine in tones], "s--")]
+              ("ideal code table", [sine.ideal_sfdr_dbc for _, sine in tones], "s--"),
+              ("model less the code table's own spurs", [-sine.own.spur_dbc for _, sine in tones], "^:")]
     for path in (picture, datasheet):
         if path:
             plot(path, megahertz, series, "output frequency (MHz)",

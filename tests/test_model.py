@@ -100,8 +100,10 @@ def test_static_states_are_read_in_the_listed_order(tmp_path):
 # ---------------------------------------------------------------- switching
 SWITCHING = model.Switching(
     delay=540e-12, slope=1.5e-12, level=0.07e-12,
-    glitch=(model.Glitch(on=4.0e-15, on_activity=0.20e-15, off=-1.5e-15, off_activity=0.05e-15),
-            model.Glitch(on=2.5e-15, on_activity=-0.10e-15, off=-3.0e-15, off_activity=0.15e-15)))
+    glitch=(model.Glitch(on=4.0e-15, on_activity=0.20e-15, off=-1.5e-15, off_activity=0.05e-15,
+                         binary_on=1.2e-15, binary_off=-0.7e-15, level=0.03e-15),
+            model.Glitch(on=2.5e-15, on_activity=-0.10e-15, off=-3.0e-15, off_activity=0.15e-15,
+                         binary_on=-0.9e-15, binary_off=0.5e-15, level=-0.02e-15)))
 GLITCH_DELAY = 450e-12
 GLITCH_WIDTH = 40e-12
 
@@ -125,14 +127,13 @@ def synthetic_transient(fitted, sequence, edges, step=2e-12):
 
     states = np.array([linearity.cell_states(code) for code in sequence])
     for j in range(1, len(sequence)):
-        rising = float(model.UNITS[states[j] & ~states[j - 1]].sum())
-        falling = float(model.UNITS[~states[j] & states[j - 1]].sum())
         cells = int(np.count_nonzero(states[j] != states[j - 1]))
+        level = model.signed_level(sequence[j - 1], sequence[j])
         delay = fitted.switching.switch_delay(max(cells, 1), sequence[j - 1], sequence[j])
         centre = edges[j] + delay + GLITCH_DELAY
         shape = np.exp(-0.5 * ((time - centre) / GLITCH_WIDTH) ** 2) / (np.sqrt(2 * np.pi) * GLITCH_WIDTH)
-        for side, (on, off) in enumerate([(rising, falling), (falling, rising)]):
-            charge = fitted.switching.glitch[side].charge(on, off, cells)
+        for side, side_edges in enumerate(model.side_edges(states[j - 1], states[j])):
+            charge = fitted.switching.glitch[side].charge(side_edges, cells, level)
             drops[side] = drops[side] + charge * model.LOAD_OHM * shape
     return time, drops
 
@@ -155,6 +156,9 @@ def test_switching_fit_recovers_delay_and_glitch():
         assert found.off == pytest.approx(known.off, rel=0.05)
         assert found.on_activity == pytest.approx(known.on_activity, abs=0.03e-15)
         assert found.off_activity == pytest.approx(known.off_activity, abs=0.03e-15)
+        assert found.binary_on == pytest.approx(known.binary_on, rel=0.1)
+        assert found.binary_off == pytest.approx(known.binary_off, rel=0.1)
+        assert found.level == pytest.approx(known.level, rel=0.1)
     assert [step.cells for step in steps][:4] == [1, 1, 1, 3]
 
 
@@ -206,7 +210,7 @@ def test_ideal_model_reads_the_tables_ideal_sfdr(table):
 
 def expected_glitch_averages(table, unit, charges, delay, edge_offset=25e-12, record_start=40e-9):
     """Held differential output R I (255 - 2 code) in slots, and each clock's
-    on-charges (outp, outn) drawn from the side that the cells steer to."""
+    unary on-charges (outp, outn) drawn from the side that the cells steer to."""
     states = linearity.code_table()[np.asarray(table)]
     held = model.LOAD_OHM * unit * (model.FULL_UNITS - 2 * np.asarray(table, dtype=float))
     averages = np.zeros(spectrum.SLOTS)
@@ -220,8 +224,9 @@ def expected_glitch_averages(table, unit, charges, delay, edge_offset=25e-12, re
             left, right = slot * SLOT, (slot + 1) * SLOT
             overlap = max(0.0, min(right, stop) - max(left, start))
             averages[slot] += held[code] * overlap / SLOT
-        rising = model.UNITS[states[code] & ~states[previous]].sum()
-        falling = model.UNITS[~states[code] & states[previous]].sum()
+        unary = ~model.BINARY
+        rising = model.UNITS[states[code] & ~states[previous] & unary].sum()
+        falling = model.UNITS[~states[code] & states[previous] & unary].sum()
         slot = int(np.floor(start / SLOT))
         if 0 <= slot < spectrum.SLOTS:
             # outp takes its charge for rising units, outn for falling ones

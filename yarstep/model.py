@@ -3,7 +3,7 @@
 # ==============================================================================
 
 import json
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, astuple, dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
@@ -80,22 +80,51 @@ def solve_admittance(voltages, currents):
 
 
 # ---------------------------------------------------------------- switching
+BINARY = np.arange(linearity.CELLS) < linearity.BINARY_CELLS
+
+
+def side_edges(old, new):
+    """Unary edges (16 units) steered on and off each output between two
+    steering states: (unary on, unary off, binary on, binary off) of outp,
+    then of outn."""
+    old = np.asarray(old, dtype=bool)
+    new = np.asarray(new, dtype=bool)
+    rising = (new & ~old) * UNITS / linearity.UNARY_WEIGHT
+    falling = (old & ~new) * UNITS / linearity.UNARY_WEIGHT
+    unary_on, unary_off = rising[..., ~BINARY].sum(axis=-1), falling[..., ~BINARY].sum(axis=-1)
+    binary_on, binary_off = rising[..., BINARY].sum(axis=-1), falling[..., BINARY].sum(axis=-1)
+    outp = np.stack([unary_on, unary_off, binary_on, binary_off], axis=-1)
+    return outp, outp[..., [1, 0, 3, 2]]
+
+
+def glitch_terms(edges, cells, level):
+    """Columns of the glitch charge: unary on and off edges and each times
+    the further cells switching, binary on and off edges, and the net edges
+    on times the step's signed level."""
+    edges = np.asarray(edges, dtype=float)
+    extra = np.maximum(np.asarray(cells, dtype=float) - 1, 0)
+    net = edges[..., 0] + edges[..., 2] - edges[..., 1] - edges[..., 3]
+    return np.stack([edges[..., 0], edges[..., 0] * extra, edges[..., 1], edges[..., 1] * extra,
+                     edges[..., 2], edges[..., 3], net * np.asarray(level, dtype=float)], axis=-1)
+
+
 @dataclass
 class Glitch:
-    """Charge drawn from one output per unary edge, apart from the ideal
-    step: on for a cell steering to it, off for one leaving it. Each grows
-    by its activity term for every further cell switching in the clock."""
+    """Charge drawn from one output apart from the ideal step, per unary
+    edge: on for units steering to it, off for units leaving it, binary
+    cells apart. The unary charges grow by their activity term for every
+    further cell switching, and the net edges' by the level term for every
+    code of the step's signed level."""
     on:           float
     on_activity:  float
     off:          float
     off_activity: float
+    binary_on:    float = 0.0
+    binary_off:   float = 0.0
+    level:        float = 0.0
 
-    def charge(self, on_units, off_units, cells):
-        extra = np.maximum(np.asarray(cells, dtype=float) - 1, 0)
-        on_edges = np.asarray(on_units, dtype=float) / linearity.UNARY_WEIGHT
-        off_edges = np.asarray(off_units, dtype=float) / linearity.UNARY_WEIGHT
-        return (on_edges * (self.on + self.on_activity * extra)
-                + off_edges * (self.off + self.off_activity * extra))
+    def charge(self, edges, cells, level=0.0):
+        return glitch_terms(edges, cells, level) @ np.array(astuple(self))
 
 
 @dataclass
@@ -137,18 +166,15 @@ class Step:
     def cells(self):
         return int(np.count_nonzero(linearity.cell_states(self.before) != linearity.cell_states(self.after)))
 
-    def side_units(self):
-        """(on, off) units of outp and of outn."""
-        old, new = linearity.cell_states(self.before), linearity.cell_states(self.after)
-        rising = float(UNITS[new & ~old].sum())
-        falling = float(UNITS[old & ~new].sum())
-        return (rising, falling), (falling, rising)
+    def side_edges(self):
+        return side_edges(linearity.cell_states(self.before), linearity.cell_states(self.after))
 
     @property
     def one_way(self):
         """Every switching cell moves to the same side, so the output's
         crossing marks the hand-off."""
-        (rising, falling), _ = self.side_units()
+        edges, _ = self.side_edges()
+        rising, falling = edges[0] + edges[2], edges[1] + edges[3]
         return (rising > 0) != (falling > 0)
 
 
@@ -167,20 +193,15 @@ def fit_delay(steps):
 
 
 def fit_glitch(steps):
-    """Each side's glitch charge against the units steered on and off it and
-    the number of cells switching."""
+    """Each side's glitch charge against the edges steered on and off it,
+    the number of cells switching and the step's signed level."""
     steps = [step for step in steps if step.cells > 0]
     glitches = []
     for side in range(2):
-        rows = []
-        for step in steps:
-            on, off = step.side_units()[side]
-            on_edges, off_edges = on / linearity.UNARY_WEIGHT, off / linearity.UNARY_WEIGHT
-            extra = step.cells - 1
-            rows.append([on_edges, on_edges * extra, off_edges, off_edges * extra])
-        rows = np.array(rows)
-        if rows.size == 0 or np.linalg.matrix_rank(rows) < 4:
-            raise ModelError("the switching steps cannot separate on, off and activity charges")
+        rows = np.array([glitch_terms(step.side_edges()[side], step.cells, signed_level(step.before, step.after))
+                         for step in steps]).reshape(-1, len(fields(Glitch)))
+        if np.linalg.matrix_rank(rows) < rows.shape[1]:
+            raise ModelError("the switching steps cannot separate the glitch charge's terms")
         solution, *_ = np.linalg.lstsq(rows, [step.charges[side] for step in steps], rcond=None)
         glitches.append(Glitch(*(float(value) for value in solution)))
     return tuple(glitches)
@@ -280,29 +301,25 @@ def side_trace(starts, currents, conductances, capacitances, charges, load=LOAD_
     return Trace(starts, final, tau, excess)
 
 
-def code_traces(model, codes, edges):
-    """Traces of outp and outn for a code sequence, code j taken at edges[j]."""
-    codes = [int(code) for code in codes]
+def code_traces(model, codes, edges_at):
+    """Traces of outp and outn for a code sequence, code j taken at edges_at[j]."""
+    codes = np.array([int(code) for code in codes])
     states = np.array([linearity.cell_states(code) for code in codes])
-    changed = np.vstack([np.zeros(linearity.CELLS, dtype=bool), states[1:] != states[:-1]])
-    cells = changed.sum(axis=1)
-    rising = np.vstack([np.zeros(linearity.CELLS, dtype=bool), states[1:] & ~states[:-1]])
-    falling = np.vstack([np.zeros(linearity.CELLS, dtype=bool), ~states[1:] & states[:-1]])
-    rising_units, falling_units = rising @ UNITS, falling @ UNITS
-
-    codes = np.array(codes)
     before = np.concatenate(([codes[0]], codes[:-1]))
-    starts = (np.asarray(edges, dtype=float) + model.clock_lag
+    previous = np.vstack([states[:1], states[:-1]])
+    cells = np.count_nonzero(states != previous, axis=1)
+    edges = side_edges(previous, states)
+    level = signed_level(before, codes)
+
+    starts = (np.asarray(edges_at, dtype=float) + model.clock_lag
               + model.switching.switch_delay(np.maximum(cells, 1), before, codes))
     units_p = states @ UNITS
     currents_p = states @ model.currents
     currents_n = (~states) @ model.currents
     sides = []
-    for side, (units, current, on, off) in enumerate([
-            (units_p, currents_p, rising_units, falling_units),
-            (FULL_UNITS - units_p, currents_n, falling_units, rising_units)]):
+    for side, (units, current) in enumerate([(units_p, currents_p), (FULL_UNITS - units_p, currents_n)]):
         admittance = model.sides[side]
-        charges = np.where(cells > 0, model.switching.glitch[side].charge(on, off, cells), 0.0)
+        charges = np.where(cells > 0, model.switching.glitch[side].charge(edges[side], cells, level), 0.0)
         sides.append(side_trace(starts, current, admittance.conductance(units),
                                 admittance.capacitance(units) + model.pad, charges, model.load))
     return sides
@@ -397,9 +414,10 @@ def step_charges(time, drops, before, after, edge, switch, taus, load=LOAD_OHM, 
 def check_step(step, before, after, load=LOAD_OHM):
     """Refuse a one-way step whose differential output moves less than half
     or more than one and a half times its nominal step."""
-    (rising, falling), _ = step.side_units()
+    edges, _ = step.side_edges()
+    net = (edges[0] + edges[2] - edges[1] - edges[3]) * linearity.UNARY_WEIGHT
     # units steered to outp lower v(outp) - v(outn)
-    nominal = -2 * (rising - falling) * FULL_SCALE / FULL_UNITS * load
+    nominal = -2 * net * FULL_SCALE / FULL_UNITS * load
     moved = (after[1] - after[0]) - (before[1] - before[0])
     if not 0.5 < moved / nominal < 1.5:
         raise ModelError(f"step 0x{step.before:02X} to 0x{step.after:02X}: the output moved "
