@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import json
 import pathlib
 
 import numpy as np
@@ -325,3 +326,20 @@ def test_saved_model_reads_back_the_same(tmp_path, table):
     assert again.switching == fitted.switching
     assert again.sides == fitted.sides
     assert np.array_equal(model.sine_averages(again, table), model.sine_averages(fitted, table))
+
+
+def test_mismatch_sweep_refuses_a_garbled_sample(tmp_path):
+    spec = importlib.util.spec_from_file_location("model_sweeps", ROOT / "benches" / "model_sweeps.py")
+    sweeps = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(sweeps)
+    currents = list(synthetic_model().currents)
+    for number, values in [(1, currents), (2, currents[::-1])]:
+        folder = tmp_path / f"tt_sample_{number}"
+        folder.mkdir()
+        (folder / "currents.json").write_text(json.dumps({"currents": values}))
+    found = sweeps.sample_currents(tmp_path)
+    assert sorted(found) == [1, 2]
+    assert found[2][0] == pytest.approx(currents[-1])
+    (tmp_path / "tt_sample_2" / "currents.json").write_text(json.dumps({"currents": currents[:18]}))
+    with pytest.raises(ValueError, match="not 19 finite cell currents"):
+        sweeps.sample_currents(tmp_path)
