@@ -367,7 +367,125 @@ The zout testbench of the CI run reads 761.5 kohm at ss_cold. Its
 admittances pass through a printed string of six digits, which accounts for
 the difference of 0.2 kohm.
 
-8. Layout
+8. Model
+========
+
+The Python model (``yarstep/model.py``) computes the differential output of
+the DAC from the cell currents, the output admittance, the switch timing and
+the glitch charge. Each is fitted at the corner from block simulations that
+the ``model`` testbench runs in the same command: DC runs of the array and
+bias in the 20 test-mode states, .ac of the array's output admittance at
+five codes, and transients of the clock tree, drivers, array and bias in
+which 1 to 19 cells switch. The model then reads the same 128-code table as
+the sfdr testbench with the same spectrum code. The same testbench runs the
+sfdr testbench's transistor deck as a second process, and the
+specification holds the two within 3 dB of SFDR. The table gives the
+figures of the ``model`` testbench at each corner (run at commit 58d81e0,
+extracted array).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - SFDR, transistors (dBc)
+     - 61.82
+     - 60.68
+     - 61.46
+     - 62.45
+   * - SFDR, model (dBc)
+     - 60.71
+     - 59.63
+     - 60.41
+     - 61.92
+   * - Difference, limit 3 dB (dB)
+     - 1.12
+     - 1.05
+     - 1.05
+     - 0.53
+   * - Circuit's own largest spur, transistors (dBc)
+     - -64.19
+     - -62.88
+     - -63.87
+     - -65.22
+   * - Circuit's own largest spur, model (dBc)
+     - -62.97
+     - -61.69
+     - -62.47
+     - -64.40
+   * - Feedthrough charge per unary edge (fC)
+     - 0.12
+     - 0.17
+     - 0.10
+     - 0.28
+   * - Hand-off, 1 cell switching (ps)
+     - 641.6
+     - 996.9
+     - 926.1
+     - 449.6
+   * - Hand-off, 19 cells against 1 (ps)
+     - -1.01
+     - 1.64
+     - 1.39
+     - -2.57
+   * - Output noise density, estimate (nV/rtHz)
+     - 2.26
+     - 2.18
+     - 2.28
+     - 2.33
+
+Both circuit-own spurs are the third harmonic at bin 41 (64.1 MHz), so the
+model agrees with the transistors below the code table's quantization
+spurs as well, where it reads 0.8 to 1.4 dB high. The hand-off times run
+from the clock edge at the latch pins to the crossing of the output step.
+The noise density is the rms of .noise of the array and bias at full scale
+over 1 to 100 MHz. It is an estimate only, because ngspice has no periodic
+noise analysis and its devices are silent in transient, so the noise of the
+switching itself is missing. Over the 100 MHz Nyquist band it is about
+23 uV rms against 177 mV rms of a full-scale sine.
+
+The model answers what the transistor records are too short for. The plot
+below gives its SFDR against output frequency at tt for full-scale coherent
+tones, from ``make model-frequency`` at commit db81630 (model fits at tt,
+extracted array), beside the code table's own SFDR and the model's SFDR
+with the code table's spurs taken out.
+
+.. image:: model_sfdr_frequency.png
+   :alt: Model SFDR against output frequency at tt
+
+The same run reads the SFDR of the 45.3 MHz tone at lower amplitude given
+below. Below full scale the code table's own spurs set it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Amplitude (dBFS)
+     - 0
+     - -6
+     - -12
+     - -20
+   * - Model SFDR (dBc)
+     - 60.71
+     - 55.03
+     - 49.06
+     - 40.54
+   * - Code table's own SFDR (dBc)
+     - 62.60
+     - 54.98
+     - 49.28
+     - 40.74
+
+With the cell currents of each of the 30 mismatch samples at tt and every
+other fit nominal, the model reads 57.08 dBc at worst (sample 3) and
+62.71 dBc at best (``make model-mismatch`` at commit db81630, extracted
+array).
+
+9. Layout
 =========
 
 The switched current-source array is drawn, and the other blocks are
@@ -386,8 +504,8 @@ kit's DRC and matches its schematic in LVS. The picture below is written by
 The decoder is placed and routed apart from the array, in 163 cells of
 2845 um2 (``flow`` testbench, commit 0fe3aa2, fill cells left out).
 
-9. Power
-========
+10. Power
+=========
 
 With a full-scale 45.3 MHz sine at 200 MS/s the whole DAC draws 6.89 mW at
 tt from avdd, vddl and vdd together (sfdr testbench, CI run of 665235f,
@@ -399,10 +517,12 @@ the fast corner and 0.423 mW at the slow one (``flow`` testbench, commit
 0fe3aa2), at OpenSTA's default activity of 0.1 transitions per clock period
 on each input.
 
-10. Open items
+11. Open items
 ==============
 
-The items below are still open, as the project's pending list records them.
+Every row of the specification is met, and the project's pending list holds
+no row. The items below are budgets of the design and a known limit of the
+model, none of them a row of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -410,14 +530,19 @@ The items below are still open, as the project's pending list records them.
 
    * - Item
      - State
-   * - Model agreement row
-     - The Python model of static error, code-dependent output impedance,
-       glitch charge and output noise, and its testbench, are not built, so
-       the row that holds model and transistors within 3 dB of SFDR is open.
-   * - Planted circuit fault
-     - The second planted circuit fault, one that moves a figure of the
-       model, is not built.
-
-One budget of the design, which is not a row of the specification, is
-missed. The skew between the binary and the unary cells reads 5.60 ps at
-ss_hot against 5 ps (design note 2.10), while SFDR holds at every corner.
+   * - Stack impedance, 1.8 Mohm at 10 MHz
+     - One unit's stack reads 1.54 Mohm at ss_cold and 1.26 Mohm at ss_hot.
+       The avdd rejection row is met there through the supply feedforward
+       of the bias generator, which lowers the rejection below that of no
+       feedforward above about 35 MHz.
+   * - Cell-to-cell skew, 5 ps
+     - The skew between the binary and the unary cells reads 5.60 ps at
+       ss_hot (design note 2.10), while SFDR holds at every corner.
+   * - Circuit's own third harmonic
+     - The circuit's own spur at bin 41 reads -62.9 to -65.2 dBc on the
+       transistors. It was not lowered further (design note 1.20).
+   * - Model's level term
+     - The switch timing's dependence on the step's level is 0.046 ps per
+       code in the model's block fit at tt against 0.073 ps per code in the
+       transistor sine's own crossings. The cause is not found, and the model
+       reads its own spur 0.8 to 1.4 dB above the transistors'.
