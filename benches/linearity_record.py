@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -12,16 +11,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from yarstep import linearity, tester  # noqa: E402
+from yarstep import linearity, scripts, tester  # noqa: E402
 
 COUNT = linearity.CODES + linearity.CELLS + 1
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("linearity_bench", ROOT / "benches" / "linearity.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/linearity.py")
 
 
 def samples(run):

@@ -531,3 +531,110 @@ inner diffusion strips, so vy carries about half the junction capacitance
 that the schematic's unshared units get, and the extracted devices run
 with ``pre_layout=0``, which drops the model's own fringe estimate (492.4
 kohm at tt with ``pre_layout=1`` against 695.3 kohm without, first layout).
+
+6. Model
+========
+
+6.1 Hand-off fitted across two-way steps
+----------------------------------------
+The first delay fit took the midpoint crossing of every step of the
+switching transient, the major carry 0x7F to 0x80 among them, where one
+unary cell rises while four binary cells fall. Its crossing came 413 to
+419 ps after the clock edge against 633 to 646 ps for the one-way steps,
+so the fitted line gave 2.9 ps for every further cell switching. The model
+then read 55.55 dBc with its own spur at -56.5 dBc against 61.82 dBc on the
+transistors (model testbench, tt, extracted array). The delay is now fitted
+to one-way steps only, and every step's glitch charge is taken against the
+model's step at the fitted delay. The model read 62.56 dBc afterwards.
+
+6.2 Switching steps that returned to code 0
+-------------------------------------------
+The first switching sequence stepped from code 0 to N and back. Down steps
+then crossed 646.5 ps after the edge against 633.4 ps up for one unary cell,
+a split that the sine's steps do not show (633.2 and 633.4 ps, read from the
+sfdr testbench's tt trace). The split follows the sign of the step times the
+height of its middle above mid-scale, so it is an effect of level and not of
+direction. The transistor sine's one-way steps read 636.9 ps plus 0.0726 ps
+per code of signed level (0.49 ps rms residue over 49 steps). The sequence
+now steps about mid-scale with three-cell steps both ways near the top and
+the bottom, and the delay fit carries a signed-level term.
+
+6.3 Activity memory mistaken for the level term
+-----------------------------------------------
+A burst of four 19-cell steps followed by one-cell probes near the bottom
+read 634.7 to 636.9 ps against 640.9 ps after quiet clocks, and a memory
+term fitted -0.071 ps per cell of decayed activity. The probes sat at low
+codes, where the level term alone predicts the shift (-7.6 ps), and the
+model with the memory term moved its own spur the wrong way (-88.8 dBc
+against -64.2 dBc on the transistors, tt). The memory term was dropped and
+the probes replaced by level steps.
+
+6.4 Level term of isolated steps (open)
+---------------------------------------
+The block transient's one-way steps give 0.046 to 0.058 ps per code of
+signed level over the four corners, the transistor sine's own crossings
+0.073 ps per code at tt. With the fitted term the model read its own spur
+at -69.3 dBc at bin 41 against -64.2 dBc on the transistors in an earlier
+fit, and with the term set to 0.073 ps per code by hand at -65.8 dBc. The
+final fit, which also carries a level term in the glitch charge, reads
+-62.97 dBc against -64.19 dBc (model testbench, tt). The cause of the
+difference between isolated steps and the sine was not found.
+
+6.5 Glitch charge read as delay
+-------------------------------
+Against the ideal step at the crossing, each side draws about +19 fC when a
+unary cell joins it and -19 fC when one leaves it (tt). Both switches
+conduct for about 200 ps after the rising gate is pulled up, the output sits
+at half a step, and the crossing comes at the end of that plateau. That
+charge changes sign with the step and acts as delay. The part that keeps its
+sign, the feedthrough, is 0.12 fC per unary edge at tt. The model fits
+both, and the feedthrough is the figure held to the 10 fC budget.
+
+6.6 .noise without an AC input
+------------------------------
+ngspice stops .noise when the named input source has no AC value ("Noise
+input source iref has no AC value"), which left no spectrum. The admittance
+deck's test current on outp, at AC 1, now names the input. Only the output
+density is used.
+
+6.7 Planted fault that stopped the DAC
+--------------------------------------
+The first try at the fault that moves a model figure drew the timed-release
+resistors of sw_driver at 0.55 um instead of 5.5 um. The held node then won
+against the write and no switch changed state, while the switching fit still
+returned crossings picked from flat traces (10 to 106 ps) and a hand-off
+spread of 29 ps. The fit now refuses a one-way step whose output moves less
+than half or more than one and a half times its nominal step. The vswl
+decoupling drawn as one unit (about 1.4 pF in place of 53 pF) read 1.36 fC
+and -1.50 ps at tt, inside both budgets, so it could not serve either. The
+planted fault draws the switch-gate pull-ups at 0.6 um instead of 6 um:
+hand-off 649.95 ps with one cell and 630.30 ps with 19, against 641.61 and
+640.60 ps clean (model_budget testbench, tt).
+
+7. Test mode and plots
+======================
+
+7.1 Variable name that swallowed the extension
+----------------------------------------------
+The first Zout sweep deck wrote ``wrdata admittance_$cell.txt``, and ngspice
+read ``$cell.txt`` as one variable name, so every cell's run stopped. The
+files are now written without an extension. The sweep then read 486.6 kohm
+at 100 MHz at tt, as the zout testbench does.
+
+7.2 Reference admittance rounded to six digits
+----------------------------------------------
+The zout testbench carries the all-to-outp admittance between runs as a
+string, which ngspice prints with six significant digits. A unary cell's
+1/Zout is a difference of about 1.3 uS on 200 uS, so the rounding moves Zout
+by up to 0.04 %: 761.47 kohm at ss_cold against 761.65 kohm from the sweep,
+which reads the same circuit with eleven digits (extracted array, commit
+0cb34f1). No row is near its limit, and the testbench was left as it is.
+
+7.3 Worst code picked by exact equality
+---------------------------------------
+The tester tool's first search for the worst code took the first code whose
+error equalled the largest exactly. Along a flat stretch of INL, where every
+code of one unary segment carries the same error, rounding made one code a
+few 1e-17 LSB larger, so the code reported could fall anywhere in the
+stretch. Errors within 1e-9 LSB of the largest now count as a tie, and the
+lowest code is reported.

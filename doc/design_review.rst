@@ -109,7 +109,9 @@ The table lists each finding with its severity and its fix.
      - Faults aim at short benches; the sfdr run is timed.
      - The CPU minutes of each bench from the clean-clone CI run are in the
        README. The planted faults aim at the logic bench, the linearity
-       bench without samples (full_scale) and DRC or LVS of the array.
+       bench without samples (full_scale), DRC or LVS of the array and the
+       model's own switching fits at tt (``make model-budget``). The model
+       bench runs its fits and the transistor sine as two processes.
    * - S1
      - A bias error that scales every unit current passes every row, since
        SFDR is in dBc, INL in fitted LSB and the spur in dBFS.
@@ -149,14 +151,20 @@ The table lists each finding with its severity and its fix.
      - moderate
      - The sfdr bench prints ``own_spur_dbc``: the record less the ideal
        table after a fitted gain of either sign and a delay anywhere in the
-       period.
+       period. The model bench prints the same figure for the model's
+       record and for the transistor deck that it reruns.
      - ``tests/test_spectrum.py``: a -70 dBc tone under the table's spurs
        read within 1 dB at three gains and delays, the larger of two tones
        in both orders, a garbled record refused. A tt run of the first
        landing's circuit (schematic) read -64.54 dBc at bin 41, as the
        review found. The
        third harmonic stays near -64 dBc (design note 1.20) and is not
-       lowered to -66 dBc; the rails were ruled out.
+       lowered to -66 dBc; the rails were ruled out. The model bench at the
+       four corners (commit 58d81e0, extracted array) reads the circuit's
+       own spur at bin 41 on both sides: -64.19, -62.88, -63.87 and
+       -65.22 dBc on the transistors, -62.97, -61.69, -62.47 and
+       -64.40 dBc in the model (tt, ss_cold, ss_hot, ff_hot), so the model
+       reproduces the third harmonic within 1.4 dB (design note 6.4).
    * - R14
      - The clock tree on vddl sets the latch-supply spur.
      - moderate

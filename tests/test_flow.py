@@ -2,24 +2,17 @@
 # test_flow.py  Report reading of the decoder's flow script
 # ==============================================================================
 
-import importlib.util
 import pathlib
 import shutil
 
 import pytest
 
+from yarstep import scripts
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "flow"
 
-
-def load_script():
-    spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-flow = load_script()
+flow = scripts.load("flow/run.py")
 
 
 def case(name):

@@ -2,23 +2,19 @@
 # test_linearity.py  Known answers for INL, DNL and the test-mode prediction
 # ==============================================================================
 
-import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
-from yarstep import linearity
+from yarstep import linearity, scripts
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 UNIT = 19.6e-6
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("linearity_bench", ROOT / "benches" / "linearity.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/linearity.py")
 
 
 def ideal_currents():

@@ -2,20 +2,19 @@
 # test_merge_fingers.py  Merging of extracted parallel fingers
 # ==============================================================================
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from yarstep import scripts
+
 ROOT   = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "merge_fingers.py"
 CASE   = Path(__file__).parent / "cases" / "fingers.spice"
 
-specification = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
-merge_fingers = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(merge_fingers)
+merge_fingers = scripts.load("layout/merge_fingers.py")
 
 
 def run(source, output):

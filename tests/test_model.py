@@ -2,14 +2,13 @@
 # test_model.py  Model fits and output against known answers
 # ==============================================================================
 
-import importlib.util
 import json
 import pathlib
 
 import numpy as np
 import pytest
 
-from yarstep import codes, linearity, model, record, spectrum
+from yarstep import codes, linearity, model, record, scripts, spectrum
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
@@ -18,10 +17,7 @@ SLOT   = PERIOD / spectrum.SLOTS_PER_CLOCK
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/model.py")
 
 
 @pytest.fixture(scope="module")
@@ -329,9 +325,7 @@ def test_saved_model_reads_back_the_same(tmp_path, table):
 
 
 def test_mismatch_sweep_refuses_a_garbled_sample(tmp_path):
-    spec = importlib.util.spec_from_file_location("model_sweeps", ROOT / "benches" / "model_sweeps.py")
-    sweeps = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(sweeps)
+    sweeps = scripts.load("benches/model_sweeps.py")
     currents = list(synthetic_model().currents)
     for number, values in [(1, currents), (2, currents[::-1])]:
         folder = tmp_path / f"tt_sample_{number}"

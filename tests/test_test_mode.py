@@ -2,22 +2,17 @@
 # test_test_mode.py  Test-mode settling against known traces
 # ==============================================================================
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from yarstep import scripts
+
 LSB = 39.2e-6
 
 
 @pytest.fixture(scope="module")
 def post():
-    spec = importlib.util.spec_from_file_location("test_mode_post", ROOT / "benches" / "test_mode_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/test_mode_post.py")
 
 
 def trace(levels, tail_lsb=0.0, tau=3e-9):

@@ -2,21 +2,19 @@
 # test_zout_sweep.py  Zout sweep deck and its least cell
 # ==============================================================================
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from yarstep import scripts
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
 def sweep():
-    spec = importlib.util.spec_from_file_location("zout_sweep", ROOT / "benches" / "zout_sweep.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/zout_sweep.py")
 
 
 def test_deck_holds_the_zout_circuit_and_its_own_control(sweep):
