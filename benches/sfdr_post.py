@@ -37,7 +37,7 @@ def main(argv=None):
         print(f"spur_dbfs = {max(result.levels_dbfs[b] for b in bins):.3f}")
 
     if arguments.plot:
-        title = ", ".join(filter(None, ["Yarstep, 45.3 MHz full-scale sine", arguments.label]))
+        title = "\n".join(filter(None, ["Yarstep, 45.3 MHz full-scale sine", arguments.label]))
         spectrum.plot_spectrum(result, arguments.plot, title=title)
 
 

@@ -143,7 +143,7 @@ MOS), as the design review record gives in its section 3.
 ==============
 
 Every figure in the tables of this section was made by the sign-off command
-in the clean-clone CI run of commit 665235f. The array in these runs is the drawn
+in the clean-clone CI run of commit 742b804. The array in these runs is the drawn
 layout, extracted for capacitance, and the other blocks are schematics with
 estimated wire loads. The table gives the specification's rows at each
 corner.
@@ -165,49 +165,49 @@ corner.
      - 60.68
      - 61.46
      - 62.45
-     - sfdr, CI run of 665235f, extracted array
+     - sfdr, CI run of 742b804, extracted array
    * - SFDR, stretch (dBc)
      - at least 56
      - 61.82
      - 60.68
      - 61.46
      - 62.45
-     - sfdr, CI run of 665235f, extracted array
+     - sfdr, CI run of 742b804, extracted array
    * - Unary cell Zout at 100 MHz (kohm)
      - at least 40
      - 486.6
      - 761.5
      - 292.2
      - 182.1
-     - zout, CI run of 665235f, extracted array
+     - zout, CI run of 742b804, extracted array
    * - avdd tone rejection, 10 MHz, full scale (dB)
      - at least 40
      - 53.43
      - 51.78
      - 48.30
      - 48.26
-     - psrr, CI run of 665235f, extracted array
+     - psrr, CI run of 742b804, extracted array
    * - Spur from a 20 mV vddl tone, stretch (dBFS)
      - at most -60
      - -64.33
      - -64.78
      - -64.31
      - -64.13
-     - latch_supply, CI run of 665235f, extracted array
+     - latch_supply, CI run of 742b804, extracted array
    * - Power, full-scale sine, load included (mW)
      - at most 14
      - 6.89
      -
      -
      -
-     - sfdr, CI run of 665235f, extracted array
+     - sfdr, CI run of 742b804, extracted array
    * - Output current per side, codes 0 to 255 (mA)
      - 4.75 to 5.25
      - 4.952
      - 4.867
      - 4.946
      - 5.114
-     - linearity, CI run of 665235f, extracted array
+     - linearity, CI run of 742b804, extracted array
 
 The output current per side is a row of the project, which holds the scale
 of the unit current that SFDR in dBc and INL in LSB cannot see. Power is
@@ -227,19 +227,20 @@ the results given below.
    * - \|INL\|, untrimmed (LSB)
      - at most 0.75
      - 0.214
-     - linearity, CI run of 665235f, extracted array
+     - linearity, CI run of 742b804, extracted array
    * - \|DNL\|, untrimmed (LSB)
      - at most 0.5
      - 0.192
-     - linearity, CI run of 665235f, extracted array
+     - linearity, CI run of 742b804, extracted array
    * - INL from test-mode currents against the code sweep (LSB)
      - at most 0.1
      - 0.0007
-     - linearity, CI run of 665235f, extracted array
+     - linearity, CI run of 742b804, extracted array
 
-``make linearity300`` ran the same testbench over 300 samples at tt on the
-same commit. Its worst figures were 0.295 LSB of INL (sample 112), 0.223 LSB
-of DNL (sample 96) and 0.0007 LSB of prediction error (sample 53).
+``make linearity300`` ran the same testbench over 300 samples at tt on
+commit 665235f, whose circuits are those of the CI run. Its worst figures
+were 0.295 LSB of INL (sample 112), 0.223 LSB of DNL (sample 96) and
+0.0007 LSB of prediction error (sample 53).
 
 The spectrum of the tt run is shown below. Its largest spurs are those of the
 8-bit code table itself, whose ideal SFDR is 62.60 dBc. The circuit's own
@@ -288,7 +289,7 @@ review record section 2).
      - 2.87
 
 The decoder is synthesised and routed by the PDK's stock OpenROAD flow
-(``flow`` testbench, commit 0fe3aa2). Its registers are timed with the
+(``flow`` testbench, CI run of 742b804). Its registers are timed with the
 200 MHz clock at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of
 the standard cells, each corner on its own with a 5 % derate, with the
 results given below. Inputs change 0.3 ns after the rising edge, and the
@@ -380,7 +381,7 @@ which 1 to 19 cells switch. The model then reads the same 128-code table as
 the sfdr testbench with the same spectrum code. The same testbench runs the
 sfdr testbench's transistor deck as a second process, and the
 specification holds the two within 3 dB of SFDR. The table gives the
-figures of the ``model`` testbench at each corner (run at commit 58d81e0,
+figures of the ``model`` testbench at each corner (CI run of 742b804,
 extracted array).
 
 .. list-table::
@@ -502,20 +503,20 @@ kit's DRC and matches its schematic in LVS. The picture below is written by
    :alt: Layout of the switched current-source array
 
 The decoder is placed and routed apart from the array, in 163 cells of
-2845 um2 (``flow`` testbench, commit 0fe3aa2, fill cells left out).
+2845 um2 (``flow`` testbench, CI run of 742b804, fill cells left out).
 
 10. Power
 =========
 
 With a full-scale 45.3 MHz sine at 200 MS/s the whole DAC draws 6.89 mW at
-tt from avdd, vddl and vdd together (sfdr testbench, CI run of 665235f,
+tt from avdd, vddl and vdd together (sfdr testbench, CI run of 742b804,
 extracted array), against the specification's 14 mW. The load current
 of about 5 mA from avdd makes up about 6 mW of it. The decoder's logic runs
 as a Verilator model inside the simulator, so the figure holds the power of
 its kit output buffers alone. The routed decoder's own power is 0.646 mW at
-the fast corner and 0.423 mW at the slow one (``flow`` testbench, commit
-0fe3aa2), at OpenSTA's default activity of 0.1 transitions per clock period
-on each input.
+the fast corner and 0.423 mW at the slow one (the flow's power report in
+the ``flow`` testbench, CI run of 742b804), at OpenSTA's default activity of
+0.1 transitions per clock period on each input.
 
 11. Open items
 ==============

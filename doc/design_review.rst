@@ -160,7 +160,7 @@ The table lists each finding with its severity and its fix.
        review found. The
        third harmonic stays near -64 dBc (design note 1.20) and is not
        lowered to -66 dBc; the rails were ruled out. The model bench at the
-       four corners (commit 58d81e0, extracted array) reads the circuit's
+       four corners (CI run of 742b804, extracted array) reads the circuit's
        own spur at bin 41 on both sides: -64.19, -62.88, -63.87 and
        -65.22 dBc on the transistors, -62.97, -61.69, -62.47 and
        -64.40 dBc in the model (tt, ss_cold, ss_hot, ff_hot), so the model

@@ -9,7 +9,7 @@ each cell follows from these 20 readings, and the transfer of every code is
 the sum of the cell currents, so INL and DNL are known without a code sweep.
 On the linearity testbench the INL predicted this way agrees with the INL of
 a full code sweep within 0.0007 LSB in every one of 30 mismatch samples at
-tt (clean-clone CI run of commit 665235f, extracted array), against the
+tt (clean-clone CI run of commit 742b804, extracted array), against the
 specification's 0.1 LSB.
 
 1. Set-up
@@ -210,8 +210,9 @@ status is given in the table below.
 at tt on the extracted array, picks the sample with the worst \|INL\|
 (sample 10) and writes its 20 test-mode states as a tester log,
 ``tests/cases/tester_tt_worst_inl.csv``, whose first lines name the run.
-The run was made at commit 0cb34f1. Its worst \|INL\| and \|DNL\| are those
-of the clean-clone CI run of 665235f. The tool reads the log as follows.
+The run was made at commit 0cb34f1. The same sample reads the same INL and
+DNL in the clean-clone CI run of 742b804, where its 0.214 LSB is the worst
+\|INL\| of the 30 samples. The tool reads the log as follows.
 
 ::
 
