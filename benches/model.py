@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from yarstep import array_bench, codes, linearity, model, record, spectrum  # noqa: E402
+from yarstep import array_bench, linearity, model, record, spectrum  # noqa: E402
 
 CODES_AC      = [0, 64, 128, 192, 255]
 AC_POINTS     = "ac lin 8 25meg 200meg"
@@ -359,11 +359,6 @@ def fit(folder, header, netlist):
     return fitted, steps
 
 
-def model_record(fitted):
-    phase, _ = codes.search_phase()
-    return record.read_averages(model.sine_averages(fitted, codes.code_table(phase)))
-
-
 def fit_figures(fitted):
     glitch = fitted.switching.glitch
     on = np.mean([side.on for side in glitch])
@@ -430,7 +425,7 @@ def fits_and_sine(folder, header, netlist, with_sine, save_to, timeout):
     sine = start_sine(folder / "sine", header, netlist) if with_sine else None
     try:
         fitted, steps = fit(str(folder), header, netlist)
-        modelled = model_record(fitted)
+        modelled = record.model_tone(fitted)
     except BaseException:
         if sine:
             sine[0].kill()

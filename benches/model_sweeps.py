@@ -20,11 +20,7 @@ AMPLITUDES = [0.0, -6.0, -12.0, -20.0]
 
 def tone(fitted, cycles, amplitude_dbfs):
     """Model record of a coherent tone, read against its own code table."""
-    amplitude = 10 ** (amplitude_dbfs / 20)
-    phase, _ = codes.search_phase(cycles=cycles, amplitude=amplitude)
-    table = codes.code_table(phase, cycles, amplitude)
-    averages = model.sine_averages(fitted, table)
-    return record.read_averages(averages, cycles, amplitude)
+    return record.model_tone(fitted, cycles, 10 ** (amplitude_dbfs / 20))
 
 
 def bin_mhz(cycles):

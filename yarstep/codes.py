@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import functools
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +43,9 @@ def ideal_sfdr(table, cycles=CYCLES):
     return spectrum.slot_spectrum(hold_averages(table), fundamental_bin=cycles).sfdr_dbc
 
 
+# The model bench and its sweeps read several records of one tone in a run,
+# so each search is kept.
+@functools.lru_cache(maxsize=None)
 def search_phase(steps=PHASE_STEPS, cycles=CYCLES, amplitude=1.0):
     """Phase of best ideal SFDR on a fixed grid.
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from yarstep import codes, spectrum
+from yarstep import codes, model, spectrum
 
 RECORD_START = 40e-9
 FULL_SCALE_V = 0.25
@@ -29,6 +29,14 @@ def read_averages(averages, cycles=codes.CYCLES, amplitude=1.0):
     table = codes.code_table(phase, cycles, amplitude)
     own = spectrum.own_spur(averages, codes.hold_averages(table), fundamental_bin=cycles)
     return SineRecord(averages=np.asarray(averages, dtype=float), result=result, own=own, ideal_sfdr_dbc=ideal)
+
+
+def model_tone(fitted, cycles=codes.CYCLES, amplitude=1.0):
+    """The model's record of a coherent tone, at the phase of the tone's best
+    ideal SFDR."""
+    phase, _ = codes.search_phase(cycles=cycles, amplitude=amplitude)
+    table = codes.code_table(phase, cycles, amplitude)
+    return read_averages(model.sine_averages(fitted, table), cycles, amplitude)
 
 
 def read_trace(path):
