@@ -291,13 +291,7 @@ def switching_deck(header, netlist, sequence):
         raise BenchError(f"driver.spice's clock is no longer {DRIVER_CLOCK}")
     kept = []
     skipping = False
-    in_control = False
-    for line in lines[1:]:
-        if line.lower().startswith(".control"):
-            in_control = True
-        if in_control:
-            in_control = not line.lower().startswith(".endc")
-            continue
+    for line in array_bench.outside_control(lines[1:]):
         if line.startswith("+"):
             if not skipping:
                 kept.append(line)

@@ -5,13 +5,15 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from yarstep import array_bench  # noqa: E402
+
 DECK = ROOT / "benches" / "zout.spice"
 UNARY_CELLS = range(4, 19)
 ROW_HZ = 100e6
@@ -30,17 +32,13 @@ def circuit(header, netlist):
     """The zout bench's circuit, its own control section and block
     includes replaced, so the sweep holds exactly what that row judges."""
     lines = DECK.read_text().splitlines()
+    try:
+        body = array_bench.outside_control(lines[1:])
+    except array_bench.SimulationError:
+        sys.exit(f"zout_sweep: cannot read the circuit of {DECK}")
     kept = [lines[0], f".include {header}", f".include {netlist}"]
-    inside = False
-    for line in lines[1:]:
-        word = line.strip().lower()
-        if word.startswith(".control"):
-            inside = True
-        if not inside and not word.startswith((".include", ".end")):
-            kept.append(line)
-        if word.startswith(".endc"):
-            inside = False
-    if inside or len(kept) < 10:
+    kept += [line for line in body if not line.strip().lower().startswith((".include", ".end"))]
+    if len(kept) < 10:
         sys.exit(f"zout_sweep: cannot read the circuit of {DECK}")
     return kept
 
@@ -89,13 +87,11 @@ def least_cell(frequency, all_to_outp, flipped):
 # ---------------------------------------------------------------- run
 def run():
     folder = Path(environment("SIGNOFF_DIR"))
-    path = folder / "zout_sweep.sp"
-    path.write_text(deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / "zout_sweep.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error:)", log, re.MULTILINE):
-        sys.exit(f"zout_sweep: ngspice failed, see {folder}/zout_sweep.log")
+    try:
+        array_bench.simulate(str(folder), "zout_sweep",
+                             deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")))
+    except array_bench.SimulationError as error:
+        sys.exit(f"zout_sweep: {error}")
 
     frequency, all_to_outp = read_admittance(folder / "admittance_all.txt")
     flipped = {}

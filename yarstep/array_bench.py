@@ -80,6 +80,23 @@ def control(body, append=False):
     return ["", ".control"] + settings + list(body) + [".endc", ".end", ""]
 
 
+def outside_control(lines):
+    """Lines of a deck outside its .control to .endc sections."""
+    kept = []
+    inside = False
+    for line in lines:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        if not inside:
+            kept.append(line)
+        elif word.startswith(".endc"):
+            inside = False
+    if inside:
+        raise SimulationError("a .control section has no .endc")
+    return kept
+
+
 def first_deck(lines):
     return "\n".join(lines + control(["op", "wrdata first.txt all"]))
 
