@@ -535,6 +535,10 @@ kohm at tt with ``pre_layout=1`` against 695.3 kohm without, first layout).
 6. Model
 ========
 
+The figures of this section come from the model testbench and its
+model_fits and model_budget variants on the extracted array, unless a note
+names another run.
+
 6.1 Hand-off fitted across two-way steps
 ----------------------------------------
 The first delay fit took the midpoint crossing of every step of the
@@ -613,6 +617,8 @@ hand-off 649.95 ps with one cell and 630.30 ps with 19, against 641.61 and
 
 7. Test mode and plots
 ======================
+
+The figures of this section come from runs on the extracted array.
 
 7.1 Variable name that swallowed the extension
 ----------------------------------------------
