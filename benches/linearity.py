@@ -8,10 +8,6 @@ import sys
 sys.path.insert(0, os.getcwd())
 from yarstep import array_bench, linearity  # noqa: E402
 
-CELLS = linearity.CELLS
-read_states = array_bench.read_states
-
-
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -28,15 +24,12 @@ def main():
     except (linearity.StateError, array_bench.SimulationError) as error:
         sys.exit(f"linearity: {error}")
 
-    sweep = differential[:linearity.CODES]
-    single = differential[linearity.CODES:linearity.CODES + CELLS]
-    all_to_outn = differential[-1]
-
-    print(f"inl_lsb = {linearity.worst(linearity.inl(sweep)):.5f}")
-    print(f"dnl_lsb = {linearity.worst(linearity.dnl(sweep)):.5f}")
-    print(f"prediction_error_lsb = {linearity.prediction_error(sweep, all_to_outn, single):.5f}")
+    figures = linearity.state_figures(differential)
+    print(f"inl_lsb = {linearity.worst(figures['inl']):.5f}")
+    print(f"dnl_lsb = {linearity.worst(figures['dnl']):.5f}")
+    print(f"prediction_error_lsb = {figures['prediction_error']:.5f}")
     # half the swing of I(outp) - I(outn), the current of all 255 units
-    print(f"full_scale_ma = {1e3 * (sweep[-1] - sweep[0]) / 2:.5f}")
+    print(f"full_scale_ma = {1e3 * (differential[linearity.CODES - 1] - differential[0]) / 2:.5f}")
 
 
 if __name__ == "__main__":

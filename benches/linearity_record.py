@@ -11,13 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from yarstep import linearity, scripts, tester  # noqa: E402
+from yarstep import array_bench, linearity, tester  # noqa: E402
 
-COUNT = linearity.CODES + linearity.CELLS + 1
-
-
-def load_bench():
-    return scripts.load("benches/linearity.py")
+COUNT = array_bench.ALL_STATES
 
 
 def samples(run):
@@ -30,16 +26,6 @@ def samples(run):
     if not found:
         sys.exit(f"linearity_record: {run} holds no mismatch samples of the linearity bench")
     return dict(sorted(found.items()))
-
-
-def figures(differential):
-    sweep = differential[:linearity.CODES]
-    single = differential[linearity.CODES:linearity.CODES + linearity.CELLS]
-    return {
-        "inl": linearity.inl(sweep),
-        "dnl": linearity.dnl(sweep),
-        "prediction_error": linearity.prediction_error(sweep, differential[-1], single),
-    }
 
 
 # ---------------------------------------------------------------- outputs
@@ -85,11 +71,10 @@ def main():
     parser.add_argument("--label", default="", help="words that name the run, for the plot and the log")
     arguments = parser.parse_args()
 
-    bench = load_bench()
     results = {}
     for number, folder in samples(arguments.run).items():
         try:
-            results[number] = figures(bench.read_states(folder / "states.txt", COUNT))
+            results[number] = linearity.state_figures(array_bench.read_states(folder / "states.txt", COUNT))
         except linearity.StateError as error:
             sys.exit(f"linearity_record: sample {number}: {error}")
 

@@ -2,19 +2,12 @@
 # test_linearity.py  Known answers for INL, DNL and the test-mode prediction
 # ==============================================================================
 
-import pathlib
-
 import numpy as np
 import pytest
 
-from yarstep import linearity, scripts
+from yarstep import array_bench, linearity
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 UNIT = 19.6e-6
-
-
-def load_bench():
-    return scripts.load("benches/linearity.py")
 
 
 def ideal_currents():
@@ -184,58 +177,53 @@ def test_state_labels():
 
 
 def test_bench_reads_a_clean_table(tmp_path):
-    bench = load_bench()
-    differential = bench.read_states(write_table(tmp_path, clean_rows()), 3)
+    differential = array_bench.read_states(write_table(tmp_path, clean_rows()), 3)
     assert differential == pytest.approx([0.0, 1.0e-3, -1.0e-3], abs=1e-12)
 
 
 def test_bench_refuses_a_jumped_state(tmp_path):
-    bench = load_bench()
     rows = clean_rows()
     rows[2] = state_row(2, vy=-21.0, sensed_p=2.0e-3, sensed_n=3.0e-3)
     with pytest.raises(linearity.StateError, match=r"state 2 \(code 2\): node xarr\.vy4"):
-        bench.read_states(write_table(tmp_path, rows), 3)
+        array_bench.read_states(write_table(tmp_path, rows), 3)
 
 
 def test_bench_refuses_a_node_just_above_avdd(tmp_path):
-    bench = load_bench()
     rows = clean_rows()
     rows[1] = state_row(1, vy=1.31, sensed_p=3.0e-3, sensed_n=2.0e-3)
     with pytest.raises(linearity.StateError, match=r"state 1 \(code 1\): node xarr\.vy4"):
-        bench.read_states(write_table(tmp_path, rows), 3)
+        array_bench.read_states(write_table(tmp_path, rows), 3)
     rows[1] = state_row(1, vy=1.29, sensed_p=3.0e-3, sensed_n=2.0e-3)
-    assert bench.read_states(write_table(tmp_path, rows), 3)[1] == pytest.approx(1.0e-3)
+    assert array_bench.read_states(write_table(tmp_path, rows), 3)[1] == pytest.approx(1.0e-3)
 
 
 def test_bench_refuses_a_broken_current_sum(tmp_path):
-    bench = load_bench()
     rows = clean_rows()
     # 5.0 mA against 5.0075 mA is 0.15 % off, 5.004 mA is 0.08 % and passes
     rows[1] = state_row(1, sensed_p=3.0e-3, sensed_n=2.004e-3)
-    assert bench.read_states(write_table(tmp_path, rows), 3)[1] == pytest.approx(0.996e-3)
+    assert array_bench.read_states(write_table(tmp_path, rows), 3)[1] == pytest.approx(0.996e-3)
     rows[1] = state_row(1, sensed_p=3.0e-3, sensed_n=2.0075e-3)
     with pytest.raises(linearity.StateError, match=r"state 1 \(code 1\): the output currents"):
-        bench.read_states(write_table(tmp_path, rows), 3)
+        array_bench.read_states(write_table(tmp_path, rows), 3)
 
 
 def test_bench_refuses_a_table_it_cannot_check(tmp_path):
-    bench = load_bench()
     rows = clean_rows()
     with pytest.raises(linearity.StateError, match="states, not 3"):
-        bench.read_states(write_table(tmp_path, rows[:2]), 3)
+        array_bench.read_states(write_table(tmp_path, rows[:2]), 3)
     with pytest.raises(linearity.StateError, match="not 0 to 2 in order"):
-        bench.read_states(write_table(tmp_path, [rows[0], rows[2], rows[1]]), 3)
+        array_bench.read_states(write_table(tmp_path, [rows[0], rows[2], rows[1]]), 3)
     garbled = [list(row) for row in rows]
     garbled[1][6] = "1.1x5"
     with pytest.raises(linearity.StateError, match="state 1 holds a value"):
-        bench.read_states(write_table(tmp_path, garbled), 3)
+        array_bench.read_states(write_table(tmp_path, garbled), 3)
     garbled[1][6] = "nan"
     with pytest.raises(linearity.StateError, match="state 1, outp is not finite"):
-        bench.read_states(write_table(tmp_path, garbled), 3)
+        array_bench.read_states(write_table(tmp_path, garbled), 3)
     unsensed = [row[:-3] + row[-1:] for row in rows]
     with pytest.raises(linearity.StateError, match="no vsensep#branch"):
-        bench.read_states(write_table(tmp_path, unsensed, COLUMNS[:-3] + COLUMNS[-1:]), 3)
+        array_bench.read_states(write_table(tmp_path, unsensed, COLUMNS[:-3] + COLUMNS[-1:]), 3)
     with pytest.raises(linearity.StateError):
-        bench.read_states(write_table(tmp_path, []), 3)
+        array_bench.read_states(write_table(tmp_path, []), 3)
     with pytest.raises(linearity.StateError):
-        bench.read_states(tmp_path / "absent.txt", 3)
+        array_bench.read_states(tmp_path / "absent.txt", 3)

@@ -98,6 +98,19 @@ def prediction_error(transfer, all_to_outn, single_to_outp):
     return worst(inl(predicted) - inl(transfer))
 
 
+def state_figures(differential):
+    """INL and DNL of the code sweep and the prediction's error, from the
+    differential current of the states: codes 0 to 255, each cell alone to
+    outp, then all to outn."""
+    sweep = differential[:CODES]
+    single = differential[CODES:CODES + CELLS]
+    return {
+        "inl": inl(sweep),
+        "dnl": dnl(sweep),
+        "prediction_error": prediction_error(sweep, differential[-1], single),
+    }
+
+
 # ---------------------------------------------------------------- state table
 SUPPLY_SLACK_V = 0.1
 CURRENT_SUM_TOLERANCE = 1e-3
