@@ -1,14 +1,7 @@
 * ==============================================================================
-* dac_bench.inc  Clock, reset, reference and loads of whole-DAC testbenches
+* dac_bench.inc  Clock, reset and reference of whole-DAC testbenches
 * ==============================================================================
 * The including deck supplies avdd, vddl and vdd, and drives dac_d0 to dac_d7.
-
-.include ../spice/decoder.spice
-.include ../spice/dac_top.spice
-
-* The decoder's library is built by 'make decoder'. The path is quoted so that
-* ngspice keeps its case.
-.model decoder_logic d_cosim simulation="$ROOT/build/decoder/decoder_cosim.so" delay=10p
 
 * ---------------------------------------------------------------- clock, reset, mode
 * The clock rises at 2.5 ns + n x 5 ns, half a period after code n is applied.
@@ -28,11 +21,4 @@ Rsel4  0 ts4     1k
 Iref   0    iref  39.2u
 Rref   iref 0     10meg
 
-* ---------------------------------------------------------------- DAC and loads
-Xdac clk rst_n dac_d0 dac_d1 dac_d2 dac_d3 dac_d4 dac_d5 dac_d6 dac_d7 test_en ts0 ts1 ts2 ts3 ts4 iref outp outn
-+ avdd 0 vddl 0 vdd 0 dac_top
-Rloadp avdd outp 50
-Rloadn avdd outn 50
-* pad capacitance, from benches/pad_cap.spice
-Cpadp  outp 0 0.25p
-Cpadn  outn 0 0.25p
+.include dac_core.inc

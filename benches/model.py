@@ -62,11 +62,11 @@ def spice_number(text):
 
 def pad_capacitance():
     """C_PAD of the whole-DAC testbenches, one value for both outputs."""
-    found = re.findall(r"^Cpad[pn]\s+out[pn]\s+0\s+(\S+)", (ROOT / "benches" / "dac_bench.inc").read_text(),
+    found = re.findall(r"^Cpad[pn]\s+out[pn]\s+0\s+(\S+)", (ROOT / "benches" / "dac_core.inc").read_text(),
                        re.MULTILINE)
     values = {spice_number(value) for value in found}
     if len(found) != 2 or len(values) != 1:
-        raise BenchError("dac_bench.inc does not give one pad capacitance for outp and outn")
+        raise BenchError("dac_core.inc does not give one pad capacitance for outp and outn")
     return values.pop()
 
 

@@ -7,11 +7,6 @@ Yarstep start-up: supplies from zero, then iref, then clock and codes
 * bias has settled, and codes 0, 255, 128 and 0 are each held for 200 ns from
 * then. With iref_on = 0 the reference stays off.
 
-.include ../spice/decoder.spice
-.include ../spice/dac_top.spice
-
-.model decoder_logic d_cosim simulation="$ROOT/build/decoder/decoder_cosim.so" delay=10p
-
 .param iref_on = 1
 
 * ---------------------------------------------------------------- supplies from zero
@@ -49,12 +44,7 @@ Rd1    lsb_source dac_d1 100
 Rd0    lsb_source dac_d0 100
 
 * ---------------------------------------------------------------- DAC and loads
-Xdac clk rst_n dac_d0 dac_d1 dac_d2 dac_d3 dac_d4 dac_d5 dac_d6 dac_d7 test_en ts0 ts1 ts2 ts3 ts4 iref outp outn
-+ avdd 0 vddl 0 vdd 0 dac_top
-Rloadp avdd outp 50
-Rloadn avdd outn 50
-Cpadp  outp 0 0.25p
-Cpadn  outn 0 0.25p
+.include dac_core.inc
 
 .control
 save v(outp) v(outn) v(xdac.vb0) v(xdac.vb1) v(xdac.vswl) v(avdd)

@@ -6,11 +6,6 @@ Yarstep test mode: one cell at a time to outp, whole DAC
 * unary cell 4 alone, binary cell 0 alone, then all to outn again. The data
 * inputs sit at 0xFF, which test mode must ignore.
 
-.include ../spice/decoder.spice
-.include ../spice/dac_top.spice
-
-.model decoder_logic d_cosim simulation="$ROOT/build/decoder/decoder_cosim.so" delay=10p
-
 * ---------------------------------------------------------------- supplies
 Vavdd  avdd  0 {vdd}
 Vvddl  vddl  0 {vddl}
@@ -51,12 +46,7 @@ Rd7    data_source dac_d7 100
 Iref   0    iref 39.2u
 Rref   iref 0    10meg
 
-Xdac clk rst_n dac_d0 dac_d1 dac_d2 dac_d3 dac_d4 dac_d5 dac_d6 dac_d7 test_en ts0 ts1 ts2 ts3 ts4 iref outp outn
-+ avdd 0 vddl 0 vdd 0 dac_top
-Rloadp avdd outp 50
-Rloadn avdd outn 50
-Cpadp  outp 0 0.25p
-Cpadn  outn 0 0.25p
+.include dac_core.inc
 
 .control
 save v(outp) v(outn)

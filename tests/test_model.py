@@ -310,6 +310,7 @@ def test_sine_deck_is_the_sfdr_deck(tmp_path):
     lines = deck.splitlines()
     assert lines[0] == (ROOT / "benches" / "sfdr.spice").read_text().splitlines()[0]
     assert not any(line.startswith(".include") and "dac_bench" in line for line in lines)
+    assert not any(line.startswith(".include") and "dac_core" in line for line in lines)
     assert "$ROOT" not in deck
     assert "wrdata sfdr_trace.txt differential" in deck
     assert "Xdac clk rst_n" in deck
