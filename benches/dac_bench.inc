@@ -15,6 +15,9 @@ Rsel1  0 ts1     1k
 Rsel2  0 ts2     1k
 Rsel3  0 ts3     1k
 Rsel4  0 ts4     1k
+Rtwos  0 twos_complement 1k
+Rstby  0 standby 1k
+Rpwdn  0 power_down 1k
 
 * ---------------------------------------------------------------- reference
 * 39.2 uA Norton source returned to avss, never to avdd

@@ -79,10 +79,15 @@ rts1     src_ts1     ts1     100
 rts2     src_ts2     ts2     100
 rts3     src_ts3     ts3     100
 rts4     src_ts4     ts4     100
+* offset binary, no mode
+rtwos    vss         twos_complement 100
+rstandby vss         standby         100
+rpwdn    vss         power_down      100
 
 * ------------------------------------------------------------------ decoder
-xdut clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 test_en ts0 ts1 ts2 ts3 ts4
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 vdd vss
+xdut clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 twos_complement test_en ts0 ts1 ts2 ts3 ts4
++ standby power_down q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18
++ park_v park_vn pwdn_v pwdn_vn vdd vss
 + decoder
 
 * ------------------------------------------------------------------ loads

@@ -29,6 +29,9 @@ Rsel1  0 ts1     1k
 Rsel2  0 ts2     1k
 Rsel3  0 ts3     1k
 Rsel4  0 ts4     1k
+Rtwos  0 twos_complement 1k
+Rstby  0 standby 1k
+Rpwdn  0 power_down 1k
 
 * ---------------------------------------------------------------- codes
 * 0 until 4.4 us, 255 until 4.6 us, 128 until 4.8 us, then 0

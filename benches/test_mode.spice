@@ -30,6 +30,9 @@ Rsel1  sel_source  ts1 1k
 Rsel2  sel2_source ts2 1k
 Rsel3  sel_source  ts3 1k
 Rsel4  sel_source  ts4 1k
+Rtwos  0 twos_complement 1k
+Rstby  0 standby 1k
+Rpwdn  0 power_down 1k
 
 * ---------------------------------------------------------------- data held at 0xFF
 Vdata  data_source 0 {vdd}

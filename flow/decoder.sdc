@@ -12,9 +12,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ---------------------------------------------------------------- inputs
-# The outside source changes d, test_en and test_sel 0.3 ns after the rising
-# edge at the clk pin, with the benches' 100 ps edges.
-set_input_delay      0.3 -clock clk [get_ports {d[*] test_en test_sel[*]}]
+# The outside source changes the data, test and mode pins 0.3 ns after the
+# rising edge at the clk pin, with the benches' 100 ps edges.
+set_input_delay      0.3 -clock clk [get_ports {d[*] twos_complement test_en test_sel[*] standby power_down}]
 set_input_transition 0.1 [all_inputs]
 
 # rst_n is taken as released by the same source, so recovery and removal at
@@ -33,5 +33,6 @@ set_output_delay -max 0.5 -clock clk -clock_fall [all_outputs]
 set_output_delay -min -1.0 -clock clk -clock_fall [all_outputs]
 
 # 15 fF of wire to each driver and 4 fF of latch input with d at a rail
-# (.ac of sw_driver at tt)
+# (.ac of sw_driver at tt). park and pwdn meet a kit buffer and inverter
+# under the same wire, a lighter load, and keep the latches' timing.
 set_load 0.019 [all_outputs]

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 * Nothing in this block sits on vddl, so the latch supply moves no clock edge.
-.subckt clk_tree clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 avdd avss
+.subckt clk_tree clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 pd pd_b avdd avss
 
 * ---------------------------------------------------------------- receiver
 * The clock pin swings to vddl, which may sit 0.24 V above or below avdd.

@@ -4,39 +4,43 @@
 * Included by the whole-DAC benches, never listed as a cell. Wire loads are
 * estimates for a macro of about 300 x 250 um, at 0.2 fF/um of Metal2 to Metal4.
 
-.subckt dac_top clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 test_en ts0 ts1 ts2 ts3 ts4 iref outp outn
-+ avdd avss vddl vssl vdd vss
+.subckt dac_top clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 test_en ts0 ts1 ts2 ts3 ts4
++ twos_complement standby power_down iref outp outn avdd avss vddl vssl vdd vss
 
 * ---------------------------------------------------------------- decoder
-Xdecoder clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 test_en ts0 ts1 ts2 ts3 ts4
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 vdd vss decoder
+Xdecoder clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 twos_complement test_en ts0 ts1 ts2 ts3 ts4
++ standby power_down q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18
++ park_v park_vn pwdn_v pwdn_vn vdd vss decoder
+
+* ---------------------------------------------------------------- mode requests to avdd
+Xmode park_v park_vn pwdn_v pwdn_vn park park_b pd pd_b avdd avss mode_ctl
 
 * ---------------------------------------------------------------- clock tree
-Xclock clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 avdd avss clk_tree
+Xclock clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 pd pd_b avdd avss clk_tree
 
 * ---------------------------------------------------------------- drivers
-Xdriver0  q0  ck0  swp0  swn0  vddl vssl avdd vswl avss sw_driver
-Xdriver1  q1  ck1  swp1  swn1  vddl vssl avdd vswl avss sw_driver
-Xdriver2  q2  ck2  swp2  swn2  vddl vssl avdd vswl avss sw_driver
-Xdriver3  q3  ck3  swp3  swn3  vddl vssl avdd vswl avss sw_driver
-Xdriver4  q4  ck4  swp4  swn4  vddl vssl avdd vswl avss sw_driver
-Xdriver5  q5  ck5  swp5  swn5  vddl vssl avdd vswl avss sw_driver
-Xdriver6  q6  ck6  swp6  swn6  vddl vssl avdd vswl avss sw_driver
-Xdriver7  q7  ck7  swp7  swn7  vddl vssl avdd vswl avss sw_driver
-Xdriver8  q8  ck8  swp8  swn8  vddl vssl avdd vswl avss sw_driver
-Xdriver9  q9  ck9  swp9  swn9  vddl vssl avdd vswl avss sw_driver
-Xdriver10 q10 ck10 swp10 swn10 vddl vssl avdd vswl avss sw_driver
-Xdriver11 q11 ck11 swp11 swn11 vddl vssl avdd vswl avss sw_driver
-Xdriver12 q12 ck12 swp12 swn12 vddl vssl avdd vswl avss sw_driver
-Xdriver13 q13 ck13 swp13 swn13 vddl vssl avdd vswl avss sw_driver
-Xdriver14 q14 ck14 swp14 swn14 vddl vssl avdd vswl avss sw_driver
-Xdriver15 q15 ck15 swp15 swn15 vddl vssl avdd vswl avss sw_driver
-Xdriver16 q16 ck16 swp16 swn16 vddl vssl avdd vswl avss sw_driver
-Xdriver17 q17 ck17 swp17 swn17 vddl vssl avdd vswl avss sw_driver
-Xdriver18 q18 ck18 swp18 swn18 vddl vssl avdd vswl avss sw_driver
+Xdriver0  q0  ck0  swp0  swn0 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver1  q1  ck1  swp1  swn1 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver2  q2  ck2  swp2  swn2 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver3  q3  ck3  swp3  swn3 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver4  q4  ck4  swp4  swn4 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver5  q5  ck5  swp5  swn5 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver6  q6  ck6  swp6  swn6 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver7  q7  ck7  swp7  swn7 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver8  q8  ck8  swp8  swn8 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver9  q9  ck9  swp9  swn9 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver10 q10 ck10 swp10 swn10 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver11 q11 ck11 swp11 swn11 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver12 q12 ck12 swp12 swn12 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver13 q13 ck13 swp13 swn13 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver14 q14 ck14 swp14 swn14 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver15 q15 ck15 swp15 swn15 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver16 q16 ck16 swp16 swn16 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver17 q17 ck17 swp17 swn17 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver18 q18 ck18 swp18 swn18 park park_b vddl vssl avdd vswl avss sw_driver
 
 * ---------------------------------------------------------------- bias and array
-Xbias iref vb0 vb1 vswl avdd avss bias_gen
+Xbias iref vb0 vb1 vswl pd pd_b avdd avss bias_gen
 Xarray outp outn vb0 vb1 swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18 avss cs_array
 
@@ -121,6 +125,17 @@ Xwswp17 swp17 avss cparasitic c=10f
 Xwswn17 swn17 avss cparasitic c=10f
 Xwswp18 swp18 avss cparasitic c=10f
 Xwswn18 swn18 avss cparasitic c=10f
+
+* mode lines along the driver row, 140 um each, and from the decoder to
+* mode_ctl, 75 um each
+Xwpark   park    avss cparasitic c=28f
+Xwparkb  park_b  avss cparasitic c=28f
+Xwpd     pd      avss cparasitic c=28f
+Xwpdb    pd_b    avss cparasitic c=28f
+Xwparkv  park_v  vss  cparasitic c=15f
+Xwparkvn park_vn vss  cparasitic c=15f
+Xwpwdnv  pwdn_v  vss  cparasitic c=15f
+Xwpwdnvn pwdn_vn vss  cparasitic c=15f
 
 * vswl rail to the drivers. vb0, vb1 and the output bus lie inside the drawn
 * array, whose extracted netlist carries their wiring.

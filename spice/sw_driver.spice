@@ -2,7 +2,7 @@
 * sw_driver.spice  Falling-edge latch and high-crossing switch driver
 * ==============================================================================
 
-.subckt sw_driver d ck swp swn vddl vssl avdd vswl avss
+.subckt sw_driver d ck swp swn park park_b vddl vssl avdd vswl avss
 
 * ---------------------------------------------------------------- data in, vddl
 * d arrives on vdd, so it enters through gates and never through a pass device.

@@ -51,7 +51,7 @@ def circuit(header, netlist, title="Yarstep static linearity, code sweep and tes
         "Vsensen avdd  loadn 0",
         "Rloadn  loadn outn  50",
         "",
-        "Xbias  iref vb0 vb1 vswl avdd 0 bias_gen",
+        "Xbias  iref vb0 vb1 vswl 0 avdd avdd 0 bias_gen",
         f"Xarr   {pins[0]} {pins[1]} vb0 vb1 {SWITCH_PORTS} 0 cs_array",
         "",
         "* State index: codes 0 to 255, then each cell alone, then all to outn.",

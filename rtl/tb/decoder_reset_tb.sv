@@ -9,9 +9,14 @@ module decoder_reset_tb;
     logic        clk = 1'b0;
     logic        rst_n;
     logic [7:0]  d;
+    logic        twos_complement;
     logic        test_en;
     logic [4:0]  test_sel;
+    logic        standby;
+    logic        power_down;
     logic [18:0] q;
+    logic        park;
+    logic        pwdn;
 
     int unknowns = 0;
     int samples = 0;
@@ -25,14 +30,21 @@ module decoder_reset_tb;
         for (int k = 0; k < 19; k++)
             if ($isunknown(q[k]))
                 unknowns++;
+        if ($isunknown(park))
+            unknowns++;
+        if ($isunknown(pwdn))
+            unknowns++;
     endtask
 
     initial begin
         // Power-up: every input unknown, then reset asserted
-        rst_n    = 1'bx;
-        d        = 'x;
-        test_en  = 1'bx;
-        test_sel = 'x;
+        rst_n           = 1'bx;
+        d               = 'x;
+        twos_complement = 1'bx;
+        test_en         = 1'bx;
+        test_sel        = 'x;
+        standby         = 1'bx;
+        power_down      = 1'bx;
         #1 rst_n = 1'b0;
         #0.1 sample();
 
@@ -44,9 +56,12 @@ module decoder_reset_tb;
 
         // Release between edges with known inputs
         @(negedge clk);
-        d        = 8'h80;
-        test_en  = 1'b0;
-        test_sel = 5'd0;
+        d               = 8'h80;
+        twos_complement = 1'b0;
+        test_en         = 1'b0;
+        test_sel        = 5'd0;
+        standby         = 1'b0;
+        power_down      = 1'b0;
         #1 rst_n = 1'b1;
         repeat (2) @(negedge clk);
         repeat (8) begin
@@ -58,6 +73,26 @@ module decoder_reset_tb;
         test_en  = 1'b1;
         test_sel = 5'd7;
         repeat (2) @(negedge clk);
+        repeat (4) begin
+            @(negedge clk);
+            sample();
+        end
+
+        // Each mode after reset, then back to normal codes
+        test_en = 1'b0;
+        standby = 1'b1;
+        repeat (4) begin
+            @(negedge clk);
+            sample();
+        end
+        standby    = 1'b0;
+        power_down = 1'b1;
+        repeat (4) begin
+            @(negedge clk);
+            sample();
+        end
+        power_down      = 1'b0;
+        twos_complement = 1'b1;
         repeat (4) begin
             @(negedge clk);
             sample();
