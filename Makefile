@@ -136,8 +136,8 @@ linearity300:
 
 # Short benches at the crossings that the specification's ranges allow, from
 # benches/crossings.toml: driver and psrr_ac at every case, zout where
-# supplies are not split, the whole-DAC psrr where they are and at the
-# passives case where the rejection is least.
+# supplies are not split and at the passives case with the least room for T0,
+# the whole-DAC psrr where supplies are split and at that passives case.
 CROSSINGS        := $(BUILD)/crossings
 CROSSING_CASES   := ss_cold,ff_hot_low,sf,fs,ss_cold_split_up,ss_cold_split_down,ff_hot_split_up,ff_hot_split_down,ss_cold_passives_bcs,ff_hot_passives_wcs,ss_hot_passives_bcs
 CROSSING_UNSPLIT := ss_cold,ff_hot_low,sf,fs,ss_cold_passives_bcs,ff_hot_passives_wcs
@@ -162,7 +162,7 @@ crossings:
 	status=0; \
 	signoff sim benches/crossings.toml driver --corner $(CROSSING_CASES) -j $(JOBS) \
 		--out $(CROSSINGS)/driver > $(CROSSINGS)/driver.log 2>&1 || status=1; \
-	signoff sim benches/crossings.toml zout --corner $(CROSSING_UNSPLIT) -j $(JOBS) \
+	signoff sim benches/crossings.toml zout --corner $(CROSSING_UNSPLIT),ss_hot_passives_bcs -j $(JOBS) \
 		--out $(CROSSINGS)/zout > $(CROSSINGS)/zout.log 2>&1 || status=1; \
 	signoff sim benches/crossings.toml psrr_ac --corner $(CROSSING_CASES) -j $(JOBS) \
 		--out $(CROSSINGS)/psrr_ac > $(CROSSINGS)/psrr_ac.log 2>&1 || status=1; \

@@ -18,6 +18,8 @@ COLUMNS = [
     ("driver", "vy_dip", "vy dip (mV)"),
     ("driver", "vswl_movement", "vswl movement, 19 cells (mV)"),
     ("zout", "zout_unary", "Zout (kohm)"),
+    ("zout", "headroom_t0", "T0 above vdss (mV)"),
+    ("zout", "headroom_t1", "T1 above vdss (mV)"),
     ("psrr_ac", "psrr_ac_avdd", "avdd rejection, array and bias (dB)"),
     ("psrr", "psrr_avdd", "avdd rejection, whole DAC (dB)"),
 ]

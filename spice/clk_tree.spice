@@ -16,7 +16,14 @@
 Xnrx1   rx1  clk  avss avss sg13_lv_nmos w=1.0u l=0.13u
 Xprx1   rx1  clk  avdd avdd sg13_lv_pmos w=1.5u l=0.13u
 Xnrx2   rx2  rx1  avss avss sg13_lv_nmos w=3.0u l=0.13u
-Xprx2   rx2  rx1  avdd avdd sg13_lv_pmos w=6.0u l=0.13u
+* Power-down holds rx2 low and so every leaf, which lets each slave keep the
+* state its master took before. The header only slows the rising rx2, which
+* starts the master's write. The falling rx2 that times every crossing keeps
+* its own NMOS and load, so the stage PMOS keeps its size and rx1 its load.
+Xprx2   rx2  rx1  rx2h avdd sg13_lv_pmos w=6.0u l=0.13u
+Xphold  rx2h pd   avdd avdd sg13_lv_pmos w=20u  l=0.13u ng=2
+* minimum width: it only holds a quiet node
+Xnhold  rx2  pd   avss avss sg13_lv_nmos w=0.3u l=0.13u
 
 * ---------------------------------------------------------------- first level, four branches
 * Each branch drives five leaves at a fan-out of about 2.5.
