@@ -71,29 +71,31 @@ let total_ua = avdd_ua + vddl_ua + vdd_ua
 let avdd_early_ua = -1e6 * avdd_early_a
 print avdd_ua vddl_ua vdd_ua total_ua avdd_early_ua
 
-* ---------------------------------------------------------------- bias nodes and outputs at the end
+* ---------------------------------------------------------------- bias nodes and output leakage
 meas tran vb0_end  find v(xdac.vb0)  at=399n
 meas tran vb1_end  find v(xdac.vb1)  at=399n
 meas tran vswl_end find v(xdac.vswl) at=399n
-meas tran output_end find v(outn) at=399n
+meas tran avdd_end find v(avdd) at=399n
 let vb0_mv  = 1000 * vb0_end
 let vb1_mv  = 1000 * vb1_end
 let vswl_mv = 1000 * vswl_end
-meas tran outp_end find v(outp) at=399n
-let output_ua = 1e6 * (v(avdd)[length(v(avdd)) - 1] - outp_end) / 50
-print vb0_mv vb1_mv vswl_mv output_ua
+let load_ua = 1e6 * (2 * v(avdd) - v(outp) - v(outn)) / 50
+meas tran outputs_ua avg load_ua from=300n to=400n
+print vb0_mv vb1_mv vswl_mv
 
 * ---------------------------------------------------------------- latch states at the end
 * A latch node more than a tenth of its supply from either rail counts as
 * undefined. Masters sit on vddl and slaves on avdd.
-let last = length(v(avdd)) - 1
+meas tran vddl_end find v(vddl) at=399n
 let latches_undefined = 0
 foreach node v(xdac.xdriver0.m) v(xdac.xdriver0.mb) v(xdac.xdriver1.m) v(xdac.xdriver1.mb) v(xdac.xdriver2.m) v(xdac.xdriver2.mb) v(xdac.xdriver3.m) v(xdac.xdriver3.mb) v(xdac.xdriver4.m) v(xdac.xdriver4.mb) v(xdac.xdriver5.m) v(xdac.xdriver5.mb) v(xdac.xdriver6.m) v(xdac.xdriver6.mb) v(xdac.xdriver7.m) v(xdac.xdriver7.mb) v(xdac.xdriver8.m) v(xdac.xdriver8.mb) v(xdac.xdriver9.m) v(xdac.xdriver9.mb) v(xdac.xdriver10.m) v(xdac.xdriver10.mb) v(xdac.xdriver11.m) v(xdac.xdriver11.mb) v(xdac.xdriver12.m) v(xdac.xdriver12.mb) v(xdac.xdriver13.m) v(xdac.xdriver13.mb) v(xdac.xdriver14.m) v(xdac.xdriver14.mb) v(xdac.xdriver15.m) v(xdac.xdriver15.mb) v(xdac.xdriver16.m) v(xdac.xdriver16.mb) v(xdac.xdriver17.m) v(xdac.xdriver17.mb) v(xdac.xdriver18.m) v(xdac.xdriver18.mb)
-  let level = $node[last] / v(vddl)[last]
+  meas tran level find $node at=399n
+  let level = level / vddl_end
   let latches_undefined = latches_undefined + (level gt 0.1) * (level lt 0.9)
 end
 foreach node v(xdac.xdriver0.s) v(xdac.xdriver0.sb) v(xdac.xdriver1.s) v(xdac.xdriver1.sb) v(xdac.xdriver2.s) v(xdac.xdriver2.sb) v(xdac.xdriver3.s) v(xdac.xdriver3.sb) v(xdac.xdriver4.s) v(xdac.xdriver4.sb) v(xdac.xdriver5.s) v(xdac.xdriver5.sb) v(xdac.xdriver6.s) v(xdac.xdriver6.sb) v(xdac.xdriver7.s) v(xdac.xdriver7.sb) v(xdac.xdriver8.s) v(xdac.xdriver8.sb) v(xdac.xdriver9.s) v(xdac.xdriver9.sb) v(xdac.xdriver10.s) v(xdac.xdriver10.sb) v(xdac.xdriver11.s) v(xdac.xdriver11.sb) v(xdac.xdriver12.s) v(xdac.xdriver12.sb) v(xdac.xdriver13.s) v(xdac.xdriver13.sb) v(xdac.xdriver14.s) v(xdac.xdriver14.sb) v(xdac.xdriver15.s) v(xdac.xdriver15.sb) v(xdac.xdriver16.s) v(xdac.xdriver16.sb) v(xdac.xdriver17.s) v(xdac.xdriver17.sb) v(xdac.xdriver18.s) v(xdac.xdriver18.sb)
-  let level = $node[last] / v(avdd)[last]
+  meas tran level find $node at=399n
+  let level = level / avdd_end
   let latches_undefined = latches_undefined + (level gt 0.1) * (level lt 0.9)
 end
 print latches_undefined

@@ -86,7 +86,7 @@ let vswl_asleep_mv = 1000 * vswl_asleep
 print asleep_output_ua vb0_asleep_mv vswl_asleep_mv
 
 * ---------------------------------------------------------------- latch states
-* Read with the clock stopped at 140 ns and at the end. A latch node more
+* Read with the clock stopped at 140 ns and at 249.9 ns. A latch node more
 * than a tenth of its supply from either rail counts as undefined. Masters
 * sit on vddl and slaves on avdd.
 let last = length(v(avdd)) - 1
@@ -96,14 +96,16 @@ foreach node v(xdac.xdriver0.m) v(xdac.xdriver0.mb) v(xdac.xdriver1.m) v(xdac.xd
   meas tran level find $node at=140n
   let level = level / v(vddl)[last]
   let latches_undefined_stopped = latches_undefined_stopped + (level gt 0.1) * (level lt 0.9)
-  let level = $node[last] / v(vddl)[last]
+  meas tran level find $node at=249.9n
+  let level = level / v(vddl)[last]
   let latches_undefined_end = latches_undefined_end + (level gt 0.1) * (level lt 0.9)
 end
 foreach node v(xdac.xdriver0.s) v(xdac.xdriver0.sb) v(xdac.xdriver1.s) v(xdac.xdriver1.sb) v(xdac.xdriver2.s) v(xdac.xdriver2.sb) v(xdac.xdriver3.s) v(xdac.xdriver3.sb) v(xdac.xdriver4.s) v(xdac.xdriver4.sb) v(xdac.xdriver5.s) v(xdac.xdriver5.sb) v(xdac.xdriver6.s) v(xdac.xdriver6.sb) v(xdac.xdriver7.s) v(xdac.xdriver7.sb) v(xdac.xdriver8.s) v(xdac.xdriver8.sb) v(xdac.xdriver9.s) v(xdac.xdriver9.sb) v(xdac.xdriver10.s) v(xdac.xdriver10.sb) v(xdac.xdriver11.s) v(xdac.xdriver11.sb) v(xdac.xdriver12.s) v(xdac.xdriver12.sb) v(xdac.xdriver13.s) v(xdac.xdriver13.sb) v(xdac.xdriver14.s) v(xdac.xdriver14.sb) v(xdac.xdriver15.s) v(xdac.xdriver15.sb) v(xdac.xdriver16.s) v(xdac.xdriver16.sb) v(xdac.xdriver17.s) v(xdac.xdriver17.sb) v(xdac.xdriver18.s) v(xdac.xdriver18.sb)
   meas tran level find $node at=140n
   let level = level / v(avdd)[last]
   let latches_undefined_stopped = latches_undefined_stopped + (level gt 0.1) * (level lt 0.9)
-  let level = $node[last] / v(avdd)[last]
+  meas tran level find $node at=249.9n
+  let level = level / v(avdd)[last]
   let latches_undefined_end = latches_undefined_end + (level gt 0.1) * (level lt 0.9)
 end
 print latches_undefined_stopped latches_undefined_end
