@@ -14,19 +14,20 @@ Vvdd   vdd   0 {vddl}
 
 * ---------------------------------------------------------------- clock and reset
 * The clock rises at 2.5 ns + n x 5 ns. It stops low after the edge at
-* 72.5 ns and runs again from the edge at 142.5 ns.
+* 77.5 ns and runs again from the edge at 147.5 ns.
 Vclkraw clk_raw 0 PULSE(0 1 2.5n 50p 50p 2.45n 5n)
-Vclkrun clk_run 0 PWL(0 1 76n 1 76.1n 0 141n 0 141.1n 1)
+Vclkrun clk_run 0 PWL(0 1 81n 1 81.1n 0 146n 0 146.1n 1)
 Bclk   clk_source 0 V = v(clk_raw) * v(clk_run) * {vddl}
 Rclk   clk_source clk 50
 Vrst   rst_source 0 PWL(0 0 2n 0 2.1n {vddl})
 Rrst   rst_source rst_n 1k
 
 * ---------------------------------------------------------------- power_down
-* Seen at 52.5 ns: q falls to 0 and park rises at 57.5 ns, pwdn at 62.5 ns.
-* Seen low at 147.5 ns: q resumes and pwdn falls at 152.5 ns, park falls at
-* 157.5 ns.
-Vpwdn  pwdn_source 0 PWL(0 0 50n 0 50.1n {vddl} 145n {vddl} 145.1n 0)
+* Seen at 57.5 ns: q falls to 0 and park rises at 62.5 ns, pwdn at 67.5 ns.
+* The last code out before the park is code 10, 254, so the entry starts
+* from a full-scale output. Seen low at 152.5 ns: q resumes and pwdn falls
+* at 157.5 ns, park falls at 162.5 ns.
+Vpwdn  pwdn_source 0 PWL(0 0 55n 0 55.1n {vddl} 150n {vddl} 150.1n 0)
 Rpwdn  pwdn_source power_down 1k
 Rstby  0 standby 1k
 Rtwos  0 twos_complement 1k
@@ -51,19 +52,21 @@ tran 50p 250n
 let differential_ua = 1e6 * (v(outn) - v(outp)) / 50
 
 * ---------------------------------------------------------------- clock-to-clock steps
-* Code n reaches the output after the falling edge at n x 5 ns + 10 ns and is
-* read 0.5 ns before the next falling edge. Reads 3 to 10 hold codes 1 to 8
-* of the sine, and every later read may carry the mode change.
+* Code n reaches the output after the falling edge at n x 5 ns + 10 ns. The
+* output is read twice a clock, 2 ns after each falling edge and 0.5 ns
+* before the next, so a level held for part of a clock is read too. Reads up
+* to 62 ns hold codes 0 to 10 of the sine, and every later read may carry the
+* mode change.
 let sine_step_ua = 0
 let mode_step_ua = 0
-let read = 2
-meas tran previous find differential_ua at=14.5n
-while read lt 49
+let read = 3
+meas tran previous find differential_ua at=12n
+while read lt 97
   let read = read + 1
-  let read_time = 4.5e-9 + 5e-9 * read
+  let read_time = 4.5e-9 + 2.5e-9 * read
   meas tran sample find differential_ua at=$&read_time
   let step = abs(sample - previous)
-  if read le 10
+  if read_time < 63e-9
     if step > sine_step_ua
       let sine_step_ua = step
     end
