@@ -10,6 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from yarstep import record, spectrum  # noqa: E402
 
 
+def tone_bins(tone):
+    bins = [tone, spectrum.FUNDAMENTAL_BIN - tone, spectrum.FUNDAMENTAL_BIN + tone]
+    return [b for b in bins if 0 < b <= spectrum.NYQUIST_BIN]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Read a sine record of the whole DAC.")
     parser.add_argument("--trace", default="sfdr_trace.txt")
@@ -30,11 +35,12 @@ def main(argv=None):
     print(f"own_spur_bin = {sine.own.spur_bin}")
 
     # A supply tone at bin b shows at b and as sidebands of the fundamental.
+    # The code table has a spur of its own at bin 7, so spur_dbfs reads the
+    # record less the fitted ideal table; record_spur_dbfs is the plain record.
     if arguments.tone_bin:
-        tone = arguments.tone_bin
-        bins = [tone, spectrum.FUNDAMENTAL_BIN - tone, spectrum.FUNDAMENTAL_BIN + tone]
-        bins = [b for b in bins if 0 < b <= spectrum.NYQUIST_BIN]
-        print(f"spur_dbfs = {max(result.levels_dbfs[b] for b in bins):.3f}")
+        bins = tone_bins(arguments.tone_bin)
+        print(f"spur_dbfs = {spectrum.own_level_dbfs(sine.own, bins, record.FULL_SCALE_V):.3f}")
+        print(f"record_spur_dbfs = {max(result.levels_dbfs[b] for b in bins):.3f}")
 
     if arguments.plot:
         title = "\n".join(filter(None, ["Yarstep, 45.3 MHz full-scale sine", arguments.label]))

@@ -167,10 +167,11 @@ def record_spectrum(path, t0, full_scale=None, pair=0, period=CLOCK_PERIOD):
 # ------------------------------------------------------------------ circuit's own spur
 @dataclass
 class OwnSpur:
-    spur_bin: int
-    spur_dbc: float
-    gain:     float
-    delay:    float
+    spur_bin:   int
+    spur_dbc:   float
+    gain:       float
+    delay:      float
+    amplitudes: np.ndarray
 
 
 def own_spur(averages, ideal, slot=CLOCK_PERIOD / SLOTS_PER_CLOCK,
@@ -215,7 +216,23 @@ def own_spur(averages, ideal, slot=CLOCK_PERIOD / SLOTS_PER_CLOCK,
     residue[at_fundamental] = 0.0
     worst = int(np.argmax(residue))
     level = 20 * np.log10(max(residue[worst], 1e-300) / abs(measured[at_fundamental]))
-    return OwnSpur(spur_bin=int(bins[worst]), spur_dbc=float(level), gain=float(gain), delay=float(delay))
+
+    # Single-sided peak amplitude of the residue, indexed by bin as in Spectrum
+    amplitudes = np.zeros(last_bin + 1)
+    amplitudes[bins] = 2 * residue / count
+    return OwnSpur(spur_bin=int(bins[worst]), spur_dbc=float(level), gain=float(gain), delay=float(delay),
+                   amplitudes=amplitudes)
+
+
+def own_level_dbfs(own, tone_bins, full_scale):
+    """Largest level of the residue over the given bins, relative to full scale."""
+    tone_bins = [int(b) for b in tone_bins]
+    if not tone_bins or any(b < 1 or b >= own.amplitudes.size for b in tone_bins):
+        raise RecordError(f"tone bins {tone_bins} are not all within 1 to {own.amplitudes.size - 1}")
+    if full_scale <= 0:
+        raise RecordError("full scale must be positive")
+    worst = max(own.amplitudes[b] for b in tone_bins)
+    return float(20 * np.log10(max(worst, 1e-300) / full_scale))
 
 
 # ------------------------------------------------------------------ plot
