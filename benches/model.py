@@ -141,24 +141,27 @@ def sine_deck(header, netlist):
                      + lines[1:]) + "\n"
 
 
-def start_sine(folder, header, netlist):
+def run_sine(folder, header, netlist, timeout):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("sfdr_trace.txt", "sine.log"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "sine.sp").write_text(sine_deck(header, netlist))
-    log = open(folder / "sine.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "sine.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    with open(folder / "sine.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "sine.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            status = process.wait(timeout=timeout)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+    return status
 
 
-def finish_sine(folder, process, log, timeout):
+def transistor_sine(folder, header, netlist, timeout):
     try:
-        status = process.wait(timeout=timeout)
+        status = run_sine(folder, header, netlist, timeout)
     except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
         raise BenchError(f"the transistor sine ran past {timeout} s, see {folder}/sine.log") from None
-    finally:
-        log.close()
     text = (folder / "sine.log").read_text()
     if status != 0 or re.search(r"^\s*(Error|error:)", text, re.MULTILINE):
         raise BenchError(f"the transistor sine failed, see {folder}/sine.log")
@@ -414,21 +417,24 @@ def budget(folder, header, netlist):
     return [(name, figures[name]) for name in keep]
 
 
+def agreement(modelled, transistors):
+    """Figures of the model against the transistor sine at one corner."""
+    return [("sfdr_error_db", abs(modelled.result.sfdr_dbc - transistors.result.sfdr_dbc)),
+            ("own_spur_error_db", abs(modelled.own.spur_dbc - transistors.own.spur_dbc)),
+            ("transistor_sfdr_dbc", transistors.result.sfdr_dbc),
+            ("transistor_spur_bin", transistors.result.spur_bin),
+            ("transistor_own_spur_dbc", transistors.own.spur_dbc),
+            ("transistor_own_spur_bin", transistors.own.spur_bin)]
+
+
 def fits_and_sine(folder, header, netlist, with_sine, save_to, timeout):
-    """Fits in this process while the transistor sine runs in another."""
-    sine = start_sine(folder / "sine", header, netlist) if with_sine else None
-    try:
-        fitted, steps = fit(str(folder), header, netlist)
-        modelled = record.model_tone(fitted)
-    except BaseException:
-        if sine:
-            sine[0].kill()
-            sine[0].wait()
-            sine[1].close()
-        raise
-    transistors = finish_sine(folder / "sine", *sine, timeout) if sine else None
+    """Fits, then the transistor sine. One ngspice run at a time, because
+    signoff counts one process a worker."""
+    fitted, steps = fit(str(folder), header, netlist)
+    modelled = record.model_tone(fitted)
     if save_to:
         model.save(fitted, save_to)
+    transistors = transistor_sine(folder / "sine", header, netlist, timeout) if with_sine else None
 
     for step in steps:
         charges = ", ".join(f"{1e15 * charge:.2f}" for charge in step.charges)
@@ -443,11 +449,7 @@ def fits_and_sine(folder, header, netlist, with_sine, save_to, timeout):
                ("model_own_spur_dbc", modelled.own.spur_dbc),
                ("model_own_spur_bin", modelled.own.spur_bin)]
     if transistors:
-        figures = [("sfdr_error_db", abs(modelled.result.sfdr_dbc - transistors.result.sfdr_dbc)),
-                   ("transistor_sfdr_dbc", transistors.result.sfdr_dbc),
-                   ("transistor_spur_bin", transistors.result.spur_bin),
-                   ("transistor_own_spur_dbc", transistors.own.spur_dbc),
-                   ("transistor_own_spur_bin", transistors.own.spur_bin)] + figures
+        figures = agreement(modelled, transistors) + figures
     return figures + fit_figures(fitted)
 
 
