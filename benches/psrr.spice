@@ -25,7 +25,7 @@ Rd6    code_source dac_d6      1k
 Rd7    code_source dac_d7      1k
 
 .control
-save v(outp) v(outn) v(xdac.vswl)
+save v(avdd) v(outp) v(outn) v(xdac.vswl)
 * reltol 1e-3 as in the sfdr bench. The small-signal check (psrr_ac bench)
 * agrees within 0.1 dB at tt.
 option reltol=1e-3
@@ -35,7 +35,9 @@ meas tran vswl_pp_v pp v(xdac.vswl) from=100n to=300n
 let vswl_pp_mv = vswl_pp_v*1e3
 print vswl_pp_mv
 
+* The drop sum is the run's full scale, which the post checks the code against.
 let differential = v(outp)-v(outn)
-wrdata psrr_trace.txt differential
+let drop = 2*v(avdd)-v(outp)-v(outn)
+wrdata psrr_trace.txt differential drop
 .endc
 .end
