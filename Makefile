@@ -15,7 +15,14 @@ DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
 CLOCKS   ?= 200
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr sfdr-png padcap linearity300 crossings startup \
+# Magic stops on signal 11 when HOME is unset, and a fresh clone may run with
+# none, so the tools get a scratch HOME under build/ in that case.
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/$(BUILD)/home
+$(shell mkdir -p $(HOME))
+endif
+
+.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr sfdr-png sfdr-doc padcap linearity300 crossings startup \
 	linearity-plot zout-plot test-mode model-frequency model-mismatch model-budget signoff clean
 
 all: build
@@ -87,21 +94,30 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------ main job
-# The SFDR bench at typical, then its spectrum as a PNG. sfdr-png redraws
-# the spectrum from the last run without simulating again.
-COMMIT   := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
-SFDR_RUN := $(BUILD)/signoff/yarstep.sim.sfdr/spec/sfdr/tt
-SFDR_PNG := doc/sfdr_spectrum_tt.png
+# The SFDR bench at typical, then its spectrum in build/. sfdr-png redraws
+# that spectrum from the last run without simulating again, and sfdr-doc
+# draws it into the datasheet's copy in doc/. Each plot names the commit of
+# the run that it shows.
+COMMIT      := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+SFDR_RUN    := $(BUILD)/signoff/yarstep.sim.sfdr/spec/sfdr/tt
+SFDR_COMMIT := $(BUILD)/sfdr_commit.txt
+SFDR_PNG    := $(BUILD)/sfdr_spectrum.png
+SFDR_DOC    := doc/sfdr_spectrum_tt.png
 
 sfdr: build
+	rm -f $(SFDR_COMMIT)
 	signoff sim signoff/yarstep.toml sfdr --corner tt
+	echo $(COMMIT) > $(SFDR_COMMIT)
 	$(MAKE) sfdr-png
 
 sfdr-png:
+	test -s $(SFDR_COMMIT) || { echo "no finished sfdr run: make sfdr"; exit 1; }
 	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) benches/sfdr_post.py --plot $(SFDR_PNG) \
-		--label "sfdr bench, tt, extracted array, commit $(COMMIT)"
-	cp $(SFDR_PNG) $(BUILD)/sfdr_spectrum.png
+		--label "sfdr bench, tt, extracted array, commit $$(cat $(SFDR_COMMIT))"
 	@echo "spectrum: $(SFDR_PNG)"
+
+sfdr-doc:
+	$(MAKE) sfdr-png SFDR_PNG=$(SFDR_DOC)
 
 # ------------------------------------------------------------------ pad capacitance
 # One-off measurement at tt; the benches carry its figure.
