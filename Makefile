@@ -23,7 +23,7 @@ $(shell mkdir -p $(HOME))
 endif
 
 .PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr sfdr-png sfdr-doc padcap linearity300 crossings startup \
-	linearity-plot zout-plot test-mode model-frequency model-mismatch model-budget signoff clean
+	linearity-plot zout-plot psrr-curve psrr-source test-mode model-frequency model-mismatch model-budget signoff clean
 
 all: build
 
@@ -208,6 +208,29 @@ zout-plot:
 	grep '^zout_sweep' $(ZOUT_SWEEP).log
 	$(PYTHON) benches/zout_sweep.py --plot $(ZOUT_SWEEP) doc/zout_unary.png \
 		--label "extracted array, commit $(COMMIT)"
+
+# avdd rejection of array and bias from 100 kHz to 100 MHz at four corners,
+# with each path's share, into build/psrr_curve.md and doc/psrr_frequency.png
+PSRR_CURVE  := $(BUILD)/psrr_curve
+PSRR_SOURCE := $(BUILD)/psrr_source
+
+psrr-curve:
+	signoff sim benches/psrr_curve.toml psrr_curve --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
+		--out $(PSRR_CURVE) > $(PSRR_CURVE).log 2>&1 || { tail -20 $(PSRR_CURVE).log; exit 1; }
+	{ echo "# avdd rejection and its paths, array and bias, extracted array, commit $(COMMIT)"; echo; \
+	  echo "Levels are dB below the avdd tone at the differential output, full scale."; \
+	  for corner in tt ss_cold ss_hot ff_hot; do echo; echo "## $$corner"; echo; \
+	    cat $(PSRR_CURVE)/spec/psrr_curve/$$corner/psrr_paths.md; done; } > $(PSRR_CURVE).md
+	grep '^psrr_curve' $(PSRR_CURVE).log
+	$(PYTHON) benches/psrr_curve.py --plot $(PSRR_CURVE) doc/psrr_frequency.png \
+		--label "array and bias, extracted array, commit $(COMMIT)"
+
+# Rejection at 10 MHz at the slow corners against iref's source resistance,
+# returned to avdd with 0.1 pF
+psrr-source:
+	signoff sim benches/psrr_curve.toml psrr_source --corner ss_cold,ss_hot -j $(JOBS) \
+		--out $(PSRR_SOURCE) > $(PSRR_SOURCE).log 2>&1 || { tail -20 $(PSRR_SOURCE).log; exit 1; }
+	grep '^psrr_source' $(PSRR_SOURCE).log
 
 # The whole DAC in test mode at tt: the reading of each state and its settling
 test-mode:
