@@ -296,7 +296,8 @@ def plot(run_folder, corners, path, label):
     axes.axvline(ROW_HZ / 1e6, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("avdd rejection (dB)")
-    axes.set_title(f"avdd to differential output, full scale, psrr_curve bench, {label}".rstrip(", "), fontsize=9)
+    axes.set_title("\n".join(filter(None, ["avdd to differential output at full scale, psrr_curve bench", label])),
+                   fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
