@@ -26,6 +26,19 @@ meas tran power_w avg supply_w from=40n to=680n
 let power_mw = power_w*1e3
 print power_mw
 
+* each supply apart; vdd feeds only the kit cells that stand for the
+* decoder's output cells, since the logic runs in d_cosim
+let avdd_w = -v(avdd)*i(vavdd)
+let vddl_w = -v(vddl)*i(vvddl)
+let vdd_w  = -v(vdd)*i(vvdd)
+meas tran avdd_power_w avg avdd_w from=40n to=680n
+meas tran vddl_power_w avg vddl_w from=40n to=680n
+meas tran vdd_power_w  avg vdd_w  from=40n to=680n
+let avdd_power_mw = avdd_power_w*1e3
+let vddl_power_mw = vddl_power_w*1e3
+let vdd_power_mw  = vdd_power_w*1e3
+print avdd_power_mw vddl_power_mw vdd_power_mw
+
 meas tran vswl_pp_v pp v(xdac.vswl) from=40n to=680n
 let vswl_pp_mv = vswl_pp_v*1e3
 print vswl_pp_mv

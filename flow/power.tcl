@@ -1,0 +1,17 @@
+# ==============================================================================
+# power.tcl  Routed decoder's power with activity from a simulation
+# ==============================================================================
+# RESULTS, LIBERTY, SDC, VCD and SCOPE come from power.py.
+
+read_db      $::env(RESULTS)/6_final.odb
+read_liberty $::env(LIBERTY)
+read_sdc     $::env(SDC)
+read_spef    $::env(RESULTS)/6_final.spef
+set_propagated_clock [all_clocks]
+
+# ---------------------------------------------------------------- activity
+read_vcd -scope $::env(SCOPE) $::env(VCD)
+report_activity_annotation
+
+# ---------------------------------------------------------------- power
+report_power -digits 6

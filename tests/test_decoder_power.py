@@ -1,0 +1,56 @@
+# ==============================================================================
+# test_decoder_power.py  Decoder power report at the sine's activity
+# ==============================================================================
+
+import pathlib
+
+import pytest
+
+from yarstep import scripts
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+REPORT = (ROOT / "tests" / "cases" / "flow" / "power_typ.log").read_text()
+
+power = scripts.load("flow/power.py")
+
+
+def test_total_and_groups():
+    rows = power.power_table(REPORT)
+    assert rows["Total"][3] == pytest.approx(6.923604e-04)
+    assert rows["Sequential"][3] == pytest.approx(4.753153e-04)
+    assert rows["Clock"][1] == pytest.approx(5.597622e-05)
+    assert rows["Total"][2] == pytest.approx(3.776482e-08)
+
+
+def test_groups_that_do_not_add_up_fail():
+    broken = REPORT.replace("4.753153e-04  68.7%", "9.506306e-04  68.7%")
+    with pytest.raises(power.PowerError, match="add to"):
+        power.power_table(broken)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("Total")),
+    lambda text: text.replace("Combinational        4.515676e-05", "Combinational        garbled"),
+    lambda text: text + "\nClock 1e-5 1e-5 0 2e-5 1.0%\n",
+    lambda text: "",
+])
+def test_missing_garbled_or_doubled_rows_fail(change):
+    with pytest.raises(power.PowerError):
+        power.power_table(change(REPORT))
+
+
+def test_annotation():
+    assert power.annotation(REPORT) == (523, 0)
+    with pytest.raises(power.PowerError):
+        power.annotation(REPORT.replace("unannotated     0", ""))
+    with pytest.raises(power.PowerError):
+        power.annotation(REPORT.replace("vcd           523", "vcd           many"))
+
+
+@pytest.mark.parametrize("table, expected", [
+    ([0, 255, 0, 255], [1.0] * 8),
+    ([0, 1, 0, 1], [1.0] + [0.0] * 7),
+    ([0x80, 0x80, 0x00, 0x00], [0.0] * 7 + [0.5]),
+])
+def test_toggle_rates(table, expected):
+    assert power.toggle_rates(table) == pytest.approx(expected)
