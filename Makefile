@@ -23,7 +23,7 @@ $(shell mkdir -p $(HOME))
 endif
 
 .PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr sfdr-png sfdr-doc padcap linearity300 crossings startup \
-	linearity-plot zout-plot psrr-curve psrr-source test-mode model-frequency model-mismatch model-budget signoff clean
+	linearity-plot zout-plot psrr-curve psrr-source conditions decoder-power test-mode model-frequency model-mismatch model-budget signoff clean
 
 all: build
 
@@ -231,6 +231,33 @@ psrr-source:
 	signoff sim benches/psrr_curve.toml psrr_source --corner ss_cold,ss_hot -j $(JOBS) \
 		--out $(PSRR_SOURCE) > $(PSRR_SOURCE).log 2>&1 || { tail -20 $(PSRR_SOURCE).log; exit 1; }
 	grep '^psrr_source' $(PSRR_SOURCE).log
+
+# Runs behind the datasheet's operating conditions: full scale settling after
+# iref starts at four corners, and the driver bench with the clock high for
+# 40 % and 60 % of the period at the slow-cold and fast-hot corners
+CONDITIONS := $(BUILD)/conditions
+
+conditions:
+	$(PYTHON) benches/driver_duty.py --output $(BUILD)/duty
+	mkdir -p $(CONDITIONS)
+	status=0; \
+	signoff sim benches/conditions.toml bias_settle --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
+		--out $(CONDITIONS)/bias_settle > $(CONDITIONS)/bias_settle.log 2>&1 || status=1; \
+	for duty in 40 60; do \
+		signoff sim benches/conditions.toml driver_duty$$duty --corner ss_cold,ff_hot -j $(JOBS) \
+			--out $(CONDITIONS)/duty$$duty > $(CONDITIONS)/duty$$duty.log 2>&1 || status=1; \
+	done; \
+	grep -h '^bias_settle\|^driver_duty' $(CONDITIONS)/*.log; \
+	exit $$status
+
+# The routed decoder's power at the typical library with the activity of the
+# sine table, from a gate-level run of the routed netlist
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/decoder/base
+
+decoder-power:
+	test -f $(FLOW_RESULTS)/6_final.odb || $(PYTHON) flow/run.py
+	status=0; $(PYTHON) flow/power.py > $(BUILD)/decoder_power.log 2>&1 || status=$$?; \
+	cat $(BUILD)/decoder_power.log; exit $$status
 
 # The whole DAC in test mode at tt: the reading of each state and its settling
 test-mode:
