@@ -23,7 +23,7 @@ $(shell mkdir -p $(HOME))
 endif
 
 .PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr sfdr-png sfdr-doc padcap linearity300 crossings startup \
-	linearity-plot zout-plot psrr-curve psrr-source conditions decoder-power test-mode model-frequency model-mismatch model-budget signoff clean
+	linearity-plot zout-plot psrr-curve psrr-source conditions decoder-power decoder-pins test-mode model-frequency model-mismatch model-budget signoff clean
 
 all: build
 
@@ -258,6 +258,13 @@ decoder-power:
 	test -f $(FLOW_RESULTS)/6_final.odb || $(PYTHON) flow/run.py
 	status=0; $(PYTHON) flow/power.py > $(BUILD)/decoder_power.log 2>&1 || status=$$?; \
 	cat $(BUILD)/decoder_power.log; exit $$status
+
+# Setup and hold at the decoder's input pins, and the latches' margin on q with
+# the clock high 40, 50 and 60 % of the period, at three library corners
+decoder-pins:
+	test -f $(FLOW_RESULTS)/6_final.odb || $(PYTHON) flow/run.py
+	status=0; $(PYTHON) flow/pins.py > $(BUILD)/decoder_pins.log 2>&1 || status=$$?; \
+	cat $(BUILD)/decoder_pins.log; exit $$status
 
 # The whole DAC in test mode at tt: the reading of each state and its settling
 test-mode:
