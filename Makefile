@@ -233,21 +233,26 @@ psrr-source:
 	grep '^psrr_source' $(PSRR_SOURCE).log
 
 # Runs behind the datasheet's operating conditions: full scale settling after
-# iref starts at four corners, and the driver bench with the clock high for
-# 40 % and 60 % of the period at the slow-cold and fast-hot corners
+# iref starts, zout and psrr_ac with iref 10 % low and high, each at four
+# corners, and the driver bench with the clock high for 40 % and 60 % of the
+# period at the slow-cold and fast-hot corners
 CONDITIONS := $(BUILD)/conditions
+CONDITION_BENCHES := bias_settle zout_iref90 zout_iref110 psrr_ac_iref90 psrr_ac_iref110
 
 conditions:
 	$(PYTHON) benches/driver_duty.py --output $(BUILD)/duty
+	$(PYTHON) benches/iref_range.py --output $(BUILD)/iref
 	mkdir -p $(CONDITIONS)
 	status=0; \
-	signoff sim benches/conditions.toml bias_settle --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
-		--out $(CONDITIONS)/bias_settle > $(CONDITIONS)/bias_settle.log 2>&1 || status=1; \
+	for bench in $(CONDITION_BENCHES); do \
+		signoff sim benches/conditions.toml $$bench --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
+			--out $(CONDITIONS)/$$bench > $(CONDITIONS)/$$bench.log 2>&1 || status=1; \
+	done; \
 	for duty in 40 60; do \
 		signoff sim benches/conditions.toml driver_duty$$duty --corner ss_cold,ff_hot -j $(JOBS) \
 			--out $(CONDITIONS)/duty$$duty > $(CONDITIONS)/duty$$duty.log 2>&1 || status=1; \
 	done; \
-	grep -h '^bias_settle\|^driver_duty' $(CONDITIONS)/*.log; \
+	grep -h '^[a-z_0-9]* [a-z_]*: \|^row ' $(CONDITIONS)/*.log; \
 	exit $$status
 
 # The routed decoder's power at the typical library with the activity of the
