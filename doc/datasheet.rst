@@ -60,7 +60,8 @@ The macro's pins are listed below in the order of its top-level subcircuit.
    * - d0 to d7
      - in
      - vdd logic
-     - code, offset binary (d0 the LSB), taken at the rising edge of clk
+     - code, offset binary or two's complement (d0 the LSB), taken at the
+       rising edge of clk
    * - test_en
      - in
      - vdd logic
@@ -70,6 +71,21 @@ The macro's pins are listed below in the order of its top-level subcircuit.
      - vdd logic
      - test_sel[4:0] (ts0 the LSB), the cell steered alone to outp in
        test mode
+   * - twos_complement
+     - in
+     - vdd logic
+     - data format, taken at the rising edge of clk. High reads d0 to d7
+       as two's complement, so code -128 gives -5 mA and 127 gives +5 mA
+   * - standby
+     - in
+     - vdd logic
+     - standby, taken at the rising edge of clk. Every switch pair is
+       parked off while the bias stays up (section 11)
+   * - power_down
+     - in
+     - vdd logic
+     - power-down, taken at the rising edge of clk. The bias, the switch
+       rail and the clock tree are turned off (section 11)
    * - iref
      - in
      - one VGS above avss
