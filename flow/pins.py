@@ -23,7 +23,7 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 DUTIES = [40, 50, 60]
-INPUTS = ["d", "test_en", "test_sel", "rst_n"]
+INPUTS = ["d", "twos_complement", "test_en", "test_sel", "standby", "power_down", "rst_n"]
 CLOCK = "create_clock -name clk -period 5.0 [get_ports clk]"
 
 
@@ -33,12 +33,14 @@ class PinError(Exception):
 
 # ---------------------------------------------------------------- constraints
 def input_delay(text):
-    """The one input delay that the constraints give d, test_en and test_sel."""
-    found = re.findall(r"^set_input_delay\s+(\S+)\s+-clock clk\s+\[get_ports \{d\[\*\] test_en test_sel\[\*\]\}\]",
-                       text, re.M)
-    if len(found) != 1:
-        raise PinError("the constraints do not give one input delay for d, test_en and test_sel")
-    return float(found[0])
+    """The one input delay that the constraints give every input but rst_n."""
+    found = re.findall(r"^set_input_delay\s+(\S+)\s+-clock clk\s+\[get_ports \{([^}]*)\}\]", text, re.M)
+    pins = {"d[*]" if name == "d" else "test_sel[*]" if name == "test_sel" else name
+            for name in INPUTS if name != "rst_n"}
+    delays = [float(delay) for delay, names in found if set(names.split()) == pins]
+    if len(delays) != 1:
+        raise PinError(f"the constraints do not give one input delay for {' '.join(sorted(pins))}")
+    return delays[0]
 
 
 def with_duty(text, percent):

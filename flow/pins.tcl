@@ -10,7 +10,8 @@ read_spef    $::env(RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 
 # ---------------------------------------------------------------- inputs
-foreach {group pins} {d {d[*]} test_en {test_en} test_sel {test_sel[*]} rst_n {rst_n}} {
+foreach {group pins} {d {d[*]} twos_complement {twos_complement} test_en {test_en} test_sel {test_sel[*]}
+                      standby {standby} power_down {power_down} rst_n {rst_n}} {
     foreach kind {max min} {
         puts "== $group $kind"
         report_checks -from [get_ports $pins] -path_delay $kind -digits 4

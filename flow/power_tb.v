@@ -12,16 +12,22 @@ module power_tb;
     reg        clk = 1'b0;
     reg        rst_n = 1'b0;
     reg  [7:0] d = 8'd0;
+    reg        twos_complement = 1'b0;
     reg        test_en = 1'b0;
     reg  [4:0] test_sel = 5'd0;
+    reg        standby = 1'b0;
+    reg        power_down = 1'b0;
     wire [18:0] q;
+    wire       park;
+    wire       pwdn;
 
     reg  [7:0] table_codes [0:Codes-1];
     integer    periods;
     integer    clock;
     integer    mismatches = 0;
 
-    decoder dut (.clk(clk), .rst_n(rst_n), .d(d), .test_en(test_en), .test_sel(test_sel), .q(q));
+    decoder dut (.clk(clk), .rst_n(rst_n), .d(d), .twos_complement(twos_complement), .test_en(test_en),
+                 .test_sel(test_sel), .standby(standby), .power_down(power_down), .q(q), .park(park), .pwdn(pwdn));
 
     always #2.5 clk = ~clk;
 
@@ -50,8 +56,9 @@ module power_tb;
                 $dumpfile("decoder.vcd");
                 $dumpvars(0, dut);
             end
-            // q holds the code set two clocks before
-            if (clock >= WarmUp && q !== thermometer(table_codes[(clock - 2) % Codes]))
+            // q holds the code set two clocks before, with both modes off
+            if (clock >= WarmUp && (q !== thermometer(table_codes[(clock - 2) % Codes]) || park !== 1'b0
+                                    || pwdn !== 1'b0))
                 mismatches = mismatches + 1;
             d = table_codes[clock % Codes];
             @(posedge clk);

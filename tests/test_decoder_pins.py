@@ -16,10 +16,10 @@ pins = scripts.load("flow/pins.py")
 
 def test_slacks_of_every_section():
     found = pins.slacks(REPORT)
-    assert found[("d", "max")] == pytest.approx(4.3404, abs=1e-4)
-    assert found[("q", "max")] == pytest.approx(1.4055, abs=1e-4)
-    assert found[("rst_n", "min")] == pytest.approx(0.3671, abs=1e-4)
-    assert len(found) == 10
+    assert found[("d", "max")] == pytest.approx(4.3510, abs=1e-4)
+    assert found[("q", "max")] == pytest.approx(1.4067, abs=1e-4)
+    assert found[("rst_n", "min")] == pytest.approx(0.2832, abs=1e-4)
+    assert len(found) == 16
 
 
 def test_setup_and_hold_from_slack():
@@ -33,14 +33,14 @@ def test_setup_and_hold_from_slack():
 
 
 def test_violated_slack_is_read_with_its_sign():
-    report = REPORT.replace("4.3404   slack (MET)", "-0.0250   slack (VIOLATED)", 1)
+    report = REPORT.replace("4.3510   slack (MET)", "-0.0250   slack (VIOLATED)", 1)
     assert pins.slacks(report)[("d", "max")] == pytest.approx(-0.025)
 
 
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("== rst_n min", "== rst_n typ"),
-    lambda text: text.replace("4.3404   slack (MET)", "many   slack (MET)", 1),
-    lambda text: text.replace("4.3404   slack (MET)", "", 1),
+    lambda text: text.replace("4.3510   slack (MET)", "many   slack (MET)", 1),
+    lambda text: text.replace("4.3510   slack (MET)", "", 1),
     lambda text: "",
 ])
 def test_missing_or_garbled_sections_fail(change):

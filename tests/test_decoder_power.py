@@ -16,21 +16,21 @@ power = scripts.load("flow/power.py")
 
 def test_total_and_groups():
     rows = power.power_table(REPORT)
-    assert rows["Total"][3] == pytest.approx(6.923604e-04)
-    assert rows["Sequential"][3] == pytest.approx(4.753153e-04)
-    assert rows["Clock"][1] == pytest.approx(5.597622e-05)
-    assert rows["Total"][2] == pytest.approx(3.776482e-08)
+    assert rows["Total"][3] == pytest.approx(7.742397e-04)
+    assert rows["Sequential"][3] == pytest.approx(5.475329e-04)
+    assert rows["Clock"][1] == pytest.approx(5.882945e-05)
+    assert rows["Total"][2] == pytest.approx(4.445815e-08)
 
 
 def test_groups_that_do_not_add_up_fail():
-    broken = REPORT.replace("4.753153e-04  68.7%", "9.506306e-04  68.7%")
+    broken = REPORT.replace("5.475329e-04  70.7%", "1.095066e-03  70.7%")
     with pytest.raises(power.PowerError, match="add to"):
         power.power_table(broken)
 
 
 @pytest.mark.parametrize("change", [
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("Total")),
-    lambda text: text.replace("Combinational        4.515676e-05", "Combinational        garbled"),
+    lambda text: text.replace("Combinational        5.168694e-05", "Combinational        garbled"),
     lambda text: text + "\nClock 1e-5 1e-5 0 2e-5 1.0%\n",
     lambda text: "",
 ])
@@ -40,11 +40,11 @@ def test_missing_garbled_or_doubled_rows_fail(change):
 
 
 def test_annotation():
-    assert power.annotation(REPORT) == (523, 0)
+    assert power.annotation(REPORT) == (613, 0)
     with pytest.raises(power.PowerError):
         power.annotation(REPORT.replace("unannotated     0", ""))
     with pytest.raises(power.PowerError):
-        power.annotation(REPORT.replace("vcd           523", "vcd           many"))
+        power.annotation(REPORT.replace("vcd           613", "vcd           many"))
 
 
 @pytest.mark.parametrize("table, expected", [
