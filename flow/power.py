@@ -23,7 +23,6 @@ TYPICAL = FLOW_HOME / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_typ_1
 CELL_VERILOG = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 SCOPE = "power_tb/dut"
 PERIODS = 4
-CLOCK_NS = 5.0
 
 
 class PowerError(Exception):
