@@ -428,8 +428,8 @@ def agreement(modelled, transistors):
 
 
 def fits_and_sine(folder, header, netlist, with_sine, save_to, timeout):
-    """Fits, then the transistor sine. One ngspice run at a time, because
-    signoff counts one process a worker."""
+    """Fits, then the transistor sine, so that a worker never runs two
+    ngspice processes at once."""
     fitted, steps = fit(str(folder), header, netlist)
     modelled = record.model_tone(fitted)
     if save_to:
