@@ -15,8 +15,15 @@ DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
 CLOCKS   ?= 200
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr sfdr-png padcap linearity300 crossings startup \
-	linearity-plot zout-plot test-mode model-frequency model-mismatch model-budget signoff clean
+# Magic stops on signal 11 when HOME is unset, and a fresh clone may run with
+# none, so the tools get a scratch HOME under build/ in that case.
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/$(BUILD)/home
+$(shell mkdir -p $(HOME))
+endif
+
+.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr sfdr-png sfdr-doc padcap linearity300 crossings startup \
+	linearity-plot zout-plot psrr-curve psrr-source conditions decoder-power decoder-pins test-mode model-frequency model-mismatch model-budget signoff clean
 
 all: build
 
@@ -87,21 +94,30 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------ main job
-# The SFDR bench at typical, then its spectrum as a PNG. sfdr-png redraws
-# the spectrum from the last run without simulating again.
-COMMIT   := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
-SFDR_RUN := $(BUILD)/signoff/yarstep.sim.sfdr/spec/sfdr/tt
-SFDR_PNG := doc/sfdr_spectrum_tt.png
+# The SFDR bench at typical, then its spectrum in build/. sfdr-png redraws
+# that spectrum from the last run without simulating again, and sfdr-doc
+# draws it into the datasheet's copy in doc/. Each plot names the commit of
+# the run that it shows.
+COMMIT      := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+SFDR_RUN    := $(BUILD)/signoff/yarstep.sim.sfdr/spec/sfdr/tt
+SFDR_COMMIT := $(BUILD)/sfdr_commit.txt
+SFDR_PNG    := $(BUILD)/sfdr_spectrum.png
+SFDR_DOC    := doc/sfdr_spectrum_tt.png
 
 sfdr: build
+	rm -f $(SFDR_COMMIT)
 	signoff sim signoff/yarstep.toml sfdr --corner tt
+	echo $(COMMIT) > $(SFDR_COMMIT)
 	$(MAKE) sfdr-png
 
 sfdr-png:
+	test -s $(SFDR_COMMIT) || { echo "no finished sfdr run: make sfdr"; exit 1; }
 	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) benches/sfdr_post.py --plot $(SFDR_PNG) \
-		--label "sfdr bench, tt, extracted array, commit $(COMMIT)"
-	cp $(SFDR_PNG) $(BUILD)/sfdr_spectrum.png
+		--label "sfdr bench, tt, extracted array, commit $$(cat $(SFDR_COMMIT))"
 	@echo "spectrum: $(SFDR_PNG)"
+
+sfdr-doc:
+	$(MAKE) sfdr-png SFDR_PNG=$(SFDR_DOC)
 
 # ------------------------------------------------------------------ pad capacitance
 # One-off measurement at tt; the benches carry its figure.
@@ -192,6 +208,68 @@ zout-plot:
 	grep '^zout_sweep' $(ZOUT_SWEEP).log
 	$(PYTHON) benches/zout_sweep.py --plot $(ZOUT_SWEEP) doc/zout_unary.png \
 		--label "extracted array, commit $(COMMIT)"
+
+# avdd rejection of array and bias from 100 kHz to 100 MHz at four corners,
+# with each path's share, into build/psrr_curve.md and doc/psrr_frequency.png
+PSRR_CURVE  := $(BUILD)/psrr_curve
+PSRR_SOURCE := $(BUILD)/psrr_source
+
+psrr-curve:
+	signoff sim benches/psrr_curve.toml psrr_curve --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
+		--out $(PSRR_CURVE) > $(PSRR_CURVE).log 2>&1 || { tail -20 $(PSRR_CURVE).log; exit 1; }
+	{ echo "# avdd rejection and its paths, array and bias, extracted array, commit $(COMMIT)"; echo; \
+	  echo "Levels are dB below the avdd tone at the differential output, full scale."; \
+	  for corner in tt ss_cold ss_hot ff_hot; do echo; echo "## $$corner"; echo; \
+	    cat $(PSRR_CURVE)/spec/psrr_curve/$$corner/psrr_paths.md; done; } > $(PSRR_CURVE).md
+	grep '^psrr_curve' $(PSRR_CURVE).log
+	$(PYTHON) benches/psrr_curve.py --plot $(PSRR_CURVE) doc/psrr_frequency.png \
+		--label "array and bias, extracted array, commit $(COMMIT)"
+
+# Rejection at 10 MHz at the slow corners against iref's source resistance,
+# returned to avdd with 0.1 pF
+psrr-source:
+	signoff sim benches/psrr_curve.toml psrr_source --corner ss_cold,ss_hot -j $(JOBS) \
+		--out $(PSRR_SOURCE) > $(PSRR_SOURCE).log 2>&1 || { tail -20 $(PSRR_SOURCE).log; exit 1; }
+	grep '^psrr_source' $(PSRR_SOURCE).log
+
+# Runs behind the datasheet's operating conditions: full scale settling after
+# iref starts, zout and psrr_ac with iref 10 % low and high, each at four
+# corners, and the driver bench with the clock high for 40 % and 60 % of the
+# period at the slow-cold and fast-hot corners
+CONDITIONS := $(BUILD)/conditions
+CONDITION_BENCHES := bias_settle zout_iref90 zout_iref110 psrr_ac_iref90 psrr_ac_iref110
+
+conditions:
+	$(PYTHON) benches/driver_duty.py --output $(BUILD)/duty
+	$(PYTHON) benches/iref_range.py --output $(BUILD)/iref
+	mkdir -p $(CONDITIONS)
+	status=0; \
+	for bench in $(CONDITION_BENCHES); do \
+		signoff sim benches/conditions.toml $$bench --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
+			--out $(CONDITIONS)/$$bench > $(CONDITIONS)/$$bench.log 2>&1 || status=1; \
+	done; \
+	for duty in 40 60; do \
+		signoff sim benches/conditions.toml driver_duty$$duty --corner ss_cold,ff_hot -j $(JOBS) \
+			--out $(CONDITIONS)/duty$$duty > $(CONDITIONS)/duty$$duty.log 2>&1 || status=1; \
+	done; \
+	grep -h '^[a-z_0-9]* [a-z_]*: \|^row ' $(CONDITIONS)/*.log; \
+	exit $$status
+
+# The routed decoder's power at the typical library with the activity of the
+# sine table, from a gate-level run of the routed netlist
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/decoder/base
+
+decoder-power:
+	test -f $(FLOW_RESULTS)/6_final.odb || $(PYTHON) flow/run.py
+	status=0; $(PYTHON) flow/power.py > $(BUILD)/decoder_power.log 2>&1 || status=$$?; \
+	cat $(BUILD)/decoder_power.log; exit $$status
+
+# Setup and hold at the decoder's input pins, and the latches' margin on q with
+# the clock high 40, 50 and 60 % of the period, at three library corners
+decoder-pins:
+	test -f $(FLOW_RESULTS)/6_final.odb || $(PYTHON) flow/run.py
+	status=0; $(PYTHON) flow/pins.py > $(BUILD)/decoder_pins.log 2>&1 || status=$$?; \
+	cat $(BUILD)/decoder_pins.log; exit $$status
 
 # The whole DAC in test mode at tt: the reading of each state and its settling
 test-mode:
