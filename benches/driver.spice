@@ -80,25 +80,25 @@ Xbuf18  d18  da18  vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- clock tree and drivers
 Xclock clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 avdd 0 clk_tree
-Xdriver0   d0   ck0   swp0   swn0   vddl 0 avdd vswl 0 sw_driver
-Xdriver1   d1   ck1   swp1   swn1   vddl 0 avdd vswl 0 sw_driver
-Xdriver2   d2   ck2   swp2   swn2   vddl 0 avdd vswl 0 sw_driver
-Xdriver3   d3   ck3   swp3   swn3   vddl 0 avdd vswl 0 sw_driver
-Xdriver4   d4   ck4   swp4   swn4   vddl 0 avdd vswl 0 sw_driver
-Xdriver5   d5   ck5   swp5   swn5   vddl 0 avdd vswl 0 sw_driver
-Xdriver6   d6   ck6   swp6   swn6   vddl 0 avdd vswl 0 sw_driver
-Xdriver7   d7   ck7   swp7   swn7   vddl 0 avdd vswl 0 sw_driver
-Xdriver8   d8   ck8   swp8   swn8   vddl 0 avdd vswl 0 sw_driver
-Xdriver9   d9   ck9   swp9   swn9   vddl 0 avdd vswl 0 sw_driver
-Xdriver10  d10  ck10  swp10  swn10  vddl 0 avdd vswl 0 sw_driver
-Xdriver11  d11  ck11  swp11  swn11  vddl 0 avdd vswl 0 sw_driver
-Xdriver12  d12  ck12  swp12  swn12  vddl 0 avdd vswl 0 sw_driver
-Xdriver13  d13  ck13  swp13  swn13  vddl 0 avdd vswl 0 sw_driver
-Xdriver14  d14  ck14  swp14  swn14  vddl 0 avdd vswl 0 sw_driver
-Xdriver15  d15  ck15  swp15  swn15  vddl 0 avdd vswl 0 sw_driver
-Xdriver16  d16  ck16  swp16  swn16  vddl 0 avdd vswl 0 sw_driver
-Xdriver17  d17  ck17  swp17  swn17  vddl 0 avdd vswl 0 sw_driver
-Xdriver18  d18  ck18  swp18  swn18  vddl 0 avdd vswl 0 sw_driver
+Xdriver0   d0   ck0   swp0   swn0   0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver1   d1   ck1   swp1   swn1   0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver2   d2   ck2   swp2   swn2   0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver3   d3   ck3   swp3   swn3   0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver4   d4   ck4   swp4   swn4   0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver5   d5   ck5   swp5   swn5   0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver6   d6   ck6   swp6   swn6   0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver7   d7   ck7   swp7   swn7   0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver8   d8   ck8   swp8   swn8   0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver9   d9   ck9   swp9   swn9   0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver10  d10  ck10  swp10  swn10  0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver11  d11  ck11  swp11  swn11  0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver12  d12  ck12  swp12  swn12  0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver13  d13  ck13  swp13  swn13  0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver14  d14  ck14  swp14  swn14  0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver15  d15  ck15  swp15  swn15  0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver16  d16  ck16  swp16  swn16  0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver17  d17  ck17  swp17  swn17  0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver18  d18  ck18  swp18  swn18  0 avdd vddl 0 avdd vswl 0 sw_driver
 
 * ---------------------------------------------------------------- bias and array
 * 39.2 uA Norton source returned to avss

@@ -2,7 +2,7 @@
 * sw_driver.spice  Falling-edge latch and high-crossing switch driver
 * ==============================================================================
 
-.subckt sw_driver d ck swp swn vddl vssl avdd vswl avss
+.subckt sw_driver d ck swp swn park park_b vddl vssl avdd vswl avss
 
 * ---------------------------------------------------------------- data in, vddl
 * d arrives on vdd, so it enters through gates and never through a pass device.
@@ -43,31 +43,52 @@ Xpsck   s    ck   sa   avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xpwsb   sba  mb   avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xpsbck  sb   ck   sba  avdd sg13_lv_pmos w=2.0u  l=0.13u
 
-* Each latch node is held through a resistor from the gate-control inverter
-* of the other node, which closes the loop. The resistor is also the release
-* delay. At about 16 kOhm (0.5/5.5 um rhigh) the old high node passes
-* avdd/2 about 200 ps after the write (tt, driver testbench with wire loads),
-* as the rising switch gate reaches 98 % of avdd, and the write sees only
-* 75 uA against it.
-Xrs     s    gn   avss rhigh w=0.5e-6 l=5.5e-6
-Xrsb    sb   gp   avss rhigh w=0.5e-6 l=5.5e-6
+* Each latch node is held through a resistor from an inverter on the other
+* node, which closes the loop. The resistor is also the release delay. At
+* about 16 kOhm (0.5/5.5 um rhigh) the old high node passes avdd/2 about
+* 200 ps after the write (tt, driver testbench with wire loads), as the
+* rising switch gate reaches 98 % of avdd, and the write sees only 75 uA
+* against it.
+* The hold inverters are apart from gp and gn, which park forces high: fed
+* from them, both latch nodes would be pulled high in standby and race when
+* it ends. 0.3/0.6 um, a tenth of the resistor in series and a light load on
+* the latch node.
+Xrs     s    gnr  avss rhigh w=0.5e-6 l=4.0e-6
+Xrsb    sb   gpr  avss rhigh w=0.5e-6 l=4.0e-6
+Xngpr   gpr  s    avss avss sg13_lv_nmos w=0.5u  l=0.13u
+Xpgpr   gpr  s    avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xngnr   gnr  sb   avss avss sg13_lv_nmos w=0.5u  l=0.13u
+Xpgnr   gnr  sb   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
 
 * ---------------------------------------------------------------- gate control
 * gp and gn fall fast with the written node and rise late with the held one,
 * so a switch gate is pulled up at once and let go only after the other has
-* risen. 1/2 um drives the 6 um pull-up, the NMOS pull-down and the resistor
-* in about 40 ps and squares up the slow RC edge.
-Xngp    gp   s    avss avss sg13_lv_nmos w=1.0u  l=0.13u
-Xpgp    gp   s    avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
-Xngn    gn   sb   avss avss sg13_lv_nmos w=1.0u  l=0.13u
-Xpgn    gn   sb   avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
+* risen. 1/2 um drives the 6 um pull-up and the NMOS pull-down in about
+* 40 ps and squares up the slow RC edge.
+Xngp    gp   s    footp avss sg13_lv_nmos w=1.0u  l=0.13u
+Xpgp    gp   s    avdd  avdd sg13_lv_pmos w=2.0u  l=0.13u
+Xngn    gn   sb   footn avss sg13_lv_nmos w=1.0u  l=0.13u
+Xpgn    gn   sb   avdd  avdd sg13_lv_pmos w=2.0u  l=0.13u
 
-* The second inverter turns the PMOS pull-down on one stage after the pull-up
+* The second gate turns the PMOS pull-down on one stage after the pull-up
 * is off, so no current runs from avdd into vswl. 0.5/1 um for one 2 um gate.
-Xngpb   gpb  gp   avss avss sg13_lv_nmos w=0.5u  l=0.13u
-Xpgpb   gpb  gp   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
-Xngnb   gnb  gn   avss avss sg13_lv_nmos w=0.5u  l=0.13u
-Xpgnb   gnb  gn   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xngpb   gpb  gp   footp avss sg13_lv_nmos w=0.5u  l=0.13u
+Xpgpb   gpb  gp   avdd  avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xngnb   gnb  gn   footn avss sg13_lv_nmos w=0.5u  l=0.13u
+Xpgnb   gnb  gn   avdd  avdd sg13_lv_pmos w=1.0u  l=0.13u
+
+* park forcing
+* Both gate-control stages are NANDs with park_b, so a parked driver holds
+* its pull-ups and PMOS pull-downs off. One footer serves the two stages of
+* a side, since gp and gpb never fall in the same clock. At 3 um with its
+* gate on avdd it drops about 60 mV under the 1 um stage's peak current.
+Xnftp   footp park_b avss  avss sg13_lv_nmos w=3.0u  l=0.13u
+Xnftn   footn park_b avss  avss sg13_lv_nmos w=3.0u  l=0.13u
+* minimum width: they only hold the parked nodes high
+Xpgpk   gp   park_b  avdd  avdd sg13_lv_pmos w=0.3u  l=0.13u
+Xpgnk   gn   park_b  avdd  avdd sg13_lv_pmos w=0.3u  l=0.13u
+Xpgpbk  gpb  park_b  avdd  avdd sg13_lv_pmos w=0.3u  l=0.13u
+Xpgnbk  gnb  park_b  avdd  avdd sg13_lv_pmos w=0.3u  l=0.13u
 
 * ---------------------------------------------------------------- output stage, avdd to vswl
 * A PMOS whose gate is driven to avss pulls the falling gate down from avdd.
@@ -86,9 +107,21 @@ Xpgnb   gnb  gn   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
 * loaded peak of 0.296 V (driver testbench, extracted array).
 Xpupp   swp  gp   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
 Xpdpp   swp  gpb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
-Xnpdp   swp  gp   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
+Xnpdp   swp  gp   npd  avss sg13_lv_nmos w=2.0u  l=0.3u
 Xpupn   swn  gn   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
 Xpdpn   swn  gnb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
-Xnpdn   swn  gn   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
+Xnpdn   swn  gn   npd  avss sg13_lv_nmos w=2.0u  l=0.3u
+
+* ---------------------------------------------------------------- park
+* Parked, gp and gn sit high, so the NMOS pull-downs are on. Their common
+* tail cuts them from vswl, and the park devices pull both switch gates to
+* avss. Nothing then runs from avdd or vswl.
+* The tail is shared, because only one gate falls to vswl in a clock. 6/0.3 um,
+* the pull-downs' own length for the low threshold, adds about a third to the
+* resistance that holds the low gate.
+Xnpdt   npd  park_b vswl avss sg13_lv_nmos w=6.0u  l=0.3u
+* 1 um empties a 0.1 pF switch gate in about 0.5 ns.
+Xnpkp   swp  park avss avss sg13_lv_nmos w=1.0u  l=0.13u
+Xnpkn   swn  park avss avss sg13_lv_nmos w=1.0u  l=0.13u
 
 .ends sw_driver
