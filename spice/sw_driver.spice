@@ -124,4 +124,16 @@ Xnpdt   npd  park_b vswl avss sg13_lv_nmos w=6.0u  l=0.3u
 Xnpkp   swp  park avss avss sg13_lv_nmos w=1.0u  l=0.13u
 Xnpkn   swn  park avss avss sg13_lv_nmos w=1.0u  l=0.13u
 
+* ---------------------------------------------------------------- release precharge
+* The parked tails sit at avss, and the switch pair must charge them from
+* the outputs when standby ends. Released straight to the code, the ON side
+* draws it all, a pulse of several mA on one output (2 pC at tt). While park
+* and park_b are both low, in the gap that mode_ctl holds between them on
+* the way out, these stacks pull both gates of the pair to avdd, so the
+* charge comes from both outputs alike. 1/1 um charges a gate in about 1 ns.
+Xpprp   prep park   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xpprpb  swp  park_b prep avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xpprn   pren park   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xpprnb  swn  park_b pren avdd sg13_lv_pmos w=1.0u  l=0.13u
+
 .ends sw_driver
