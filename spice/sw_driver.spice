@@ -44,15 +44,14 @@ Xpwsb   sba  mb   avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xpsbck  sb   ck   sba  avdd sg13_lv_pmos w=2.0u  l=0.13u
 
 * Each latch node is held through a resistor from an inverter on the other
-* node, which closes the loop. The resistor is also the release delay. At
-* about 16 kOhm (0.5/5.5 um rhigh) the old high node passes avdd/2 about
-* 200 ps after the write (tt, driver testbench with wire loads), as the
-* rising switch gate reaches 98 % of avdd, and the write sees only 75 uA
-* against it.
+* node, which closes the loop. The resistor is also the release delay.
 * The hold inverters are apart from gp and gn, which park forces high: fed
 * from them, both latch nodes would be pulled high in standby and race when
-* it ends. 0.3/0.6 um, a tenth of the resistor in series and a light load on
-* the latch node.
+* it ends. Their load on the latch nodes slows the release, so the rhigh is
+* 0.5/4 um (about 12 kohm) where it was 0.5/5.5 um on gp and gn. Hand-off
+* then sits 12 to 42 ps later than before over the corners (driver
+* testbench), and the write sees about 90 uA against it. A shorter resistor
+* or a wider hold inverter widened the skew between binary and unary cells.
 Xrs     s    gnr  avss rhigh w=0.5e-6 l=4.0e-6
 Xrsb    sb   gpr  avss rhigh w=0.5e-6 l=4.0e-6
 Xngpr   gpr  s    avss avss sg13_lv_nmos w=0.5u  l=0.13u
