@@ -79,8 +79,8 @@ Xpgnb   gnb  gn   avdd  avdd sg13_lv_pmos w=1.0u  l=0.13u
 * park forcing
 * Both gate-control stages are NANDs with park_b, so a parked driver holds
 * its pull-ups and PMOS pull-downs off. One footer serves the two stages of
-* a side, since gp and gpb never fall in the same clock. At 3 um with its
-* gate on avdd it drops about 60 mV under the 1 um stage's peak current.
+* a side, since gp and gpb never fall in the same clock. It is 3 um with
+* its gate on avdd, so it adds little to the 1 um stage's pull-down.
 Xnftp   footp park_b avss  avss sg13_lv_nmos w=3.0u  l=0.13u
 Xnftn   footn park_b avss  avss sg13_lv_nmos w=3.0u  l=0.13u
 * minimum width: they only hold the parked nodes high
