@@ -43,31 +43,51 @@ Xpsck   s    ck   sa   avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xpwsb   sba  mb   avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xpsbck  sb   ck   sba  avdd sg13_lv_pmos w=2.0u  l=0.13u
 
-* Each latch node is held through a resistor from the gate-control inverter
-* of the other node, which closes the loop. The resistor is also the release
-* delay. At about 16 kOhm (0.5/5.5 um rhigh) the old high node passes
-* avdd/2 about 200 ps after the write (tt, driver testbench with wire loads),
-* as the rising switch gate reaches 98 % of avdd, and the write sees only
-* 75 uA against it.
-Xrs     s    gn   avss rhigh w=0.5e-6 l=5.5e-6
-Xrsb    sb   gp   avss rhigh w=0.5e-6 l=5.5e-6
+* Each latch node is held through a resistor from an inverter on the other
+* node, which closes the loop. The resistor is also the release delay.
+* The hold inverters are apart from gp and gn, which park forces high: fed
+* from them, both latch nodes would be pulled high in standby and race when
+* it ends. Their load on the latch nodes slows the release, so the rhigh is
+* 0.5/4 um (about 12 kohm) where it was 0.5/5.5 um on gp and gn. Hand-off
+* then sits 12 to 42 ps later than before over the corners (driver
+* testbench), and the write sees about 90 uA against it. A shorter resistor
+* or a wider hold inverter widened the skew between binary and unary cells.
+Xrs     s    gnr  avss rhigh w=0.5e-6 l=4.0e-6
+Xrsb    sb   gpr  avss rhigh w=0.5e-6 l=4.0e-6
+Xngpr   gpr  s    avss avss sg13_lv_nmos w=0.5u  l=0.13u
+Xpgpr   gpr  s    avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xngnr   gnr  sb   avss avss sg13_lv_nmos w=0.5u  l=0.13u
+Xpgnr   gnr  sb   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
 
 * ---------------------------------------------------------------- gate control
 * gp and gn fall fast with the written node and rise late with the held one,
 * so a switch gate is pulled up at once and let go only after the other has
-* risen. 1/2 um drives the 6 um pull-up, the NMOS pull-down and the resistor
-* in about 40 ps and squares up the slow RC edge.
-Xngp    gp   s    avss avss sg13_lv_nmos w=1.0u  l=0.13u
-Xpgp    gp   s    avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
-Xngn    gn   sb   avss avss sg13_lv_nmos w=1.0u  l=0.13u
-Xpgn    gn   sb   avdd avdd sg13_lv_pmos w=2.0u  l=0.13u
+* risen. 1/2 um drives the 6 um pull-up and the NMOS pull-down in about
+* 40 ps and squares up the slow RC edge.
+Xngp    gp   s    footp avss sg13_lv_nmos w=1.0u  l=0.13u
+Xpgp    gp   s    avdd  avdd sg13_lv_pmos w=2.0u  l=0.13u
+Xngn    gn   sb   footn avss sg13_lv_nmos w=1.0u  l=0.13u
+Xpgn    gn   sb   avdd  avdd sg13_lv_pmos w=2.0u  l=0.13u
 
-* The second inverter turns the PMOS pull-down on one stage after the pull-up
+* The second gate turns the PMOS pull-down on one stage after the pull-up
 * is off, so no current runs from avdd into vswl. 0.5/1 um for one 2 um gate.
-Xngpb   gpb  gp   avss avss sg13_lv_nmos w=0.5u  l=0.13u
-Xpgpb   gpb  gp   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
-Xngnb   gnb  gn   avss avss sg13_lv_nmos w=0.5u  l=0.13u
-Xpgnb   gnb  gn   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xngpb   gpb  gp   footp avss sg13_lv_nmos w=0.5u  l=0.13u
+Xpgpb   gpb  gp   avdd  avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xngnb   gnb  gn   footn avss sg13_lv_nmos w=0.5u  l=0.13u
+Xpgnb   gnb  gn   avdd  avdd sg13_lv_pmos w=1.0u  l=0.13u
+
+* park forcing
+* Both gate-control stages are NANDs with park_b, so a parked driver holds
+* its pull-ups and PMOS pull-downs off. One footer serves the two stages of
+* a side, since gp and gpb never fall in the same clock. It is 3 um with
+* its gate on avdd, so it adds little to the 1 um stage's pull-down.
+Xnftp   footp park_b avss  avss sg13_lv_nmos w=3.0u  l=0.13u
+Xnftn   footn park_b avss  avss sg13_lv_nmos w=3.0u  l=0.13u
+* minimum width: they only hold the parked nodes high
+Xpgpk   gp   park_b  avdd  avdd sg13_lv_pmos w=0.3u  l=0.13u
+Xpgnk   gn   park_b  avdd  avdd sg13_lv_pmos w=0.3u  l=0.13u
+Xpgpbk  gpb  park_b  avdd  avdd sg13_lv_pmos w=0.3u  l=0.13u
+Xpgnbk  gnb  park_b  avdd  avdd sg13_lv_pmos w=0.3u  l=0.13u
 
 * ---------------------------------------------------------------- output stage, avdd to vswl
 * A PMOS whose gate is driven to avss pulls the falling gate down from avdd.
@@ -86,9 +106,33 @@ Xpgnb   gnb  gn   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
 * loaded peak of 0.296 V (driver testbench, extracted array).
 Xpupp   swp  gp   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
 Xpdpp   swp  gpb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
-Xnpdp   swp  gp   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
+Xnpdp   swp  gp   npd  avss sg13_lv_nmos w=2.0u  l=0.3u
 Xpupn   swn  gn   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
 Xpdpn   swn  gnb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
-Xnpdn   swn  gn   vswl avss sg13_lv_nmos w=2.0u  l=0.3u
+Xnpdn   swn  gn   npd  avss sg13_lv_nmos w=2.0u  l=0.3u
+
+* ---------------------------------------------------------------- park
+* Parked, gp and gn sit high, so the NMOS pull-downs are on. Their common
+* tail cuts them from vswl, and the park devices pull both switch gates to
+* avss. Nothing then runs from avdd or vswl.
+* The tail is shared, because only one gate falls to vswl in a clock. 6/0.3 um,
+* the pull-downs' own length for the low threshold, adds about a third to the
+* resistance that holds the low gate.
+Xnpdt   npd  park_b vswl avss sg13_lv_nmos w=6.0u  l=0.3u
+* 1 um empties a 0.1 pF switch gate in about 0.5 ns.
+Xnpkp   swp  park avss avss sg13_lv_nmos w=1.0u  l=0.13u
+Xnpkn   swn  park avss avss sg13_lv_nmos w=1.0u  l=0.13u
+
+* ---------------------------------------------------------------- release precharge
+* The parked tails sit at avss, and the switch pair must charge them from
+* the outputs when standby ends. Released straight to the code, the ON side
+* draws it all, a pulse of several mA on one output (2 pC at tt). While park
+* and park_b are both low, in the gap that mode_ctl holds between them on
+* the way out, these stacks pull both gates of the pair to avdd, so the
+* charge comes from both outputs alike. 1/1 um charges a gate in about 1 ns.
+Xpprp   prep park   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xpprpb  swp  park_b prep avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xpprn   pren park   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
+Xpprnb  swn  park_b pren avdd sg13_lv_pmos w=1.0u  l=0.13u
 
 .ends sw_driver
