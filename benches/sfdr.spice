@@ -14,7 +14,7 @@ Vvddl vddl 0 {vddl}
 Vvdd  vdd  0 {vdd}
 
 .control
-save v(outp) v(outn) v(avdd) v(vddl) v(vdd) i(vavdd) i(vvddl) i(vvdd) v(xdac.vswl)
+save v(outp) v(outn) v(avdd) v(vddl) v(vdd) i(vavdd) i(vvddl) i(vvdd) v(xdac.vswl) v(xdac.vswl18)
 * reltol 1e-3 read 62.14 dBc where 1e-4 read 62.18 dBc (tt, schematic) in
 * about half the CPU time.
 option reltol=1e-3
@@ -42,6 +42,11 @@ print avdd_power_mw vddl_power_mw vdd_power_mw
 meas tran vswl_pp_v pp v(xdac.vswl) from=40n to=680n
 let vswl_pp_mv = vswl_pp_v*1e3
 print vswl_pp_mv
+
+* the rail at the farthest driver, at the end of its resistance
+meas tran vswl_far_pp_v pp v(xdac.vswl18) from=40n to=680n
+let vswl_far_pp_mv = vswl_far_pp_v*1e3
+print vswl_far_pp_mv
 
 let differential = v(outp)-v(outn)
 wrdata sfdr_trace.txt differential

@@ -19,25 +19,25 @@ Xmode park_v park_vn pwdn_v pwdn_vn park park_b pd pd_b avdd avss mode_ctl
 Xclock clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 pd pd_b avdd avss clk_tree
 
 * ---------------------------------------------------------------- drivers
-Xdriver0  q0  ck0  swp0  swn0 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver1  q1  ck1  swp1  swn1 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver2  q2  ck2  swp2  swn2 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver3  q3  ck3  swp3  swn3 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver4  q4  ck4  swp4  swn4 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver5  q5  ck5  swp5  swn5 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver6  q6  ck6  swp6  swn6 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver7  q7  ck7  swp7  swn7 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver8  q8  ck8  swp8  swn8 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver9  q9  ck9  swp9  swn9 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver10 q10 ck10 swp10 swn10 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver11 q11 ck11 swp11 swn11 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver12 q12 ck12 swp12 swn12 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver13 q13 ck13 swp13 swn13 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver14 q14 ck14 swp14 swn14 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver15 q15 ck15 swp15 swn15 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver16 q16 ck16 swp16 swn16 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver17 q17 ck17 swp17 swn17 park park_b vddl vssl avdd vswl avss sw_driver
-Xdriver18 q18 ck18 swp18 swn18 park park_b vddl vssl avdd vswl avss sw_driver
+Xdriver0  q0  ck0  swp0  swn0 park park_b vddl vssl avdd vswl0 avss sw_driver
+Xdriver1  q1  ck1  swp1  swn1 park park_b vddl vssl avdd vswl1 avss sw_driver
+Xdriver2  q2  ck2  swp2  swn2 park park_b vddl vssl avdd vswl2 avss sw_driver
+Xdriver3  q3  ck3  swp3  swn3 park park_b vddl vssl avdd vswl3 avss sw_driver
+Xdriver4  q4  ck4  swp4  swn4 park park_b vddl vssl avdd vswl4 avss sw_driver
+Xdriver5  q5  ck5  swp5  swn5 park park_b vddl vssl avdd vswl5 avss sw_driver
+Xdriver6  q6  ck6  swp6  swn6 park park_b vddl vssl avdd vswl6 avss sw_driver
+Xdriver7  q7  ck7  swp7  swn7 park park_b vddl vssl avdd vswl7 avss sw_driver
+Xdriver8  q8  ck8  swp8  swn8 park park_b vddl vssl avdd vswl8 avss sw_driver
+Xdriver9  q9  ck9  swp9  swn9 park park_b vddl vssl avdd vswl9 avss sw_driver
+Xdriver10 q10 ck10 swp10 swn10 park park_b vddl vssl avdd vswl10 avss sw_driver
+Xdriver11 q11 ck11 swp11 swn11 park park_b vddl vssl avdd vswl11 avss sw_driver
+Xdriver12 q12 ck12 swp12 swn12 park park_b vddl vssl avdd vswl12 avss sw_driver
+Xdriver13 q13 ck13 swp13 swn13 park park_b vddl vssl avdd vswl13 avss sw_driver
+Xdriver14 q14 ck14 swp14 swn14 park park_b vddl vssl avdd vswl14 avss sw_driver
+Xdriver15 q15 ck15 swp15 swn15 park park_b vddl vssl avdd vswl15 avss sw_driver
+Xdriver16 q16 ck16 swp16 swn16 park park_b vddl vssl avdd vswl16 avss sw_driver
+Xdriver17 q17 ck17 swp17 swn17 park park_b vddl vssl avdd vswl17 avss sw_driver
+Xdriver18 q18 ck18 swp18 swn18 park park_b vddl vssl avdd vswl18 avss sw_driver
 
 * ---------------------------------------------------------------- bias and array
 Xbias iref vb0 vb1 vswl pd pd_b avdd avss bias_gen
@@ -137,8 +137,33 @@ Xwparkvn park_vn vss  cparasitic c=15f
 Xwpwdnv  pwdn_v  vss  cparasitic c=15f
 Xwpwdnvn pwdn_vn vss  cparasitic c=15f
 
-* vswl rail to the drivers. vb0, vb1 and the output bus lie inside the drawn
-* array, whose extracted netlist carries their wiring.
+* vswl rail from bias_gen up the side of the array to driver 0, then along
+* the driver row, as 4 um of Metal3 at 88 mohm/sq (the typical sheet of the
+* kit's extraction deck): 190 um up, and one 7.14 um column between drivers.
+* Each driver carries its own share of the decoupling, so the rail carries
+* the average inflow and not the busiest clock's peak.
+Xrvswl0   vswl    vswl0   Rparasitic r=4.2
+Xrvswl1   vswl0   vswl1   Rparasitic r=0.157
+Xrvswl2   vswl1   vswl2   Rparasitic r=0.157
+Xrvswl3   vswl2   vswl3   Rparasitic r=0.157
+Xrvswl4   vswl3   vswl4   Rparasitic r=0.157
+Xrvswl5   vswl4   vswl5   Rparasitic r=0.157
+Xrvswl6   vswl5   vswl6   Rparasitic r=0.157
+Xrvswl7   vswl6   vswl7   Rparasitic r=0.157
+Xrvswl8   vswl7   vswl8   Rparasitic r=0.157
+Xrvswl9   vswl8   vswl9   Rparasitic r=0.157
+Xrvswl10  vswl9   vswl10  Rparasitic r=0.157
+Xrvswl11  vswl10  vswl11  Rparasitic r=0.157
+Xrvswl12  vswl11  vswl12  Rparasitic r=0.157
+Xrvswl13  vswl12  vswl13  Rparasitic r=0.157
+Xrvswl14  vswl13  vswl14  Rparasitic r=0.157
+Xrvswl15  vswl14  vswl15  Rparasitic r=0.157
+Xrvswl16  vswl15  vswl16  Rparasitic r=0.157
+Xrvswl17  vswl16  vswl17  Rparasitic r=0.157
+Xrvswl18  vswl17  vswl18  Rparasitic r=0.157
+
+* vswl rail's wire, lumped at bias_gen. vb0, vb1 and the output bus lie
+* inside the drawn array, whose extracted netlist carries their wiring.
 Xwvswl  vswl  avss cparasitic c=120f
 
 .ends dac_top

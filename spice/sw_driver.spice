@@ -135,4 +135,11 @@ Xpprpb  swp  park_b prep avdd sg13_lv_pmos w=1.0u  l=0.13u
 Xpprn   pren park   avdd avdd sg13_lv_pmos w=1.0u  l=0.13u
 Xpprnb  swn  park_b pren avdd sg13_lv_pmos w=1.0u  l=0.13u
 
+* ---------------------------------------------------------------- vswl decoupling
+* Each driver carries its share of vswl's decoupling under the rail, so the
+* busiest clock's charge (about 0.8 pC in 100 ps) returns locally and not
+* through the rail's resistance to bias_gen. Gate on avdd and channel on
+* vswl, as in bias_gen: 200 um2, about 2.8 pF a driver.
+Xcvswl  vswl avdd vswl avss sg13_lv_nmos w=10u  l=10u  m=2
+
 .ends sw_driver
