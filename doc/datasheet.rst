@@ -114,12 +114,134 @@ code 0 to +5 mA at code 255. The unit current is half of iref, 19.6 uA.
 3. Operating conditions
 =======================
 
-Each supply may sit anywhere from 1.08 to 1.32 V, independently of the
-others, at -40 to 125 C. The reference is 39.2 uA from a source of 10 Mohm
-or more returned to avss. Each output carries 50 ohm to avdd and the analog
+The macro works within the conditions of the table below. Each figure
+comes from the run named beside it, on the extracted array with the other
+blocks as schematics. Each output carries 50 ohm to avdd and the analog
 pad's capacitance, 0.25 pF (``make padcap`` at tt read 0.254 pF at 45.3 MHz
-and 0.251 pF at 100 MHz). The figures of this datasheet are given at the four
-corners of the table below.
+and 0.251 pF at 100 MHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Condition
+     - Value
+     - Run
+   * - avdd, vddl, vdd
+     - 1.08 to 1.32 V each, independently of the others
+     - every corner and the crossing runs
+   * - Temperature
+     - -40 to 125 C
+     - every corner
+   * - Reference current into iref
+     - 39.2 uA nominal, 35.3 to 43.1 uA (full scale 4.4 to 5.6 mA per side)
+     - zout and psrr_ac at 90 and 110 % of iref, four corners
+       (``make conditions``)
+   * - Reference source
+     - a current source into iref returned to avss. An output impedance
+       returned to avdd must be at least 120 kohm with at most 0.1 pF, and
+       200 kohm is recommended
+     - psrr_source at ss_cold and ss_hot (``make psrr-source``)
+   * - iref pin voltage at 39.2 uA
+     - 0.253 V (ff_hot) to 0.393 V (ss_cold)
+     - bias_settle, four corners (``make conditions``)
+   * - Bias settling after iref starts
+     - full scale within 0.5 LSB in at most 3.7 us (ss_hot), with up to 14 % of
+       overshoot on the way
+     - bias_settle, four corners (``make conditions``)
+   * - Clock
+     - 200 MHz, high for 40 to 60 % of the period
+     - driver testbench at 40 and 60 % duty at ss_cold and ff_hot
+       (``make conditions``), and the decoder's timing
+       (``make decoder-pins``)
+   * - Setup of d, twos_complement, test_en, test_sel, standby and
+       power_down before the rising clk edge
+     - 0.56 ns (slow), 0.35 ns (typical), 0.23 ns (fast)
+     - ``make decoder-pins``
+   * - Hold of the same pins after the rising clk edge
+     - 0 ns (the worst requirement is -0.13 ns, fast)
+     - ``make decoder-pins``
+   * - rst_n release before the rising clk edge (recovery) and after it
+       (removal)
+     - 1.06 ns and 0.02 ns
+     - ``make decoder-pins``, slow and fast libraries
+
+A source resistance returned to avdd with 0.1 pF across it lowers the
+rejection of an avdd tone at 10 MHz as the table below gives
+(psrr_source testbench, commit ee24ee6, extracted array). The 0.1 pF alone
+is about 160 kohm at 10 MHz, so the figure rises little past 1 Mohm. A
+resistance to avdd also adds its own current to iref and raises the full
+scale (5.30 mA at 200 kohm, ss_cold). The testbenches' own source, 10 Mohm
+returned to avss, gives 52.41 dB at ss_cold and 48.55 dB at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - Resistance to avdd
+     - 100 k
+     - 120 k
+     - 150 k
+     - 200 k
+     - 300 k
+     - 500 k
+     - 1 M
+     - 10 M
+   * - Rejection, ss_cold (dB)
+     - 39.94
+     - 41.07
+     - 42.21
+     - 43.32
+     - 44.36
+     - 45.08
+     - 45.53
+     - 45.85
+   * - Rejection, ss_hot (dB)
+     - 39.01
+     - 40.28
+     - 41.55
+     - 42.78
+     - 43.93
+     - 44.73
+     - 45.24
+     - 45.61
+
+The iref range was run with the outputs held at the full-scale level that
+each current gives. At 110 % T1 keeps only 7.2 mV above VDSAT at ss_hot and
+the ON switch sits 1.1 mV below its knee at ff_hot, while Zout (at least
+143.1 kohm) and the rejection (at least 44.42 dB) still hold, so 43.1 uA is
+the top of the range. The setup and hold figures come from OpenSTA on the
+routed decoder with its parasitics and the 5 % derate, as the input delay
+at the clk pin at which each pin's worst slack is zero. With a duty cycle
+of 40 or 60 % the hand-off and skew read as at 50 % (for example -0.88 ps
+and 4.71 ps at ss_cold), and the latches' setup margin on q at the slow
+corner is 0.59 ns at 40 %.
+
+3.1 Start-up and missing inputs
+-------------------------------
+
+The bias has no self-biased loop and no second operating state. After the
+supplies are up and iref starts, the full scale settles within 0.5 LSB in
+2.9 to 3.7 us and overshoots by up to 14 % on the way (bias_settle testbench,
+four corners, commit 0a76136, array and bias with the switch gates held as
+the drivers hold them). The overshoot comes from vb0, which rises above its
+final level while vb1, which comes up later through the PMOS mirror, holds
+the reference cascode in triode. From supplies ramped from zero over 1 us,
+with iref following at 1 us, every bias node is within 4 mV of its final
+value by 4 us (``make startup`` at ss_cold and ff_hot, design review record
+section 4).
+
+With iref absent the outputs carry about 0.1 uA, vb0 and vb1 stay near
+avss, and vswl rises toward avdd with its sink off (0.947 V at tt, the same
+record). Without a clock the latches hold whatever state they last took.
+In the start-up runs they held every cell on outn until the first falling
+clock edge, and the outputs followed the codes from the first code once the
+clock ran. A clock stopped during operation was not simulated. The
+latches are static, so the output is expected to stay at the last code. The mode pins need the clock too,
+since the decoder registers them (section 11).
+
+The figures of this datasheet are given at the four corners of the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -524,15 +646,61 @@ The decoder is placed and routed apart from the array, in 163 cells of
 10. Power
 =========
 
-With a full-scale 45.3 MHz sine at 200 MS/s the whole DAC draws 6.89 mW at
-tt from avdd, vddl and vdd together (sfdr testbench, CI run of 742b804,
-extracted array), against the specification's 14 mW. The load current
-of about 5 mA from avdd makes up about 6 mW of it. The decoder's logic runs
-as a Verilator model inside the simulator, so the figure holds the power of
-its kit output buffers alone. The routed decoder's own power is 0.646 mW at
-the fast corner and 0.423 mW at the slow one (the flow's power report in
-the ``flow`` testbench, CI run of 742b804), at OpenSTA's default activity of
-0.1 transitions per clock period on each input.
+With a full-scale 45.3 MHz sine at 200 MS/s the analog part of the macro
+draws 6.85 mW at tt, and the whole macro 7.63 mW with the decoder's logic
+at the sine's own activity, against the specification's 14 mW. The table
+below gives each part. The analog supplies come from the sfdr testbench
+(tt, commit 4c8bfd8, extracted array), whose vdd feeds only the 19 kit
+buffers that stand for the decoder's output cells, because the logic runs
+as a Verilator model inside the simulator. The decoder's figure is the
+routed decoder's own, output cells included, from OpenROAD's power report
+at the kit's typical library (1.2 V, 25 C) with the parasitics of its
+routing (``make decoder-power``, commit 0a76136). Its switching activity
+comes from a zero-delay simulation of the routed gate netlist with the
+kit's cell Verilog over four periods of the sine's code table, in which
+every output matched the expected code. Glitches inside the logic are
+therefore left out. The inputs d0 to d7 toggle 0.39 to 0.64 times a clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 15
+
+   * - Part
+     - Supply
+     - Power (mW)
+   * - Array, bias, clock tree, slave latches, drivers' output stages,
+       load current
+     - avdd
+     - 6.818
+   * - Data inputs and master latches
+     - vddl
+     - 0.034
+   * - Analog part
+     -
+     - 6.852
+   * - Decoder registers
+     - vdd
+     - 0.548
+   * - Decoder clock tree
+     - vdd
+     - 0.124
+   * - Decoder logic and output cells
+     - vdd
+     - 0.103
+   * - Decoder
+     - vdd
+     - 0.774
+   * - Macro
+     -
+     - 7.627
+
+The load current of about 5 mA from avdd makes up about 6 mW of the analog
+part. The specification's power row reads the sfdr testbench's own figure,
+6.89 mW at tt, which is the analog part plus 0.035 mW of the 19 stand-in
+buffers on vdd. At OpenSTA's default activity (0.1 transitions per clock
+period on each input) the routed decoder draws 0.738 mW at the fast corner
+(``flow`` testbench, commit 7f289cb). The power in standby and in
+power-down is given in section 11.
 
 11. Open items
 ==============

@@ -281,6 +281,71 @@ decoupling read -64.73 dBc, twice the vswl decoupling -64.88 dBc and about
 two and a half times the vb0 decoupling -65.01 dBc. None of the rails sets
 it, and it stays open.
 
+1.21 Reference current 10 % high at the slow-hot corner
+-------------------------------------------------------
+With iref at 43.12 uA (110 %) T1 sits 7.2 mV above VDSAT at ss_hot, under
+the 20 mV budget, and the ON switch sits 1.1 mV below its knee at ff_hot.
+Zout (least 143.1 kohm, ff_hot) and psrr_ac (least 44.42 dB, ss_hot) still
+hold (zout_iref110 and psrr_ac_iref110 testbenches of ``make conditions``,
+four corners, commit 0a76136, extracted array). At 35.28 uA (90 %) T0 keeps
+23.0 mV at ss_hot. The datasheet's iref range therefore stops at 43.1 uA.
+
+1.22 Supply rejection outside 2 to 20 MHz
+-----------------------------------------
+The supply feedforward cancels the stack's error near 10 MHz only. The
+psrr_curve testbench splits the output into the array's own path (the ON
+gates and loads on avdd, vy and the stack, with vb0 and vb1 held still),
+the path through vb0, split again into the feedforward's injection and the
+rest, and the path through vb1. The paths add to the whole within 0.012 %
+(``make psrr-curve``, commit eca391a with the vb1 diode of note 1.23,
+extracted array). Each level below is one path alone in dB below the tone,
+and "without" is the rejection with that path taken out.
+
+Above 20 MHz the stack path sets the rejection, because Z_stack falls with
+frequency. Alone it reads 45.0 dB below the tone at 10 MHz, 41.1 dB at
+44.7 MHz and 35.7 dB at 100 MHz at tt (34.8, 32.7 and 36.0 dB at 100 MHz at
+ss_cold, ss_hot and ff_hot). The feedforward's injection stays flat (40.8 to
+43.6 dB at tt) and turns in phase, so the cancellation lapses. Without the
+stack path the rejection at 100 MHz would read 45.3, 47.1, 46.3 and 44.7 dB
+instead of 33.5, 33.1, 31.1 and 33.5 dB (tt, ss_cold, ss_hot, ff_hot).
+
+Below 2 MHz the stack and the tone on vb1 set it together. At 100 kHz vb1
+alone reads 42.5, 38.7, 40.1 and 46.1 dB, because vb1's decoupling no
+longer shunts the PMOS mirror's tone, and the stack 45.3, 43.3, 41.1 and
+47.1 dB. Without vb1 the rejection would read 49.2, 46.0, 42.7 and 47.8 dB,
+and without the stack 49.6, 49.6, 43.2 and 48.1 dB, instead of 41.3, 40.2,
+36.1 and 41.5 dB. At ss_cold the rest of the vb0 path is as large as vb1
+(39.9 dB). Near 1 MHz the feedforward is not yet in antiphase, because its
+high pass (about 0.3 MHz) still turns its phase, and the stack is the
+largest lever (43.4, 44.0, 42.8 and 43.1 dB without it). No row is at these
+frequencies, and the datasheet gives the curve.
+
+1.23 vb1 that followed the resistor sheet
+-----------------------------------------
+vb1 was the VGS of a unit-size cascode diode plus 19.6 uA through 42 squares
+of rppd, so the bcs sheet lowered vb1 and the tails with it. At ss MOS with
+bcs passives, avdd 1.08 V and 125 C, T0 sat 2.3 mV below its VDSAT (zout
+testbench through ``benches/crossings.toml``, commit 8d2256d), and at
+ff_hot_low it kept 19.3 mV. The rppd is gone, and vb1 is now the VGS of one
+narrower and longer diode (0.48/0.6 um) at the same 19.6 uA. The tails'
+voltage is then the difference between two MOS VGS and does not see the
+resistor sheet. Every crossing now keeps T0 at least 30.7 mV and T1 at least
+35.5 mV above VDSAT (design review record section 3), and the project rows
+headroom_t0 and headroom_t1 hold 20 mV at every corner.
+
+1.24 Triode shift for vb1 that did not track temperature
+--------------------------------------------------------
+An NMOS in triode with its gate on vb1 was tried first in place of the rppd,
+as in the usual wide-swing arrangement. Its drop rises strongly with
+temperature, so the margins split apart between cold and hot. At 1/1 um T0
+kept 14.8 mV at ss_cold while T1 kept 45 mV at ss_hot, and at 1/2 um T1 fell
+to -63 mV at ss_hot. A single narrow diode at the cascode's 0.3 um length
+tracked better, but left T1 only 22.7 mV at ss_hot (0.3/0.3 um), and at 1 um
+length T0 fell to 12.8 mV at ss_cold. 0.48/0.6 um leaves the largest least
+margin of the sizes tried, 30.7 mV (T0 at ss_cold). These were scratch runs
+of the zout testbench's operating point at 12 cases of MOS corner,
+temperature, avdd and passives, extracted array.
+
 2. Drivers and clock
 ====================
 
@@ -387,6 +452,33 @@ the rising gate reached avdd about 300 ps before the release, and the two
 gates met within 2 mV there. The first crossing after the clock was read,
 and the skew showed 325.6 ps. The testbench now takes the last crossing in
 the window, since both switches are fully on while both gates sit at avdd.
+
+2.12 Narrow gate pull-ups seen at one corner
+--------------------------------------------
+With both switch-gate pull-ups at 0.6 um (the planted fault
+gate_pullup_narrow) the reference cell's hand-off with 19 cells switching
+against 1 moves from -0.06, -0.88, 1.71 and 0.36 ps to 2.99, 4.16, 7.39 and
+2.47 ps at tt, ss_cold, ss_hot and ff_hot (driver testbench, commit
+0554897, extracted array). The 5 ps budget of the project row
+driver_handoff catches it at ss_hot alone, by 2.4 ps. The cell-to-cell skew
+moves far more, to 64 to 126 ps, because the binary cells that turn off in
+the 19-cell step cross late. A skew row would catch the fault at every
+corner, but the clean skew at ss_hot already stands above its 5 ps budget
+(note 2.10), so no such row was added.
+
+2.13 Clock hold that slowed every crossing
+------------------------------------------
+The power-down hold makes the tree's second receiver stage a NOR with pd.
+The first version widened the stage PMOS from 6 to 8 um behind the 20 um
+header, to keep the series pair's strength. The clock-to-crossing delay of
+one switching cell then grew by 16.0 ps (tt), 24.1 ps (ss_cold), 24.2 ps
+(ss_hot) and 10.7 ps (ff_hot), because the 1.5 um receiver PMOS drives the
+stage PMOS's gate on the falling clock edge that times every crossing
+(driver testbench, commit 1de7fc3). The stage PMOS is back at 6 um, since
+the header only slows the rising edge of that stage, which starts the
+master's write, and the hold NMOS is 0.3 um. The delay now moves by 0.3 to
+1.0 ps and the skew by 0.03 to 0.16 ps (driver testbench, four corners,
+commit 7e80638).
 
 3. Decoder
 ==========
@@ -496,6 +588,32 @@ then read INL of 0.198, 0.102, 0.128, 0.233 and 0.148 LSB with prediction
 errors near 0.0007 LSB, and the other 295 agree with the old bench within
 3e-5 LSB (``make linearity300``, schematic array, before the third attempt
 of note 1.12).
+
+4.10 Latch-supply spur read under the code table's own spur
+-----------------------------------------------------------
+The latch_supply testbench read the worst of bins 7, 22 and 36 of the plain
+record. The ideal 8-bit table of the 29/128 sine has a spur of its own at
+bin 7 (-64.30 dBFS), so the testbench read that spur scaled by each
+corner's full scale (-64.13 to -64.78 dBFS) and could not see a latch spur
+below it, or one in antiphase to it. A -58 dBFS tone in antiphase reads
+-63.75 dBFS in the plain record. spur_dbfs now reads the tone's bins of the
+record less the ideal table after the fitted gain and delay, as the
+circuit's own spur is read, and the plain figure is printed as
+record_spur_dbfs. At tt the latch supply's own spur reads -90.81 dBFS
+against -64.33 dBFS for the plain record of the same run (latch_supply, tt,
+commit ee24ee6, extracted array).
+
+4.11 Path split that disturbed the bias lines
+---------------------------------------------
+The rejection curve splits the avdd tone into paths with a second copy of
+the array whose vb0 and vb1 are held still and driven by injection sources.
+The first copy took vb0 and vb1 through 1 Gohm to 1 F. The gates' leakage
+through 1 Gohm moved the copy's bias, its transfer from vb0 read -0.42 V/V
+instead of about -3.4 V/V, and the three paths added to 107 % more than the
+whole. With 1 kohm the DC was right, but vb0 then saw 1 kohm to AC ground
+and the 10 MHz rejection read 55.36 dB against psrr_ac's 53.01 dB. The copy
+now takes vb0 and vb1 through unity followers (testbench sources) into
+1 kohm and 1 F, and the paths add to the whole within 0.015 %.
 
 5. Layout
 =========

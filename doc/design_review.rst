@@ -8,9 +8,10 @@ failing case that was worked through by hand, the fix taken into the plan,
 and the test or run that covers it. A second set of cases (S1 onwards) was
 found by reading the plan and the specification later, and while building.
 Findings R11 to R17 came from a review of the first landing, R18 to R22 from
-a review of the revised plan, and F1 to F5 from a review of the supply
+a review of the revised plan, F1 to F5 from a review of the supply
 feedforward added to bias_gen (design note 1.12), which changed the
-architecture.
+architecture, R23 to R30 from a review of release 0.3, and R31 to R35 from a
+review of the plan for the modes and the drawn blocks.
 
 1. Findings
 ===========
@@ -228,6 +229,117 @@ The table lists each finding with its severity and its fix.
        and the sum of the two output currents.
      - ``tests/test_linearity.py``: a jumped state and a broken current sum
        are refused.
+   * - R23
+     - latch_supply read the code table's own spur at bin 7 (-64.30 dBFS),
+       and a vddl spur in antiphase to it could pass.
+     - serious
+     - spur_dbfs reads the tone's bins of the record less the fitted ideal
+       table; record_spur_dbfs keeps the plain figure (design note 4.10).
+     - ``tests/test_latch_supply.py``: the table with a -58 dBFS tone at bin
+       7 reads -58 dBFS within 0.5 dB in antiphase (plain record -63.75) and
+       in phase (plain -54.57), a sideband at bin 36 is read, garbled and
+       missing traces fail. latch_supply at every corner in CI.
+   * - R24
+     - The model-agreement row could not fail, because the code table sets
+       SFDR on both sides.
+     - moderate
+     - Project row own_spur_agreement: the model's own largest spur within
+       3 dB of the transistors', every corner.
+     - ``tests/test_model.py``: the ideal model passes model_agreement but
+       fails own_spur_agreement against the transistors' figures at each
+       corner. The model bench in CI.
+   * - R25
+     - ss MOS with bcs passives, 1.08 V, 125 C: T0 2.3 mV below its VDSAT,
+       because vb1 was one cascode VGS plus 19.6 uA through 42 squares of
+       rppd, whose bcs sheet lowered the tails.
+     - moderate
+     - vb1 is the VGS of one narrow diode (0.48/0.6 um), so the tails' room
+       is a MOS quantity that does not see the resistor sheet (design notes
+       1.23 and 1.24).
+     - Project rows headroom_t0 and headroom_t1 (at least 20 mV) at the four
+       corners in CI and at every case of ``benches/crossings.toml``, which
+       ``make crossings`` now runs through zout at ss_hot_passives_bcs
+       (section 3).
+   * - R26
+     - psrr_post read a tone from any trace, so a stimulus slip that left the
+       array near mid-scale would read far above 40 dB.
+     - moderate
+     - The deck writes the drop sum 2 avdd - outp - outn, and the post fails
+       with no rejection unless the mean differential is minus that sum
+       within 5 %.
+     - ``tests/test_psrr_post.py``: mid-scale, half-scale, 94 % and code-0
+       traces fail, full-scale traces read known residues, missing, garbled,
+       short and one-column traces fail.
+   * - R27
+     - The datasheet gave iref as 39.2 uA only, with nothing on the source,
+       bias settling, pin timing, clock duty or missing inputs.
+     - moderate
+     - Datasheet section 3: a table of operating conditions and a start-up
+       and missing-input paragraph, each figure from a run.
+     - ``make conditions``, ``make psrr-source``, ``make decoder-pins`` and
+       the start-up runs of section 4.
+   * - R28
+     - The supply rejection is narrowband: 31.1 to 33.7 dB at its least over
+       1 to 100 MHz.
+     - moderate
+     - Not changed. The datasheet gives the curve, and design note 1.22 names
+       the stack as the path above 20 MHz and vb1 and the stack below 2 MHz.
+     - ``make psrr-curve``: ``doc/psrr_frequency.png`` and the paths'
+       shares in ``build/psrr_curve.md``.
+   * - R29
+     - The model bench ran two ngspice processes in one worker, and the
+       narrow pull-up fault ran ``make model-budget`` twice (21 minutes).
+     - moderate
+     - The model bench runs its fits and then the sine. The fault is caught
+       by the project row driver_handoff on the driver bench (note 2.12).
+     - The fault's entry in ``signoff/yarstep.toml`` (1.71 to 7.39 ps at
+       ss_hot), and each bench's minutes in the README.
+   * - R30
+     - The power row leaves out the decoder's logic.
+     - minor
+     - The README's row says what it holds. The datasheet gives the whole
+       macro's power with the routed decoder at the sine's activity.
+     - ``make decoder-power`` and the sfdr bench's power of each supply
+       (datasheet section 10).
+   * - R31
+     - Switch gates parked at vswl do not stop the current, and the tails'
+       kick on vb0 as they leave triode sets the standby wake-up.
+     - serious
+     - The drivers park both gates at avss (NAND gate control, a tail that
+       cuts the NMOS pull-downs from vswl, park pull-downs) and precharge
+       both gates of a pair at release (design notes 8.1 to 8.4). Row
+       standby_wake: full scale within 0.5 LSB 2 us after standby falls.
+     - standby_wake at every corner (array and bias, gates held by sources),
+       and the standby testbench (whole DAC, entry and exit mid-sine) with
+       rows standby_step, standby_latches and standby_vb0_kick.
+   * - R32
+     - The standby budget of 0.5 mW was below the bias's own draw.
+     - serious
+     - Standby at most 1 mW at tt with the clock running.
+     - Row standby_power on the standby testbench, from a transient, with
+       avdd, vddl and vdd printed at every corner.
+   * - R33
+     - The power-down wake-up counted vb0 alone.
+     - moderate
+     - Row powerdown_wake: full scale within 0.5 LSB 10 us after power-down
+       is released, every corner. The wake time is recorded.
+     - powerdown_wake at every corner (array and bias): 2.5 to 3.7 us to
+       0.5 LSB, vb0 first, then vb1 through the PMOS mirror, then vb0's
+       return.
+   * - R34
+     - The plan put the clock receiver inside the driver row.
+     - moderate
+     - The tree gets a row of its own above the drivers when it is drawn.
+     - Not covered yet: the clock tree is still a schematic. Its drawn
+       skew row comes with its layout.
+   * - R35
+     - vswl's decoupling beside the array is too far from the drivers.
+     - moderate
+     - The decoupling is to be spread along the driver row when it is drawn.
+       Until then dac_top gives the rail a wire load of 120 fF and no
+       resistance.
+     - Not covered yet: vswl's movement at the farthest driver is to be read
+       on the extracted driver row.
    * - F1
      - At ss MOS with bcs passives, 1.08 V and 125 C the first feedforward
        read 39.61 dB (psrr_ac) and 39.52 dB (whole DAC), and 22 of 30
