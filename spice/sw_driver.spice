@@ -49,7 +49,7 @@ Xpsbck  sb   ck   sba  avdd sg13_lv_pmos w=2.0u  l=0.13u
 * from them, both latch nodes would be pulled high in standby and race when
 * it ends. Their load on the latch nodes slows the release, so the rhigh is
 * 0.5/4 um (about 12 kohm) where it was 0.5/5.5 um on gp and gn. Hand-off
-* then sits 12 to 42 ps later than before over the corners (driver
+* then sits 12 to 44 ps later than before over the corners (driver
 * testbench), and the write sees about 90 uA against it. A shorter resistor
 * or a wider hold inverter widened the skew between binary and unary cells.
 Xrs     s    gnr  avss rhigh w=0.5e-6 l=4.0e-6
