@@ -134,7 +134,8 @@ and 0.251 pF at 100 MHz).
      - -40 to 125 C
      - every corner
    * - Reference current into iref
-     - 39.2 uA nominal, 35.3 to 43.1 uA (full scale 4.4 to 5.6 mA per side)
+     - 39.2 uA nominal, 35.3 to 43.1 uA (full scale 4.36 to 5.64 mA per
+       side)
      - zout and psrr_ac at 90 and 110 % of iref, four corners
        (``make conditions``)
    * - Reference source
@@ -143,10 +144,10 @@ and 0.251 pF at 100 MHz).
        200 kohm is recommended
      - psrr_source at ss_cold and ss_hot (``make psrr-source``)
    * - iref pin voltage at 39.2 uA
-     - 0.253 V (ff_hot) to 0.393 V (ss_cold)
+     - 0.253 V (ff_hot) to 0.395 V (ss_cold)
      - bias_settle, four corners (``make conditions``)
    * - Bias settling after iref starts
-     - full scale within 0.5 LSB in at most 3.7 us (ss_hot), with up to 14 % of
+     - full scale within 0.5 LSB in at most 3.6 us (ss_hot), with up to 11 % of
        overshoot on the way
      - bias_settle, four corners (``make conditions``)
    * - Clock
@@ -207,24 +208,27 @@ returned to avss, gives 52.41 dB at ss_cold and 48.55 dB at ss_hot.
      - 45.61
 
 The iref range was run with the outputs held at the full-scale level that
-each current gives. At 110 % T1 keeps only 7.2 mV above VDSAT at ss_hot and
-the ON switch sits 1.1 mV below its knee at ff_hot, while Zout (at least
-143.1 kohm) and the rejection (at least 44.42 dB) still hold, so 43.1 uA is
-the top of the range. The setup and hold figures come from OpenSTA on the
+each current gives (``make conditions`` at commit 4147f68, extracted array).
+At 110 % T1 keeps only 9.6 mV above VDSAT at ss_hot and the ON switch sits
+1.0 mV below its knee at ff_hot, while Zout (at least 143.3 kohm) and the
+rejection (at least 44.47 dB) still hold, so 43.1 uA is the top of the
+range. At 90 % T0 keeps 27.7 mV at ss_cold, Zout is at least 228.8 kohm and
+the rejection at least 47.87 dB. The setup and hold figures come from OpenSTA on the
 routed decoder with its parasitics and the 5 % derate, as the input delay
 at the clk pin at which each pin's worst slack is zero. With a duty cycle
-of 40 or 60 % the hand-off and skew read as at 50 % (for example -0.88 ps
-and 4.71 ps at ss_cold), and the latches' setup margin on q at the slow
-corner is 0.59 ns at 40 %.
+of 40 or 60 % the hand-off and skew read as at 50 % (-1.21 ps and 1.55 ps
+at ss_cold, 0.45 and 0.72 ps of hand-off and 3.84 and 3.86 ps of skew at
+ff_hot), and the latches' setup margin on q at the slow corner is 0.59 ns
+at 40 %.
 
 3.1 Start-up and missing inputs
 -------------------------------
 
 The bias has no self-biased loop and no second operating state. After the
 supplies are up and iref starts, the full scale settles within 0.5 LSB in
-2.9 to 3.7 us and overshoots by up to 14 % on the way (bias_settle testbench,
-four corners, commit 0a76136, array and bias with the switch gates held as
-the drivers hold them). The overshoot comes from vb0, which rises above its
+2.5 to 3.6 us and reads up to 11 % high 2 us after the start (bias_settle
+testbench, four corners, ``make conditions`` at commit 4147f68, array and
+bias with the switch gates held as the drivers hold them). The overshoot comes from vb0, which rises above its
 final level while vb1, which comes up later through the PMOS mirror, holds
 the reference cascode in triode. From supplies ramped from zero over 1 us,
 with iref following at 1 us, every bias node is within 4 mV of its final
@@ -403,8 +407,8 @@ A code taken at a rising edge of clk passes the decoder's output register at
 the next rising edge and the cells' latches at the falling edge after it.
 The switches therefore cross 1.5 clock periods after the edge that takes the
 code, plus the delay from the falling edge to the crossing. The table gives
-that delay for one switching cell (driver testbench, extracted array, design
-review record section 2).
+that delay for one switching cell (driver testbench at commit 41944d7,
+extracted array, design review record section 2).
 
 .. list-table::
    :header-rows: 1
@@ -416,15 +420,15 @@ review record section 2).
      - ss_hot
      - ff_hot
    * - Falling clk edge to switch crossing (ps)
-     - 612.5
-     - 967.1
-     - 891.1
-     - 417.3
+     - 634.6
+     - 1009.9
+     - 928.6
+     - 429.9
    * - Cell-to-cell skew, 19 cells switching (ps)
-     - 0.91
-     - 4.71
-     - 5.60
-     - 2.87
+     - 1.91
+     - 1.55
+     - 3.48
+     - 3.84
 
 The decoder is synthesised and routed by the PDK's stock OpenROAD flow
 (``flow`` testbench, CI run of 742b804). Its registers are timed with the
@@ -702,7 +706,154 @@ period on each input) the routed decoder draws 0.738 mW at the fast corner
 (``flow`` testbench, commit 7f289cb). The power in standby and in
 power-down is given in section 11.
 
-11. Open items
+11. Standby and power-down
+==========================
+
+The macro has two low-power modes, each requested by a pin that the decoder
+registers at the rising edge of clk like the data. Standby is the fast
+mode of a time-division radio: every switch pair is parked with both gates
+at avss, so no cell current flows, while iref, vb0, vb1 and vswl stay at
+their levels and the clock tree keeps running. Power-down turns the bias,
+the switch rail and the clock tree off, and the macro draws leakage only.
+The pins behave as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Pin or node
+     - Standby
+     - Power-down
+   * - outp, outn
+     - no cell current, both at avdd less the leakage drop (0.05 to
+       0.83 mV across the loads)
+     - leakage only, at avdd through the loads
+   * - iref
+     - at its level, the bias stays up
+     - sunk to avss by bias_gen, about 13 to 20 mV. A reference source left
+       on keeps flowing into the pin and to avss
+   * - vb0, vb1, vswl
+     - at their levels
+     - at avss
+   * - clk
+     - must run, since the pin is registered
+     - must run for the edge that takes power_down and the two edges after
+       it, and may then stop low
+   * - d0 to d7, test_en, test_sel, twos_complement
+     - ignored
+     - ignored
+   * - rst_n
+     - resets the decoder, which clears the mode
+     - resets the decoder, which clears the mode
+
+The sequence in clocks is given below. Edge n is the rising edge that
+registers the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Event
+     - Standby
+     - Power-down
+   * - q forced to 0 and switches parked
+     - edge n + 1
+     - edge n + 1
+   * - Bias, switch rail and clock tree off (pd)
+     -
+     - edge n + 2
+   * - Pin seen low, q follows the data again
+     - edge m + 1
+     - edge m + 1, pd falls
+   * - Switches released
+     - edge m + 2, after 4 ns of both gates at avdd
+     - edge m + 2, while the bias wakes
+
+The park reaches the drivers 0.87 to 1.78 ns after edge n + 1, ahead of the
+latches' write at the falling edge, so the forced code never reaches the
+switches. On the way out the latches already hold the real code when the
+switches are released, and both gates of each pair are first held at avdd
+for about 4 ns, so the charge that the parked tails draw back is common
+mode. When power-down is entered, every master latch takes q = 0 before
+the tree is held, and each slave then follows its master, so every latch
+is in a known state with the clock stopped.
+
+11.1 Supply current
+-------------------
+
+STANDBY_POWER_TEXT
+
+POWERDOWN_CURRENT_TEXT
+
+11.2 Wake-up
+------------
+
+Standby's wake-up is set by the tails, which sit at avss while parked and
+kick vb0 as they charge back. Power-down's is set by the bias waking in
+series: iref charges vb0 (about 130 pF), vb0 turns on the PMOS mirror that
+charges vb1 (61 pF), and the tails then kick vb0, which settles through the
+reference diode. vb0 overshoots on the way because the reference's own
+cascode has its gate on vb1 and cannot carry iref until vb1 is up. The
+table gives the full-scale error after the release against the settled
+full scale, on the array and bias with the switch gates held as the drivers
+hold them (standby_wake and powerdown_wake testbenches, commit 4147f68,
+extracted array). A wake-up over microseconds is not simulated on the whole
+DAC, whose transients cost about a CPU-minute per 50 to 100 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Standby: error 2 us after release (LSB), at most 0.5
+     - 0.031
+     - 0.056
+     - 0.263
+     - 0.302
+   * - Standby: time to 0.5 LSB (us)
+     - 1.29
+     - 1.03
+     - 1.77
+     - 1.81
+   * - Standby: vb0 kick (mV)
+     - 21.1
+     - 17.4
+     - 27.4
+     - 27.6
+   * - Power-down: error 10 us after release (LSB), at most 0.5
+     - 0.00018
+     - 0.00023
+     - 0.00025
+     - 0.00011
+   * - Power-down: time to 0.5 LSB (us)
+     - 2.89
+     - 2.53
+     - 3.69
+     - 3.44
+   * - Power-down: vb1 at 99 % (us)
+     - 1.68
+     - 1.44
+     - 2.19
+     - 2.39
+   * - Power-down: vb0 overshoot (mV)
+     - 61.7
+     - 67.3
+     - 76.5
+     - 52.9
+
+Times are counted from the release of the switches (standby) or from pd
+falling (power-down), which is one clock after the pin is seen low.
+
+11.3 Entry and exit during a sine
+---------------------------------
+
+MIDSINE_TEXT
+
+12. Open items
 ==============
 
 Every row of the specification is met, and the project's pending list holds
@@ -721,8 +872,9 @@ model, none of them a row of the specification.
        of the bias generator, which lowers the rejection below that of no
        feedforward above about 35 MHz.
    * - Cell-to-cell skew, 5 ps
-     - The skew between the binary and the unary cells reads 5.60 ps at
-       ss_hot (design note 2.10), while SFDR holds at every corner.
+     - The skew reads 1.55 to 3.84 ps at the four corners with the parked
+       driver, but 6.82 ps at ss MOS with bcs passives at 125 C in the
+       crossing runs (design note 2.10), while SFDR holds at every corner.
    * - Circuit's own third harmonic
      - The circuit's own spur at bin 41 reads -62.9 to -65.2 dBc on the
        transistors. It was not lowered further (design note 1.20).

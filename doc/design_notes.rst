@@ -283,12 +283,12 @@ it, and it stays open.
 
 1.21 Reference current 10 % high at the slow-hot corner
 -------------------------------------------------------
-With iref at 43.12 uA (110 %) T1 sits 7.2 mV above VDSAT at ss_hot, under
-the 20 mV budget, and the ON switch sits 1.1 mV below its knee at ff_hot.
-Zout (least 143.1 kohm, ff_hot) and psrr_ac (least 44.42 dB, ss_hot) still
+With iref at 43.12 uA (110 %) T1 sits 9.6 mV above VDSAT at ss_hot, under
+the 20 mV budget, and the ON switch sits 1.0 mV below its knee at ff_hot.
+Zout (least 143.3 kohm, ff_hot) and psrr_ac (least 44.47 dB, ss_hot) still
 hold (zout_iref110 and psrr_ac_iref110 testbenches of ``make conditions``,
-four corners, commit 0a76136, extracted array). At 35.28 uA (90 %) T0 keeps
-23.0 mV at ss_hot. The datasheet's iref range therefore stops at 43.1 uA.
+four corners, commit 4147f68, extracted array). At 35.28 uA (90 %) T0 keeps
+27.7 mV at ss_cold. The datasheet's iref range therefore stops at 43.1 uA.
 
 1.22 Supply rejection outside 2 to 20 MHz
 -----------------------------------------
@@ -443,7 +443,9 @@ MOS with bcs passives at -40 C (first switch size, crossing run), against the
 60.74 to 57.58 dBc at ss_cold and from 61.03 to 58.45 dBc at ss_hot. Dummy
 channels on the cell's vy raised the skew to 11.1 ps. The driver keeps its
 6 um pull-up. The binary cells carry 15 of 255 units, and SFDR holds at
-every corner.
+every corner. With the parked driver of section 8 the skew reads 1.55 to
+3.84 ps at the four corners and 6.82 ps at ss MOS with bcs passives at
+125 C (driver testbench and crossing runs, commit 4147f68).
 
 2.11 Crossing measure at a touch
 --------------------------------
@@ -762,3 +764,84 @@ code of one unary segment carries the same error, rounding made one code a
 few 1e-17 LSB larger, so the code reported could fall anywhere in the
 stretch. Errors within 1e-9 LSB of the largest now count as a tie, and the
 lowest code is reported.
+
+8. Standby and power-down
+=========================
+
+The figures of this section come from runs with the drawn array extracted
+and every other block a schematic with wire loads.
+
+8.1 Park through series devices in the output stage
+---------------------------------------------------
+The first park put a 12 um PMOS (gate park) between avdd and each switch-gate
+pull-up, and the NMOS pull-downs on a shared tail. The degenerated pull-up
+held the rising gate less firmly against the kick from vy. The skew rose
+from 5.60 to 12.19 ps at ss_hot and from 2.87 to 7.29 ps at ff_hot, and the
+vy dip from 16.3 to 22.1 mV at tt (driver testbench, four corners). With
+30 um heads the skew was still 7.67 ps at ss_hot. The pull-ups now stay on
+avdd, and park forces their gates through NAND gate control.
+
+8.2 Hold resistors on forced nodes
+----------------------------------
+With gp and gn forced high in standby, the slave's hold resistors that hung
+on them would have pulled both slave nodes high. park falls while the clock
+is high, with the slave closed, so both nodes would then have fallen
+together and raced. This was found on the schematic before any run. Each
+resistor is now fed by a hold inverter of its own on the other slave node.
+
+8.3 Hold inverters that slowed the release
+------------------------------------------
+0.3/0.6 um hold inverters with the 0.5/5.5 um rhigh moved the hand-off 29 ps
+later at ff_hot and 69 ps later at ss_hot (driver testbench). A 0.5/1 um
+inverter with a 0.5/3.2 um rhigh brought it to +0.6 and +20 ps, but the
+skew between binary and unary cells grew to 5.02 ps at ff_hot. A 1/1 um
+inverter with a 0.5/3.6 um rhigh gave 8.58 ps of skew at ss_hot. The driver
+keeps 0.5/1 um and 0.5/4 um, and the clock-to-crossing delay is 12 to 42 ps
+longer over the corners than before the park.
+
+8.4 Release that drew the tails' charge from one output
+-------------------------------------------------------
+Parked tails and switch sources sit at avss, and about 2 pC flows back into
+them when the switches are released. Released straight to the code, the ON
+switch alone carries it. Three designs were tried (standby testbench, whole
+DAC, entry and exit mid-sine).
+
+- A fast release (park_b from a 4/8 um stage) pulled outp to 0.40 V for
+  about 0.3 ns at tt, and the exit move read 689 mV against the sine's own
+  largest step of 322 mV, a ratio of 2.14.
+- park_b rising over about 15 ns (a 0.5/0.5 um last stage) still let the
+  gates snap once the NAND gate control crossed. The ratio read 1.43 (tt),
+  1.21 (ss_cold), 1.15 (ss_hot) and 1.26 (ff_hot).
+- In the present design both gates of each pair are first held at avdd for
+  about 4 ns, a gap that mode_ctl holds between park and park_b, so the
+  charge is drawn as common mode. The ratio reads 0.83 to 0.87 at the four
+  corners.
+
+8.5 Latch nodes read by name in a loop
+--------------------------------------
+A control-language loop that built node names from its index read no node,
+because ``xdac.xdriver$&k.m`` parses as a vector named ``k.m``, and the first
+run printed latch_split = 1 from its starting value. The standby testbench
+now writes out the 38 pairs.
+
+8.6 Power-down entry before the park
+------------------------------------
+Without the drivers' park, power-down entry forces q = 0 and steers every
+cell to outn, so the output steps from the last code to the all-to-outn
+level. Entered right after code 254 and read twice a clock, that step was
+1.539 times the sine's own largest step (powerdown_sine testbench, tt). An
+earlier version of the testbench entered after code 163 and read once a
+clock, which let the step pass by chance (ratio 0.94 to 0.98), so it was
+changed. With the park the output falls to the parked mid level instead,
+and the ratio read 0.589 at tt and 0.767 at ss_hot in a scratch run before
+the two modes were merged.
+
+8.7 Simulation time of the parked driver
+----------------------------------------
+The park devices, NAND gate control, hold inverters and release precharge
+add 17 transistors to each driver, from 27 to 44, and the vswl decoupling
+one more. The whole DAC's transients are set by device evaluation (note
+4.4), and the first 60 ns of the sfdr deck at tt took 143.8 s of CPU
+against 93.1 s before the park (the two run side by side, one thread each,
+without the decoupling). The mid-sine mode rows therefore run at
+tt and ss_hot only, to keep CI within its CPU budget.

@@ -399,10 +399,12 @@ The table lists each finding with its severity and its fix.
 ==============
 
 The driver bench was run at the four corners on the extracted array with
-``signoff sim signoff/yarstep.toml driver --corner tt,ss_cold,ss_hot,ff_hot``.
-It steps 0x0F to 0xF0 (all 19 cells switch) and 0x70 to 0x80 (one cell
-switches), and unary cell 8 is the reference cell. The table gives its
-figures.
+``signoff sim signoff/yarstep.toml driver --corner tt,ss_cold,ss_hot,ff_hot``
+at commit 41944d7, with the drivers' park devices and their share of the
+vswl decoupling. It steps 0x0F to 0xF0 (all 19 cells switch) and 0x70 to
+0x80 (one cell switches), and unary cell 8 is the reference cell. The table
+gives its figures, with those of the driver before the park (commit
+0554897) in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -415,53 +417,56 @@ figures.
      - ff_hot
      - Budget
    * - vswl peak movement, 19 cells (mV)
-     - 17.38
-     - 18.16
-     - 18.25
-     - 16.33
+     - 9.16 (17.38)
+     - 9.56 (18.16)
+     - 9.59 (18.25)
+     - 8.59 (16.33)
      - at most 20
    * - vswl peak movement, 1 cell (mV)
-     - 1.00
-     - 1.06
-     - 0.93
-     - 0.86
+     - 0.21 (1.00)
+     - 0.33 (1.06)
+     - 0.27 (0.93)
+     - 0.17 (0.86)
      -
    * - clock to crossing, 19 cells (ps)
-     - 612.48
-     - 966.23
-     - 892.77
-     - 417.65
+     - 634.26 (612.48)
+     - 1008.7 (966.23)
+     - 929.38 (892.77)
+     - 430.10 (417.65)
      -
    * - clock to crossing, 1 cell (ps)
-     - 612.54
-     - 967.11
-     - 891.06
-     - 417.29
+     - 634.62 (612.54)
+     - 1009.9 (967.11)
+     - 928.62 (891.06)
+     - 429.87 (417.29)
      -
    * - hand-off difference (ps)
-     - -0.06
-     - -0.88
-     - 1.71
-     - 0.36
-     - at most 5 in magnitude
+     - -0.36 (-0.06)
+     - -1.21 (-0.88)
+     - 0.76 (1.71)
+     - 0.23 (0.36)
+     - at most 5 in magnitude (row driver_handoff)
    * - cell-to-cell skew (ps)
-     - 0.91
-     - 4.71
-     - 5.60
-     - 2.87
+     - 1.91 (0.91)
+     - 1.55 (4.71)
+     - 3.48 (5.60)
+     - 3.84 (2.87)
      - at most 5
    * - vy dip during a transition (mV)
-     - 16.34
-     - 15.64
-     - 11.52
-     - 15.18
+     - 15.58 (16.34)
+     - 14.85 (15.64)
+     - 9.86 (11.52)
+     - 13.93 (15.18)
      - at most 50
 
-The skew at ss_hot is that of the four binary cells against the unary ones
-(design note 2.10). The same bench at ss_cold with vddl at 1.06 and 1.10 V
-read 970.28 and 971.79 ps from the clock pin to the reference cell's
-crossing with the tree on avdd, before the third supply-rejection attempt
-(design note 2.8).
+With the park the clock-to-crossing delay is 12 to 43 ps longer, because
+the slave's hold resistors are now fed by hold inverters of their own
+(design note 8.3), and the skew at ss_hot falls under its budget. Before
+the park the skew at ss_hot was that of the four binary cells against the
+unary ones (design note 2.10). The same bench at ss_cold with vddl at 1.06
+and 1.10 V read 970.28 and 971.79 ps from the clock pin to the reference
+cell's crossing with the tree on avdd, before the third supply-rejection
+attempt and the park (design note 2.8).
 
 The matrix solvers were timed on the first 60 ns of the sfdr deck at tt:
 Sparse 38.2 s and KLU 41.3 s on the schematic, and 49.4 s with the merged
@@ -473,18 +478,31 @@ extracted array against 126.4 s with every finger (design notes 4.6, 4.7).
 ``make crossings`` runs the short benches at the crossings that the
 specification's ranges allow, from ``benches/crossings.toml`` (outside CI),
 on the extracted array, and writes ``build/crossings.md``. The table below
-is that file's content from the run of this revision. The project's rows
-there hold psrr_ac and psrr at 40 dB, Zout at 40 kohm and the driver to the
-budgets of section 2. Every row holds in every case except the skew, which
-reads 8.15 ps at ss MOS with bcs passives at -40 C and 12.72 ps at 125 C,
+is that file's content. The driver columns come from the run of commit
+4147f68, with the drivers' park devices. Zout, the headroom of T0 and T1,
+psrr_ac and the whole-DAC psrr at ss_hot_passives_bcs come from the runs of
+commit 7e80638, whose bias_gen and array are those of 4147f68. The
+whole-DAC psrr at the four split cases is from the same commit, before the
+park, read by hand with the post script of that time. Zout does not depend
+on vddl, so the split cases read as their unsplit twins.
+
+The project's rows there hold psrr_ac and psrr at 40 dB, Zout at 40 kohm,
+T0 and T1 at 20 mV above vdss (R25) and the driver to the budgets of
+section 2. Every row holds in every case except the skew, which reads
+6.82 ps at ss MOS with bcs passives at 125 C (12.72 ps before the park),
 again between the binary and the unary cells (design note 2.10). SFDR is
 not run at the crossings. At ff MOS, 125 C and avdd 1.08 V the ON switch
-sits 3 mV inside triode at its vdss (zout margins) and Zout still reads
-141 kohm.
+sits 2.7 mV inside triode at its vdss (zout margins) and Zout still reads
+142.7 kohm.
+
+Before the vb1 change of design note 1.23, T0 sat 2.3 mV below its vdss at
+ss_hot_passives_bcs and 19.3 mV above it at ff_hot_low, Zout read
+277.4 kohm and psrr_ac 44.84 dB at ss_hot_passives_bcs, and the whole-DAC
+psrr there 44.57 dB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 18 9 9 7 7 8 8 8 8
+   :widths: 10 16 8 8 7 7 7 7 7 7 8 8
 
    * - Case
      - Conditions
@@ -494,118 +512,142 @@ sits 3 mV inside triode at its vdss (zout margins) and Zout still reads
      - vy dip (mV)
      - vswl, 19 cells (mV)
      - Zout (kohm)
+     - T0 above vdss (mV)
+     - T1 above vdss (mV)
      - psrr_ac (dB)
      - psrr (dB)
    * - ss_cold
      - ss, -40 C, avdd 1.08 V, vddl 1.08 V, passives wcs
-     - 967.1
-     - -0.877
-     - 4.711
-     - 15.64
-     - 18.16
-     - 761.5
-     - 52.41
+     - 1009.9
+     - -1.212
+     - 1.553
+     - 14.85
+     - 9.556
+     - 781.6
+     - 30.65
+     - 150.4
+     - 52.1
      -  
    * - ff_hot_low
      - ff, 125 C, avdd 1.08 V, vddl 1.08 V, passives bcs
-     - 553.8
-     - 1.414
-     - 4.624
-     - 11.33
-     - 15.64
-     - 141.2
-     - 55.98
+     - 571.5
+     - 0.982
+     - 4.855
+     - 9.857
+     - 8.247
+     - 142.7
+     - 39.98
+     - 128.1
+     - 55.13
      -  
    * - sf
      - sf, 27 C, avdd 1.20 V, vddl 1.20 V, passives typ
-     - 600.5
-     - -0.172
-     - 0.451
-     - 15.93
-     - 17.79
-     - 552.2
-     - 53.29
+     - 614.8
+     - -0.4
+     - 1.552
+     - 15.03
+     - 9.385
+     - 551.8
+     - 47.83
+     - 231.9
+     - 54.55
      -  
    * - fs
      - fs, 27 C, avdd 1.20 V, vddl 1.20 V, passives typ
-     - 624.6
-     - 0.194
-     - 1.386
-     - 16.46
-     - 16.93
-     - 425.5
-     - 52.68
+     - 653.8
+     - -0.201
+     - 2.335
+     - 15.58
+     - 8.913
+     - 423.8
+     - 40.49
+     - 287.9
+     - 54.69
      -  
    * - ss_cold_split_up
      - ss, -40 C, avdd 1.08 V, vddl 1.32 V, passives wcs
-     - 974.4
-     - -0.977
-     - 4.529
-     - 15.62
-     - 18.16
+     - 1017.9
+     - -1.283
+     - 1.401
+     - 14.83
+     - 9.552
      -  
-     - 52.41
-     - 51.78
+     -  
+     -  
+     - 52.1
+     - 51.51
    * - ss_cold_split_down
      - ss, -40 C, avdd 1.32 V, vddl 1.08 V, passives wcs
-     - 655.3
-     - -0.656
-     - 1.194
+     - 678.4
+     - -0.975
+     - 1.556
      - 17.96
-     - 19.23
+     - 10.15
      -  
-     - 57.34
-     - 55.99
+     -  
+     -  
+     - 58.62
+     - 57.47
    * - ff_hot_split_up
      - ff, 125 C, avdd 1.08 V, vddl 1.32 V, passives bcs
-     - 557.4
-     - 1.452
-     - 4.724
-     - 11.34
-     - 15.64
+     - 575.2
+     - 0.993
+     - 4.903
+     - 9.861
+     - 8.245
      -  
-     - 55.98
-     - 55.53
+     -  
+     -  
+     - 55.13
+     - 55.39
    * - ff_hot_split_down
      - ff, 125 C, avdd 1.32 V, vddl 1.08 V, passives bcs
-     - 418.0
-     - 0.181
-     - 2.592
-     - 15.08
-     - 16.31
+     - 429.8
+     - 0.759
+     - 3.909
+     - 13.97
+     - 8.575
      -  
-     - 49.17
-     - 49.51
+     -  
+     -  
+     - 48.4
+     - 48.77
    * - ss_cold_passives_bcs
      - ss, -40 C, avdd 1.08 V, vddl 1.08 V, passives bcs
-     - 896.9
-     - 1.352
-     - 8.146
-     - 17.89
-     - 17.96
-     - 790.1
-     - 61.22
+     - 935.1
+     - -0.253
+     - 4.881
+     - 16.11
+     - 9.378
+     - 781.4
+     - 30.65
+     - 150.4
+     - 61.63
      -  
    * - ff_hot_passives_wcs
      - ff, 125 C, avdd 1.32 V, vddl 1.32 V, passives wcs
-     - 463.6
-     - 0.49
-     - 2.201
-     - 13.78
-     - 16.69
+     - 476.0
+     - 0.206
+     - 2.54
+     - 13.27
+     - 8.745
      - 182.6
-     - 49.1
+     - 65.54
+     - 326.9
+     - 49.6
      -  
    * - ss_hot_passives_bcs
      - ss, 125 C, avdd 1.08 V, vddl 1.08 V, passives bcs
-     - 880.2
-     - 3.419
-     - 12.72
-     - 13.25
-     - 18.03
-     -  
-     - 44.84
-     - 44.57
+     - 900.1
+     - 1.308
+     - 6.817
+     - 10.42
+     - 9.408
+     - 291.8
+     - 38.3
+     - 35.5
+     - 51.57
+     - 51.09
 
 4. Start-up
 ===========

@@ -18,12 +18,14 @@ The datasheet is `doc/datasheet.rst`, and the production test procedure
 ## 1. Block diagram
 
 ```
- d[7:0] --+   +--------------+ 15 therm  +---------+     +------------------+ swp/swn +--------------+ outp - 50 ohm -+
- test_en  +-->| decoder (SV) +---------->| kit     +---->| sw_driver x19    +-------->| cs_array     |               avdd
- test_sel-+   | reg @ clk ^  | 4 binary  | sg13g2_ |     | latch @ clk v    |  avdd   | 15 unary x16 | outn - 50 ohm -+
- rst_n ------>+--------------+           | buf_1   |     | (vddl), output   |  ..vswl | 4 binary 1-8 | (+ C_PAD each)
- clk ------------------------------------------------->  | stage avdd..vswl |         +------^-------+
-              clk_tree (avdd) ------------------------->+------------------+                | vb0 vb1
+ d[7:0] ---+  +--------------+ 15 therm  +---------+     +------------------+ swp/swn +--------------+ outp - 50 ohm -+
+ test_en   +->| decoder (SV) +---------->| kit     +---->| sw_driver x19    +-------->| cs_array     |               avdd
+ test_sel  |  | reg @ clk ^  | 4 binary  | sg13g2_ |     | latch @ clk v    |  avdd   | 15 unary x16 | outn - 50 ohm -+
+ twos_comp.+  |              |           | buf_1   |     | (vddl), output   |  ..vswl | 4 binary 1-8 | (+ C_PAD each)
+ standby --+  |              | park,pwdn +---------+     | stage avdd..vswl |         +------^-------+
+ power_down+  |              +---------> mode_ctl (avdd) -> park: drivers; pd: tree, bias   | vb0 vb1
+ rst_n ------>+--------------+                           +------------------+                |
+ clk ------------------------------------------------->  clk_tree (avdd) --> latches         |
  iref --------------------------------------------------> bias_gen -- vswl (sink + decap) ---+
 ```
 
@@ -32,11 +34,20 @@ The blocks are hand-written SPICE subcircuits, one a file, in `spice/`.
 | Block | File | Contents |
 |---|---|---|
 | cs_array | `spice/cs_array.spice`, `layout/cs_array.py` | 15 unary and 4 binary cells, each T0, T1, T2 and T3, every cell its own instances; drawn as a common-centroid matrix |
-| bias_gen | `spice/bias_gen.spice` | wide-swing reference of two unit T0s, vb1 from a cascode replica, a supply feedforward into vb0, vswl from an NMOS follower over a 338 uA sink, and MOS decoupling |
-| sw_driver | `spice/sw_driver.spice` | falling-edge master latch on vddl, slave on avdd, timed-release output stage between avdd and vswl |
-| clk_tree | `spice/clk_tree.spice` | avdd receiver and a balanced two-level tree of inverters to the 19 latches, all on avdd |
-| decoder | `rtl/decoder.sv`, `spice/decoder.spice`, `flow/` | input and output registers, 4-to-15 thermometer, test-mode select, run in ngspice through d_cosim and Verilator, and routed by the PDK's stock OpenROAD flow |
-| top level | `spice/dac_top.spice` | the blocks joined with estimated wire loads (`cparasitic`) outside the drawn array |
+| bias_gen | `spice/bias_gen.spice` | wide-swing reference of two unit T0s, vb1 from a narrow cascode diode, a supply feedforward into vb0, vswl from an NMOS follower over a 338 uA sink, MOS decoupling, and shunts that turn it off in power-down |
+| sw_driver | `spice/sw_driver.spice` | falling-edge master latch on vddl, slave on avdd, timed-release output stage between avdd and vswl, park devices that hold both switch gates at avss in standby and power-down |
+| clk_tree | `spice/clk_tree.spice` | avdd receiver and a balanced two-level tree of inverters to the 19 latches, all on avdd, held low in power-down |
+| mode_ctl | `spice/mode_ctl.spice` | level shifts of the standby and power-down requests from vdd to avdd, and their buffers |
+| decoder | `rtl/decoder.sv`, `spice/decoder.spice`, `flow/` | input and output registers, two's complement input, 4-to-15 thermometer, test-mode select, standby and power-down sequencing, run in ngspice through d_cosim and Verilator, and routed by the PDK's stock OpenROAD flow |
+| top level | `spice/dac_top.spice` | the blocks joined with estimated wire loads (`cparasitic`) outside the drawn array, and the vswl rail's resistance along the driver row (`Rparasitic`) |
+
+Three pins set the data format and the modes, each registered by the
+decoder at the rising clock edge. `twos_complement` reads d[7:0] as two's
+complement. `standby` parks every switch pair with both gates at avss while
+the bias stays up, for a wake-up of about 2 us. `power_down` also turns the
+bias, the switch rail and the clock tree off, for leakage only and a
+wake-up of about 4 us. The datasheet's section 11 gives their sequence,
+currents and wake-up times.
 
 The array alone is drawn. `layout/cs_array.py` places the kit's PCells with
 klayout.db: a 16 x 16 matrix of unit T0s (240 unary, 15 binary, one spare
@@ -176,8 +187,11 @@ must also be present.
 
 On a fresh machine two commands do all the set-up. The first builds the
 decoder, draws and extracts the array, runs the main job, the SFDR bench at
-typical, and writes its spectrum to `doc/sfdr_spectrum_tt.png` (with a copy
-in `build/sfdr_spectrum.png`). The second passes the tests.
+typical, and writes its spectrum to `build/sfdr_spectrum.png`. The second
+passes the tests. When HOME is not set the Makefile gives the tools
+`build/home`, because Magic stops on signal 11 without one. `make sfdr-doc`
+renews the datasheet's copy of the spectrum, `doc/sfdr_spectrum_tt.png`,
+from the last run.
 
 ```
 make sfdr
@@ -199,7 +213,7 @@ The longer runs are make targets outside CI, each recorded in
 
 | Target | Runs |
 |---|---|
-| `make crossings` | driver, zout, psrr_ac and psrr at the crossings of the specification's ranges, into `build/crossings.md` |
+| `make crossings` | driver, zout, psrr_ac and psrr at the crossings of the specification's ranges, with the headroom rows, into `build/crossings.md` |
 | `make startup` | power-up from zero at ss_cold and ff_hot, and once without iref |
 | `make linearity300` | the linearity bench over 300 mismatch samples at tt, into `build/linearity300.md` |
 | `make layout-png` | the picture of the array in `doc/cs_array_layout.png` |
@@ -209,7 +223,13 @@ The longer runs are make targets outside CI, each recorded in
 | `make linearity-plot` | INL and DNL of the worst of 30 samples in `doc/linearity_tt.png`, and its test-mode states as a tester's log |
 | `make zout-plot` | Zout of one unary cell from 1 MHz to 1 GHz at four corners in `doc/zout_unary.png` |
 | `make test-mode` | the whole DAC in test mode at tt, with the settling of each state |
-| `make sfdr-png` | the spectrum of the last tt sfdr run, redrawn without simulating |
+| `make sfdr-png` | the spectrum of the last tt sfdr run, redrawn into `build/sfdr_spectrum.png` without simulating |
+| `make sfdr-doc` | the spectrum of the last tt sfdr run, into `doc/sfdr_spectrum_tt.png` |
+| `make psrr-curve` | avdd rejection of array and bias from 100 kHz to 100 MHz at four corners with each path's share, into `build/psrr_curve.md` and `doc/psrr_frequency.png` |
+| `make psrr-source` | rejection at 10 MHz at ss_cold and ss_hot against iref's source resistance returned to avdd with 0.1 pF |
+| `make conditions` | bias settling after iref, zout and psrr_ac at 90 and 110 % of iref at four corners, and the driver bench at 40 and 60 % clock duty at ss_cold and ff_hot |
+| `make decoder-power` | the routed decoder's power at the typical library with the sine table's activity |
+| `make decoder-pins` | setup and hold at the decoder's pins and the margin of q at three clock duties |
 
 ## 4. Files
 
