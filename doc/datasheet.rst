@@ -285,7 +285,7 @@ MOS), as the design review record gives in its section 3.
 ==============
 
 Every figure in the tables of this section was made by the sign-off command
-in the clean-clone CI run of commit 742b804. The array in these runs is the drawn
+in the clean-clone CI run of commit 4147f68. The array in these runs is the drawn
 layout, extracted for capacitance, and the other blocks are schematics with
 estimated wire loads. The table gives the specification's rows at each
 corner.
@@ -303,53 +303,53 @@ corner.
      - Testbench, run
    * - SFDR, 45.3 MHz out, 200 MS/s (dBc)
      - at least 50
-     - 61.82
-     - 60.68
-     - 61.46
-     - 62.45
-     - sfdr, CI run of 742b804, extracted array
+     - 62.29
+     - 60.11
+     - 60.80
+     - 62.43
+     - sfdr, CI run of 4147f68, extracted array
    * - SFDR, stretch (dBc)
      - at least 56
-     - 61.82
-     - 60.68
-     - 61.46
-     - 62.45
-     - sfdr, CI run of 742b804, extracted array
+     - 62.29
+     - 60.11
+     - 60.80
+     - 62.43
+     - sfdr, CI run of 4147f68, extracted array
    * - Unary cell Zout at 100 MHz (kohm)
      - at least 40
-     - 486.6
-     - 761.5
-     - 292.2
-     - 182.1
-     - zout, CI run of 742b804, extracted array
+     - 485.2
+     - 781.6
+     - 291.8
+     - 182.6
+     - zout, CI run of 4147f68, extracted array
    * - avdd tone rejection, 10 MHz, full scale (dB)
      - at least 40
-     - 53.43
-     - 51.78
-     - 48.30
-     - 48.26
-     - psrr, CI run of 742b804, extracted array
+     - 55.17
+     - 51.54
+     - 48.37
+     - 47.62
+     - psrr, CI run of 4147f68, extracted array
    * - Spur from a 20 mV vddl tone, stretch (dBFS)
      - at most -60
-     - -64.33
-     - -64.78
-     - -64.31
-     - -64.13
-     - latch_supply, CI run of 742b804, extracted array
+     - -96.34
+     - -86.87
+     - -87.06
+     - -96.51
+     - latch_supply, CI run of 4147f68, extracted array
    * - Power, full-scale sine, load included (mW)
      - at most 14
-     - 6.89
+     - 6.86
      -
      -
      -
-     - sfdr, CI run of 742b804, extracted array
+     - sfdr, CI run of 4147f68, extracted array
    * - Output current per side, codes 0 to 255 (mA)
      - 4.75 to 5.25
-     - 4.952
-     - 4.867
-     - 4.946
-     - 5.114
-     - linearity, CI run of 742b804, extracted array
+     - 4.913
+     - 4.847
+     - 4.953
+     - 5.137
+     - linearity, CI run of 4147f68, extracted array
 
 The output current per side is a row of the project, which holds the scale
 of the unit current that SFDR in dBc and INL in LSB cannot see. Power is
@@ -368,37 +368,101 @@ the results given below.
      - Testbench, run
    * - \|INL\|, untrimmed (LSB)
      - at most 0.75
-     - 0.214
-     - linearity, CI run of 742b804, extracted array
+     - 0.194 (sample 29)
+     - linearity, CI run of 4147f68, extracted array
    * - \|DNL\|, untrimmed (LSB)
      - at most 0.5
-     - 0.192
-     - linearity, CI run of 742b804, extracted array
+     - 0.177 (sample 18)
+     - linearity, CI run of 4147f68, extracted array
    * - INL from test-mode currents against the code sweep (LSB)
      - at most 0.1
      - 0.0007
-     - linearity, CI run of 742b804, extracted array
+     - linearity, CI run of 4147f68, extracted array
 
 ``make linearity300`` ran the same testbench over 300 samples at tt on
-commit 665235f, whose circuits are those of the CI run. Its worst figures
+commit 665235f, before the vb1 change of design note 1.23. Its worst figures
 were 0.295 LSB of INL (sample 112), 0.223 LSB of DNL (sample 96) and
 0.0007 LSB of prediction error (sample 53).
 
 The spectrum of the tt run is shown below. Its largest spurs are those of the
 8-bit code table itself, whose ideal SFDR is 62.60 dBc. The circuit's own
 largest spur, the record less the ideal code table after a fitted gain and
-delay, is the third harmonic at bin 41 (64.1 MHz) at -64.19, -62.88, -63.87
-and -65.22 dBc at tt, ss_cold, ss_hot and ff_hot.
+delay, is the third harmonic at bin 41 (64.1 MHz) at -64.77, -62.07, -62.92
+and -65.62 dBc at tt, ss_cold, ss_hot and ff_hot.
 
 .. image:: sfdr_spectrum_tt.png
    :alt: Spectrum of the 45.3 MHz full-scale sine at tt
 
 The INL and DNL of the worst of the 30 samples (sample 10) are plotted
 below, from ``make linearity-plot`` at commit 0cb34f1 (linearity testbench,
-tt, extracted array), which reads the same 0.214 LSB.
+tt, extracted array), which read 0.214 LSB before the vb1 change of the
+design notes' section 1.23.
 
 .. image:: linearity_tt.png
    :alt: INL and DNL against code, worst of 30 mismatch samples at tt
+
+The rejection of an avdd tone at the differential output, at full-scale
+code, is shown below from 100 kHz to 100 MHz for the array and bias at the
+four corners (psrr_curve testbench, ``make psrr-curve`` at commit eca391a,
+extracted array). The bias generator's supply feedforward cancels the
+stack's error near 10 MHz, where the rejection peaks at 49.2 to 58.3 dB
+(5.6 to 7.9 MHz). It is at least 40 dB at every corner from 1.26 to
+25.1 MHz, and falls to 35.5 dB at its least below 2 MHz (ss_hot, 0.25 MHz)
+and to 31.1 to 33.5 dB at 100 MHz. The specification's row is the figure at
+10 MHz. The table gives the rejection at selected frequencies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Frequency (MHz)
+     - tt (dB)
+     - ss_cold (dB)
+     - ss_hot (dB)
+     - ff_hot (dB)
+   * - 0.1
+     - 41.28
+     - 40.16
+     - 36.07
+     - 41.54
+   * - 1
+     - 41.40
+     - 39.34
+     - 39.50
+     - 41.64
+   * - 2
+     - 46.04
+     - 43.42
+     - 44.23
+     - 44.91
+   * - 10
+     - 54.67
+     - 52.10
+     - 48.66
+     - 48.40
+   * - 20
+     - 46.57
+     - 46.17
+     - 42.57
+     - 44.59
+   * - 44.7
+     - 39.38
+     - 39.18
+     - 36.25
+     - 38.83
+   * - 100
+     - 33.47
+     - 33.10
+     - 31.08
+     - 33.49
+
+.. image:: psrr_frequency.png
+   :alt: avdd rejection against frequency at four corners
+
+Above 20 MHz the stack under the ON switch sets the rejection, and below
+2 MHz the stack and the tone on vb1 together (design note 1.22). A supply
+whose noise lies outside 2 to 20 MHz must be filtered to the level that
+these figures allow.
 
 5. Timing
 =========
@@ -431,7 +495,7 @@ extracted array, design review record section 2).
      - 3.84
 
 The decoder is synthesised and routed by the PDK's stock OpenROAD flow
-(``flow`` testbench, CI run of 742b804). Its registers are timed with the
+(``flow`` testbench, CI run of 4147f68). Its registers are timed with the
 200 MHz clock at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of
 the standard cells, each corner on its own with a 5 % derate, with the
 results given below. Inputs change 0.3 ns after the rising edge, and the
@@ -449,10 +513,10 @@ outputs are taken by the latches at the falling edge.
      -
    * - Worst setup slack (ns)
      - 1.09
-     - slow, output q[11]
+     - slow, output q[16]
    * - Worst hold slack (ns)
-     - 0.167
-     - fast, code[2] to q[2]
+     - 0.139
+     - fast, power_down_mode to was_power_down
 
 6. Test mode
 ============
@@ -520,10 +584,13 @@ the ``model`` testbench runs in the same command: DC runs of the array and
 bias in the 20 test-mode states, .ac of the array's output admittance at
 five codes, and transients of the clock tree, drivers, array and bias in
 which 1 to 19 cells switch. The model then reads the same 128-code table as
-the sfdr testbench with the same spectrum code. The same testbench runs the
-sfdr testbench's transistor deck as a second process, and the
-specification holds the two within 3 dB of SFDR. The table gives the
-figures of the ``model`` testbench at each corner (CI run of 742b804,
+the sfdr testbench with the same spectrum code. The same testbench then runs
+the sfdr testbench's transistor deck, one ngspice process after the other.
+The specification holds the two within 3 dB of SFDR, and a row of the
+project holds the model's own largest spur (the record less the ideal code
+table) within 3 dB of the transistors', since the code table's spurs set
+SFDR on both sides. The table gives the
+figures of the ``model`` testbench at each corner (CI run of 4147f68,
 extracted array).
 
 .. list-table::
@@ -536,54 +603,54 @@ extracted array).
      - ss_hot
      - ff_hot
    * - SFDR, transistors (dBc)
-     - 61.82
-     - 60.68
-     - 61.46
-     - 62.45
+     - 62.29
+     - 60.11
+     - 60.80
+     - 62.43
    * - SFDR, model (dBc)
-     - 60.71
-     - 59.63
-     - 60.41
-     - 61.92
+     - 61.10
+     - 59.52
+     - 60.11
+     - 62.45
    * - Difference, limit 3 dB (dB)
-     - 1.12
-     - 1.05
-     - 1.05
-     - 0.53
+     - 1.18
+     - 0.59
+     - 0.69
+     - 0.02
    * - Circuit's own largest spur, transistors (dBc)
-     - -64.19
-     - -62.88
-     - -63.87
-     - -65.22
+     - -64.77
+     - -62.07
+     - -62.92
+     - -65.62
    * - Circuit's own largest spur, model (dBc)
-     - -62.97
-     - -61.69
-     - -62.47
-     - -64.40
+     - -63.46
+     - -61.52
+     - -62.26
+     - -65.15
    * - Feedthrough charge per unary edge (fC)
-     - 0.12
+     - 0.72
      - 0.17
-     - 0.10
-     - 0.28
+     - 0.63
+     - 0.34
    * - Hand-off, 1 cell switching (ps)
-     - 641.6
-     - 996.9
-     - 926.1
-     - 449.6
+     - 664.1
+     - 1040.8
+     - 963.7
+     - 462.5
    * - Hand-off, 19 cells against 1 (ps)
-     - -1.01
-     - 1.64
-     - 1.39
-     - -2.57
+     - -1.26
+     - 0.26
+     - 0.68
+     - -3.01
    * - Output noise density, estimate (nV/rtHz)
-     - 2.26
-     - 2.18
+     - 2.24
+     - 2.15
      - 2.28
-     - 2.33
+     - 2.34
 
 Both circuit-own spurs are the third harmonic at bin 41 (64.1 MHz), so the
 model agrees with the transistors below the code table's quantization
-spurs as well, where it reads 0.8 to 1.4 dB high. The hand-off times run
+spurs as well, where it reads 0.5 to 1.3 dB high. The hand-off times run
 from the clock edge at the latch pins to the crossing of the output step.
 The noise density is the rms of .noise of the array and bias at full scale
 over 1 to 100 MHz. It is an estimate only, because ngspice has no periodic
@@ -644,8 +711,8 @@ kit's DRC and matches its schematic in LVS. The picture below is written by
 .. image:: cs_array_layout.png
    :alt: Layout of the switched current-source array
 
-The decoder is placed and routed apart from the array, in 163 cells of
-2845 um2 (``flow`` testbench, CI run of 742b804, fill cells left out).
+The decoder is placed and routed apart from the array, in 188 cells of
+3400 um2 (``flow`` testbench, CI run of 4147f68, fill cells left out).
 
 10. Power
 =========
@@ -781,9 +848,86 @@ is in a known state with the clock stopped.
 11.1 Supply current
 -------------------
 
-STANDBY_POWER_TEXT
+In standby with the clock running the macro draws the power below from
+avdd, vddl and vdd together, averaged over 26 clocks from 40 ns after the
+park (standby testbench, whole DAC, CI run of 4147f68, extracted array).
+Almost all of it is avdd: the bias generator (vswl sink, reference, mirror
+and feedforward, about 0.57 mW at tt) and the clock tree with the latches'
+clock devices, which keep running. vdd feeds only the kit cells that stand
+for the decoder's output cells, because its logic runs in Verilator. The
+specification's budget for standby is 1 mW at tt.
 
-POWERDOWN_CURRENT_TEXT
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - Limit
+   * - Standby, all supplies (mW)
+     - 0.701
+     - 0.582
+     - at most 1 at tt
+   * - of it avdd (mW)
+     - 0.701
+     - 0.582
+     -
+   * - of it vddl and vdd (uW)
+     - 0.017
+     - 0.032
+     -
+   * - Full-scale sine before standby, same run (mW)
+     - 6.87
+     - 6.16
+     -
+
+The ss_cold and ff_hot runs of the standby testbench on commit 26c653b read
+0.566 and 0.883 mW (section 11.4).
+
+With power-down asserted and the clock stopped low the macro draws the
+currents below, averaged from 300 to 400 ns of the powerdown_current
+testbench, about 270 ns after pd rose (whole DAC, CI run of 4147f68,
+extracted array). At ss_hot the current is still falling in that window,
+so the figure is an upper bound there. A reference source left on keeps
+flowing into iref and to avss. That current is drawn from none of the three
+supplies and is not counted. A reference made from avdd (a mirror, for
+example) should be switched off with power_down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Supply current (uA)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - avdd
+     - 3.644
+     - 0.748
+     - 2.176
+     - 47.52
+   * - vddl
+     - 0.003
+     - 0.001
+     - 0.008
+     - 0.294
+   * - vdd
+     - 0.002
+     - 0.0001
+     - 0.012
+     - 0.462
+   * - Total, at most 5 at tt and 100 at every corner
+     - 3.649
+     - 0.750
+     - 2.196
+     - 48.28
+
+The total at tt rose from 2.03 uA (commit 797f276) to 3.65 uA when the
+drivers took their share of the vswl decoupling, whose gates stay on avdd
+while vswl sits at avss, so its gate leakage is the likely part added. The
+runs did not separate the other parts.
 
 11.2 Wake-up
 ------------
@@ -851,14 +995,116 @@ falling (power-down), which is one clock after the pin is seen low.
 11.3 Entry and exit during a sine
 ---------------------------------
 
-MIDSINE_TEXT
+Each mode was entered and left during the 45.3 MHz sine on the whole DAC
+at tt and ss_hot (standby and powerdown_sine testbenches, CI run of
+4147f68, extracted array). The table gives the largest output move on the
+way in and out against the sine's own largest clock-to-clock step, the
+latches after the mode, and vb0's rise when standby ends. No move is
+larger than the sine's own step, and no latch node is left away from its
+rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - Limit
+   * - Standby: largest move against the sine's step
+     - 0.850
+     - 0.831
+     - at most 1
+   * - Standby: latch pairs at opposite rails (fraction of supply)
+     - 0.99998
+     - 0.99994
+     - at least 0.95
+   * - Standby: vb0 rise when standby ends (mV)
+     - 20.0
+     - 26.0
+     - at most 30
+   * - Power-down: largest step against the sine's step
+     - 0.767
+     - 0.693
+     - at most 1
+   * - Power-down: undefined latch nodes, clock stopped and after exit
+     - 0, 0
+     - 0, 0
+     - 0
+
+The power-down testbench enters right after code 254, stops the clock low
+for 70 ns and releases power-down with the bias still asleep, so the output
+afterwards climbs with the bias over the microseconds of section 11.2. The
+supply feedforward's node rises with the PMOS mirror as the bias wakes and
+couples into vb0 through its injection capacitor. Its share of vb0's
+overshoot was not separated by a run. The other two corners of the
+standby testbench on commit 26c653b read step ratios of 0.867 and 0.831
+and vb0 rises of 17.2 and 25.9 mV (ss_cold, ff_hot).
+
+11.4 Supplies split
+-------------------
+
+The standby and power-down requests enter the avdd domain through level
+shifters in mode_ctl, since the logic supplies may sit 0.24 V from avdd
+either way. Each mode testbench was run once with the supplies split both
+ways at ss_cold and ff_hot, with the results below. The standby runs are of
+commit 26c653b (extracted array, before the drivers' share of the vswl
+decoupling) and the power-down runs of commit 797f276 (extracted array,
+before the drivers' park). In the power-down runs the decoder's vdd follows
+vddl, and in the standby runs it is split with vddl at the corner's value.
+The decoder model's bridges keep the levels of the corner's vdd in every
+split run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Corner, avdd, logic supply
+     - Standby (mW)
+     - Standby step ratio
+     - Park rise (ns)
+     - Power-down current (uA)
+     - Undefined latch nodes
+   * - ss_cold, 1.08 V, 1.32 V
+     - 0.566
+     - 0.867
+     - 1.66
+     - 0.549
+     - 0
+   * - ss_cold, 1.32 V, 1.08 V
+     - 0.777
+     - 0.871
+     - 1.23
+     - 0.830
+     - 0
+   * - ff_hot, 1.32 V, 1.08 V
+     - 0.883
+     - 0.831
+     - 0.90
+     - 83.77
+     - 0
+   * - ff_hot, 1.08 V, 1.32 V
+     - 0.658
+     - 0.826
+     - 1.10
+     - 29.21
+     - 0
+
+Every standby row and the power-down current's 100 uA hold in each split.
+The power-down current with the logic supplies 0.24 V below avdd at ff_hot
+was rerun at commit 4147f68 with the drivers' decoupling, which adds gate
+leakage (74.49 uA before it), and 83.17 uA of it comes from avdd. The slave latches sit on avdd with
+write PMOS whose gates swing to vddl, so their subthreshold leakage is the
+likely cause, which the runs did not separate. The power-down wake-up with
+avdd at the other end of its range (ss_cold at 1.32 V, ff_hot at 1.08 V)
+reaches 0.5 LSB in 2.50 and 3.52 us.
 
 12. Open items
 ==============
 
 Every row of the specification is met, and the project's pending list holds
-no row. The items below are budgets of the design and a known limit of the
-model, none of them a row of the specification.
+no row. The items below are budgets of the design, parts not drawn yet and a
+known limit of the model, none of them a row of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -878,6 +1124,14 @@ model, none of them a row of the specification.
    * - Circuit's own third harmonic
      - The circuit's own spur at bin 41 reads -62.9 to -65.2 dBc on the
        transistors. It was not lowered further (design note 1.20).
+   * - Drivers, clock tree and bias drawn
+     - Only the array is drawn. The vswl rail carries an estimated
+       resistance along the driver row, with each driver's share of the
+       decoupling, until the driver row is drawn. The clock tree's leaf skew
+       is that of the schematic.
+   * - Mode entry and exit during a sine
+     - Judged at tt and ss_hot only, because each whole-DAC run costs about
+       10 CPU-minutes with the parked drivers (design note 8.7).
    * - Model's level term
      - The switch timing's dependence on the step's level is 0.046 ps per
        code in the model's block fit at tt against 0.073 ps per code in the

@@ -65,7 +65,7 @@ runs on that extracted array.
 ## 2. Results
 
 Every figure below was made by `signoff run` on both configurations inside
-`.ci/run`, on a clean clone of commit 742b804 with an empty HOME. Both ended
+`.ci/run`, on a clean clone of commit 4147f68 with an empty HOME. Both ended
 SIGNOFF PASS. The array in these runs is the drawn one, extracted for
 capacitance, and the other blocks are schematics with estimated wire loads.
 signoff labels such a row "on the schematic" because some of its blocks
@@ -76,21 +76,21 @@ row at the four corners, in the same order.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Model | Status |
 |---|---|---|---|---|---|---|---|
-| SFDR, 45.3 MHz, 200 MS/s (dBc) | at least 50 | 61.82 | 60.68 | 61.46 | 62.45 | 60.71, 59.63, 60.41, 61.92 | met, extracted array |
-| SFDR stretch (dBc) | at least 56 | 61.82 | 60.68 | 61.46 | 62.45 | 60.71, 59.63, 60.41, 61.92 | met, extracted array |
-| Model and transistors agree on SFDR (dB) | at most 3 | 1.12 | 1.05 | 1.05 | 0.53 | | met, model against extracted array |
-| Power, full-scale sine, load included (mW) | at most 14 | 6.89 | | | | not modelled | met, extracted array |
-| Unary cell output impedance at 100 MHz (kohm) | at least 40 | 486.6 | 761.5 | 292.2 | 182.1 | not modelled | met, extracted array, both configurations |
-| avdd tone rejection, 10 MHz (dB) | at least 40 | 53.43 | 51.78 | 48.30 | 48.26 | not modelled | met, extracted array |
-| Latch supply spur, stretch (dBFS) | at most -60 | -64.33 | -64.78 | -64.31 | -64.13 | not modelled | met, extracted array |
-| Output swing per side, codes 0 to 255 (mA) | 4.75 to 5.25 | 4.952 | 4.867 | 4.946 | 5.114 | not modelled | met, extracted array (project row) |
+| SFDR, 45.3 MHz, 200 MS/s (dBc) | at least 50 | 62.29 | 60.11 | 60.80 | 62.43 | 61.10, 59.52, 60.11, 62.45 | met, extracted array |
+| SFDR stretch (dBc) | at least 56 | 62.29 | 60.11 | 60.80 | 62.43 | 61.10, 59.52, 60.11, 62.45 | met, extracted array |
+| Model and transistors agree on SFDR (dB) | at most 3 | 1.18 | 0.59 | 0.69 | 0.02 | | met, model against extracted array |
+| Power, full-scale sine, load included (mW) | at most 14 | 6.86 | | | | not modelled | met, extracted array; avdd, vddl and 19 kit buffers on vdd that stand for the decoder's output cells. The whole macro with the routed decoder at the sine's activity draws about 7.63 mW (datasheet section 10) |
+| Unary cell output impedance at 100 MHz (kohm) | at least 40 | 485.2 | 781.6 | 291.8 | 182.6 | not modelled | met, extracted array, both configurations |
+| avdd tone rejection, 10 MHz (dB) | at least 40 | 55.17 | 51.54 | 48.37 | 47.62 | not modelled | met, extracted array |
+| Latch supply spur, stretch (dBFS) | at most -60 | -96.34 | -86.87 | -87.06 | -96.51 | not modelled | met, extracted array; the record less the ideal code table |
+| Output swing per side, codes 0 to 255 (mA) | 4.75 to 5.25 | 4.913 | 4.847 | 4.953 | 5.137 | not modelled | met, extracted array (project row) |
 
 The linearity rows are judged at tt over 30 fixed-seed mismatch samples.
 
 | Row | Limit | Worst of 30 | Status |
 |---|---|---|---|
-| \|INL\|, untrimmed (LSB) | at most 0.75 | 0.214 (sample 10) | met, extracted array |
-| \|DNL\|, untrimmed (LSB) | at most 0.5 | 0.192 (sample 25) | met, extracted array |
+| \|INL\|, untrimmed (LSB) | at most 0.75 | 0.194 (sample 29) | met, extracted array |
+| \|DNL\|, untrimmed (LSB) | at most 0.5 | 0.177 (sample 18) | met, extracted array |
 | INL predicted from test-mode currents against the sweep (LSB) | at most 0.1 | 0.0007 | met, extracted array |
 
 The decoder's rows stand at one corner. The flow times the slow and fast
@@ -98,80 +98,106 @@ corners of the standard cells, each alone with a 5 % derate.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Decoder bench failures | 0 | 0 | met |
+| Decoder bench failures, both data formats and both modes | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | met |
 | Routed decoder, violations | 0 | 0 | met |
 | Worst setup slack (ns) | at least 0 | 1.09 (slow corner) | met |
-| Worst hold slack (ns) | at least 0 | 0.167 (fast corner) | met |
+| Worst hold slack (ns) | at least 0 | 0.139 (fast corner) | met |
 
-The project's row psrr_ac_supply_range holds the array and bias at 40 dB at
-ss_cold and ss_hot with avdd at 1.08 and 1.32 V. It reads 52.41 and
-57.34 dB at ss_cold and 48.55 and 49.30 dB at ss_hot. The drawn array's own
-configuration, `signoff/cs_array.toml`, passes DRC and LVS. The four planted
-faults are each caught: a thermometer off by one (decoder bench), the
-reference cascode drawn at unit width (full_scale), a missing via under the
-switch gates (LVS), and the switch-gate pull-ups drawn at a tenth of their
-width, which moves the model's hand-off between 19 cells and 1 from -1.0 to
--19.7 ps at tt, past its 5 ps budget (`make model-budget`).
+The project's own rows are given below, from the same run. The mid-sine
+mode rows run at tt and ss_hot only, to hold CI's time (design note 8.7).
 
-The same runs print the figures below, which are not rows. The circuit's own
-largest spur is the record less the ideal code table after a fitted gain
-and delay. It is the third harmonic at every corner on both sides
-(design note 1.20). The model's fitted figures are explained in the
-datasheet's section on the model. Its noise figure is an estimate from
-.noise, because ngspice has no periodic noise analysis.
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Array and bias rejection at 1.08 and 1.32 V (dB) | at least 40 | | 52.10, 58.62 | 48.66, 49.36 | |
+| T0 above its vdss, full scale (mV) | at least 20 | 43.8 | 30.7 | 38.3 | 65.5 |
+| T1 above its vdss, full scale (mV) | at least 20 | 259.9 | 150.4 | 35.5 | 326.9 |
+| Model and transistors agree on the circuit's own spur (dB) | at most 3 | 1.31 | 0.56 | 0.66 | 0.46 |
+| Hand-off, 19 cells switching against 1, driver bench (ps) | -5 to 5 | -0.36 | -1.21 | 0.76 | 0.23 |
+| Standby, all three supplies, clock running (mW) | at most 1 | 0.701 | | | |
+| Standby wake-up, error 2 us after release (LSB) | at most 0.5 | 0.031 | 0.056 | 0.263 | 0.302 |
+| Standby entry and exit mid-sine, step against the sine's own | at most 1 | 0.850 | | 0.831 | |
+| Standby, latch pairs at opposite rails after exit (fraction of supply) | at least 0.95 | 0.99998 | | 0.99994 | |
+| Standby, vb0 kick on exit (mV) | at most 30 | 20.0 | | 26.0 | |
+| Power-down, all three supplies, clock stopped (uA) | at most 5 at tt, 100 at every corner | 3.65 | 0.75 | 2.20 | 48.28 |
+| Power-down, undefined latch nodes | 0 | 0 | 0 | 0 | 0 |
+| Power-down wake-up, error 10 us after release (LSB) | at most 0.5 | 0.00018 | 0.00023 | 0.00025 | 0.00011 |
+| Power-down, array and bias avdd current (uA) | at most 100 | 1.55 | 0.12 | 0.97 | 23.99 |
+| Power-down entry and exit mid-sine, step against the sine's own | at most 1 | 0.767 | | 0.693 | |
+| Power-down mid-sine, undefined latch nodes, clock stopped and after exit | 0 | 0, 0 | | 0, 0 | |
+
+The drawn array's own configuration, `signoff/cs_array.toml`, passes DRC
+and LVS. The five planted faults are each caught: a thermometer off by one
+(decoder bench), the reference cascode drawn at unit width (full_scale), a
+missing via under the switch gates (LVS), the switch-gate pull-ups drawn at
+a tenth of their width, which moves the driver bench's hand-off of 19 cells
+against 1 from 0.76 to 6.77 ps at ss_hot, past the 5 ps of the project row
+driver_handoff, and the vswl follower's gate left on avdd, which makes
+array and bias draw far more than 100 uA in power-down
+(powerdown_bias_current).
+
+The same run prints the figures below, which are not rows. The circuit's
+own largest spur is the record less the ideal code table after a fitted
+gain and delay. It is the third harmonic at every corner on both sides
+(design note 1.20). The noise figure is an estimate from .noise, because
+ngspice has no periodic noise analysis.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| circuit's own largest spur, bin 41, transistors (dBc) | -64.19 | -62.88 | -63.87 | -65.22 |
-| circuit's own largest spur, bin 41, model (dBc) | -62.97 | -61.69 | -62.47 | -64.40 |
-| feedthrough charge per unary edge, model fit (fC) | 0.12 | 0.17 | 0.10 | 0.28 |
-| hand-off, 19 cells against 1, model fit (ps) | -1.01 | 1.64 | 1.39 | -2.57 |
-| output noise density, estimate (nV/rtHz) | 2.26 | 2.18 | 2.28 | 2.33 |
-| T0 above its VDSAT, full scale (mV) | 88.5 | 101.9 | 33.4 | 48.7 |
-| T1 above its VDSAT (mV) | 213.2 | 77.1 | 40.9 | 344.9 |
-| ON switch above its VDSAT (mV) | 127.5 | 211.2 | 94.8 | 19.0 |
+| circuit's own largest spur, bin 41, transistors (dBc) | -64.77 | -62.07 | -62.92 | -65.62 |
+| circuit's own largest spur, bin 41, model (dBc) | -63.46 | -61.52 | -62.26 | -65.15 |
+| feedthrough charge per unary edge, model fit (fC) | 0.17 | 0.72 | 0.63 | 0.34 |
+| hand-off, 19 cells against 1, model fit (ps) | -1.26 | 0.26 | 0.68 | -3.01 |
+| output noise density, estimate (nV/rtHz) | 2.24 | 2.15 | 2.28 | 2.34 |
+| ON switch above its vdss (mV) | 127.3 | 211.1 | 94.9 | 19.2 |
+| vswl peak-to-peak over the sine at bias_gen, at the farthest driver (mV) | 20.8, 22.3 | 21.3, 22.0 | 21.3, 22.6 | 15.0, 17.8 |
 
-The routed decoder takes 163 cells and 2845 um2 and draws 0.646 mW at the
+The routed decoder takes 188 cells and 3400 um2 and draws 0.738 mW at the
 fast corner at OpenSTA's default activity (flow bench, same run).
 
 `make linearity300` ran the linearity bench over 300 mismatch samples at
-tt on commit 665235f, whose circuits are those of this run, extracted array,
-in 45 CPU minutes. No sample was refused by the bench's checks, and the
-worst figures were 0.295 LSB of INL (sample 112), 0.223 LSB of DNL
-(sample 96) and 0.0007 LSB of prediction error (sample 53). The model's
-curves (`make model-frequency`, `make model-mismatch`) are in the datasheet.
+tt on commit 665235f, before the vb1 change of design note 1.23, in 45 CPU
+minutes. No sample was refused by the bench's checks, and the worst figures
+were 0.295 LSB of INL (sample 112), 0.223 LSB of DNL (sample 96) and 0.0007
+LSB of prediction error (sample 53). The model's curves
+(`make model-frequency`, `make model-mismatch`) are in the datasheet.
 
-`signoff/pending` holds no row and no part. The crossing runs, the
-start-up runs, the 300-sample linearity run and the supply feedforward's
-review are recorded in `doc/design_review.rst`, and each design failure in
-`doc/design_notes.rst`.
+`signoff/pending` holds no row of the specification and no part. It holds
+one budget of the project that is not met, the CPU time of CI. The
+crossing runs, the start-up runs, the 300-sample linearity run and the
+supply feedforward's review are recorded in `doc/design_review.rst`, and
+each design failure in `doc/design_notes.rst`.
 
-The whole `.ci/run` took 26.2 minutes on eight cores and 126 CPU minutes
-(user and system time of the run and every process under it). The table
-gives the time of each bench's runs, summed over its corners and samples,
-from the file times of the run folders of the same CI run. These are wall
-times of single-threaded ngspice runs, and the machine ran more processes
-than it has cores for part of the run, so they read somewhat above the CPU
-time. The model bench's two processes are counted apart.
+The whole `.ci/run` took 78.4 minutes on eight cores and 497.7 CPU minutes
+(user and system time of the run and every process under it, printed by
+the run itself), against the 200 CPU minutes that the project allows CI.
+On this machine the same sfdr deck takes about 28 minutes a corner, where
+the run of release 0.3 recorded about 6.5, and the drivers' park devices
+make every whole-DAC transient about 1.5 times slower (design note 8.7).
+The table gives the time of each bench's runs, summed over its corners and
+samples, from the file times of the run folders of the same CI run. These
+are wall times of single-threaded ngspice runs with no more runs than
+cores, so they stand close to the CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| sfdr | 4 | 26.0 |
-| latch_supply | 4 | 34.2 |
-| model, transistor sine | 4 | 34.5 |
-| model, block fits | 4 | 27.3 |
-| psrr | 4 | 8.7 |
-| linearity | 34 | 5.8 |
-| zout, both configurations | 8 | 0.5 |
-| psrr_ac | 4 | 0.1 |
-| logic | 1 | 0.2 |
-| flow | 1 | 1.4 |
-| planted faults, all four | 4 | 10.0 (wall time of the fault checks) |
+| model (fits, then the transistor sine) | 4 | 175.8 |
+| sfdr | 4 | 112.8 |
+| latch_supply | 4 | 111.1 |
+| psrr | 4 | 37.6 |
+| standby | 2 | 21.5 |
+| powerdown_current | 4 | 17.7 |
+| linearity | 34 | 17.2 |
+| powerdown_sine | 2 | 14.6 |
+| driver | 4 | 6.6 |
+| flow | 1 | 3.5 |
+| standby_wake, powerdown_wake | 8 | 2.4 |
+| zout, psrr_ac, logic | 9 | 1.6 |
+| planted faults, all five | 5 | 3.5 (wall time of the fault checks) |
 
-The spectrum of the tt run is shown below. Its largest spurs are those of the
-8-bit code table itself, whose ideal SFDR is 62.60 dBc. The plot was written
-by `benches/sfdr_post.py --plot` from the trace of that run.
+The spectrum of the tt run is shown below, drawn by
+`benches/sfdr_post.py --plot` from that run's trace. Its largest spurs are
+those of the 8-bit code table itself, whose ideal SFDR is 62.60 dBc.
 
 ![SFDR spectrum at tt](doc/sfdr_spectrum_tt.png)
 
