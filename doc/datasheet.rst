@@ -718,10 +718,10 @@ The decoder is placed and routed apart from the array, in 188 cells of
 =========
 
 With a full-scale 45.3 MHz sine at 200 MS/s the analog part of the macro
-draws 6.85 mW at tt, and the whole macro 7.63 mW with the decoder's logic
+draws 6.82 mW at tt, and the whole macro 7.60 mW with the decoder's logic
 at the sine's own activity, against the specification's 14 mW. The table
 below gives each part. The analog supplies come from the sfdr testbench
-(tt, commit 4c8bfd8, extracted array), whose vdd feeds only the 19 kit
+(tt, CI run of 4147f68, extracted array), whose vdd feeds only the 19 kit
 buffers that stand for the decoder's output cells, because the logic runs
 as a Verilator model inside the simulator. The decoder's figure is the
 routed decoder's own, output cells included, from OpenROAD's power report
@@ -742,13 +742,13 @@ therefore left out. The inputs d0 to d7 toggle 0.39 to 0.64 times a clock.
    * - Array, bias, clock tree, slave latches, drivers' output stages,
        load current
      - avdd
-     - 6.818
+     - 6.790
    * - Data inputs and master latches
      - vddl
      - 0.034
    * - Analog part
      -
-     - 6.852
+     - 6.824
    * - Decoder registers
      - vdd
      - 0.548
@@ -763,11 +763,11 @@ therefore left out. The inputs d0 to d7 toggle 0.39 to 0.64 times a clock.
      - 0.774
    * - Macro
      -
-     - 7.627
+     - 7.598
 
 The load current of about 5 mA from avdd makes up about 6 mW of the analog
 part. The specification's power row reads the sfdr testbench's own figure,
-6.89 mW at tt, which is the analog part plus 0.035 mW of the 19 stand-in
+6.86 mW at tt, which is the analog part plus 0.035 mW of the 19 stand-in
 buffers on vdd. At OpenSTA's default activity (0.1 transitions per clock
 period on each input) the routed decoder draws 0.738 mW at the fast corner
 (``flow`` testbench, commit 7f289cb). The power in standby and in

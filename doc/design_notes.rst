@@ -482,6 +482,20 @@ master's write, and the hold NMOS is 0.3 um. The delay now moves by 0.3 to
 1.0 ps and the skew by 0.03 to 0.16 ps (driver testbench, four corners,
 commit 7e80638).
 
+2.14 vswl rail with its resistance
+----------------------------------
+The top level joined every driver to bias_gen's vswl node with 120 fF of
+wire and no resistance, so the schematic could not show the bump at the far
+drivers that a rail along the driver row gives. dac_top now carries the
+rail as the kit's parasitic resistance, 4.2 ohm up the side of the array
+and 0.157 ohm between drivers, and each driver carries 200 um2 of MOS
+decoupling under the rail. The busiest clock's charge then returns
+locally. Over the sine, vswl reads 20.8 mV peak-to-peak at bias_gen and
+22.3 mV at the farthest driver at tt, and 15.0 and 17.8 mV at ff_hot (sfdr
+testbench, CI run of 4147f68), and the driver testbench's busiest step
+moves vswl by 9.2 to 9.6 mV (18.2 mV before). The drawn driver row will
+replace this estimate.
+
 3. Decoder
 ==========
 

@@ -292,8 +292,10 @@ The table lists each finding with its severity and its fix.
      - moderate
      - The model bench runs its fits and then the sine. The fault is caught
        by the project row driver_handoff on the driver bench (note 2.12).
-     - The fault's entry in ``signoff/yarstep.toml`` (1.71 to 7.39 ps at
-       ss_hot), and each bench's minutes in the README.
+     - The fault's entry in ``signoff/yarstep.toml`` (0.76 to 6.77 ps at
+       ss_hot with the parked driver), and each bench's minutes in the
+       README. The whole CI run took 497.7 CPU-minutes on this machine,
+       over the 200 allowed, and stands in ``signoff/pending``.
    * - R30
      - The power row leaves out the decoder's logic.
      - minor

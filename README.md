@@ -79,7 +79,7 @@ row at the four corners, in the same order.
 | SFDR, 45.3 MHz, 200 MS/s (dBc) | at least 50 | 62.29 | 60.11 | 60.80 | 62.43 | 61.10, 59.52, 60.11, 62.45 | met, extracted array |
 | SFDR stretch (dBc) | at least 56 | 62.29 | 60.11 | 60.80 | 62.43 | 61.10, 59.52, 60.11, 62.45 | met, extracted array |
 | Model and transistors agree on SFDR (dB) | at most 3 | 1.18 | 0.59 | 0.69 | 0.02 | | met, model against extracted array |
-| Power, full-scale sine, load included (mW) | at most 14 | 6.86 | | | | not modelled | met, extracted array; avdd, vddl and 19 kit buffers on vdd that stand for the decoder's output cells. The whole macro with the routed decoder at the sine's activity draws about 7.63 mW (datasheet section 10) |
+| Power, full-scale sine, load included (mW) | at most 14 | 6.86 | | | | not modelled | met, extracted array; avdd, vddl and 19 kit buffers on vdd that stand for the decoder's output cells. The whole macro with the routed decoder at the sine's activity draws about 7.60 mW (datasheet section 10) |
 | Unary cell output impedance at 100 MHz (kohm) | at least 40 | 485.2 | 781.6 | 291.8 | 182.6 | not modelled | met, extracted array, both configurations |
 | avdd tone rejection, 10 MHz (dB) | at least 40 | 55.17 | 51.54 | 48.37 | 47.62 | not modelled | met, extracted array |
 | Latch supply spur, stretch (dBFS) | at most -60 | -96.34 | -86.87 | -87.06 | -96.51 | not modelled | met, extracted array; the record less the ideal code table |
