@@ -36,6 +36,13 @@ module decoder_reset_tb;
             unknowns++;
     endtask
 
+    task automatic sample_clocks(int clocks);
+        repeat (clocks) begin
+            @(negedge clk);
+            sample();
+        end
+    endtask
+
     initial begin
         // Power-up: every input unknown, then reset asserted
         rst_n           = 1'bx;
@@ -49,10 +56,7 @@ module decoder_reset_tb;
         #0.1 sample();
 
         // Clock running with unknown inputs while reset holds
-        repeat (4) begin
-            @(negedge clk);
-            sample();
-        end
+        sample_clocks(4);
 
         // Release between edges with known inputs
         @(negedge clk);
@@ -64,39 +68,24 @@ module decoder_reset_tb;
         power_down      = 1'b0;
         #1 rst_n = 1'b1;
         repeat (2) @(negedge clk);
-        repeat (8) begin
-            @(negedge clk);
-            sample();
-        end
+        sample_clocks(8);
 
         // Test mode after reset
         test_en  = 1'b1;
         test_sel = 5'd7;
         repeat (2) @(negedge clk);
-        repeat (4) begin
-            @(negedge clk);
-            sample();
-        end
+        sample_clocks(4);
 
         // Each mode after reset, then back to normal codes
         test_en = 1'b0;
         standby = 1'b1;
-        repeat (4) begin
-            @(negedge clk);
-            sample();
-        end
+        sample_clocks(4);
         standby    = 1'b0;
         power_down = 1'b1;
-        repeat (4) begin
-            @(negedge clk);
-            sample();
-        end
+        sample_clocks(4);
         power_down      = 1'b0;
         twos_complement = 1'b1;
-        repeat (4) begin
-            @(negedge clk);
-            sample();
-        end
+        sample_clocks(4);
 
         $display("reset_samples = %0d", samples);
         $display("reset_unknowns = %0d", unknowns);
