@@ -882,8 +882,8 @@ specification's budget for standby is 1 mW at tt.
      - 6.16
      -
 
-The ss_cold and ff_hot runs of the standby testbench on commit 26c653b read
-0.566 and 0.883 mW (section 11.4).
+The standby testbench at ss_cold and ff_hot, run with the supplies split,
+reads 0.584 to 0.881 mW (section 11.4).
 
 With power-down asserted and the clock stopped low the macro draws the
 currents below, averaged from 300 to 400 ns of the powerdown_current
@@ -1037,23 +1037,21 @@ for 70 ns and releases power-down with the bias still asleep, so the output
 afterwards climbs with the bias over the microseconds of section 11.2. The
 supply feedforward's node rises with the PMOS mirror as the bias wakes and
 couples into vb0 through its injection capacitor. Its share of vb0's
-overshoot was not separated by a run. The other two corners of the
-standby testbench on commit 26c653b read step ratios of 0.867 and 0.831
-and vb0 rises of 17.2 and 25.9 mV (ss_cold, ff_hot).
+overshoot was not separated by a run. The split-supply runs of the standby
+testbench at ss_cold and ff_hot read step ratios of 0.830 to 0.866 and vb0
+rises of 16.6 to 26.1 mV (commit 4147f68).
 
 11.4 Supplies split
 -------------------
 
 The standby and power-down requests enter the avdd domain through level
 shifters in mode_ctl, since the logic supplies may sit 0.24 V from avdd
-either way. Each mode testbench was run once with the supplies split both
-ways at ss_cold and ff_hot, with the results below. The standby runs are of
-commit 26c653b (extracted array, before the drivers' share of the vswl
-decoupling) and the power-down runs of commit 797f276 (extracted array,
-before the drivers' park). In the power-down runs the decoder's vdd follows
-vddl, and in the standby runs it is split with vddl at the corner's value.
-The decoder model's bridges keep the levels of the corner's vdd in every
-split run.
+either way. The standby and powerdown_current testbenches were each run
+once with the supplies split both ways at ss_cold and ff_hot, with the
+results below (commit 4147f68, extracted array). In the power-down runs the
+decoder's vdd follows vddl, and in the standby runs vdd is split with vddl
+at the corner's value. The decoder model's bridges keep the levels of the
+corner's vdd in every split run.
 
 .. list-table::
    :header-rows: 1
@@ -1064,40 +1062,40 @@ split run.
      - Standby step ratio
      - Park rise (ns)
      - Power-down current (uA)
-     - Undefined latch nodes
+     - Undefined latch nodes in power-down
    * - ss_cold, 1.08 V, 1.32 V
-     - 0.566
-     - 0.867
+     - 0.584
+     - 0.861
      - 1.66
-     - 0.549
+     - 0.750
      - 0
    * - ss_cold, 1.32 V, 1.08 V
-     - 0.777
-     - 0.871
+     - 0.804
+     - 0.866
      - 1.23
-     - 0.830
+     - 1.285
      - 0
    * - ff_hot, 1.32 V, 1.08 V
-     - 0.883
-     - 0.831
+     - 0.881
+     - 0.833
      - 0.90
      - 83.77
      - 0
    * - ff_hot, 1.08 V, 1.32 V
-     - 0.658
-     - 0.826
-     - 1.10
-     - 29.21
+     - 0.656
+     - 0.830
+     - 1.11
+     - 27.99
      - 0
 
 Every standby row and the power-down current's 100 uA hold in each split.
-The power-down current with the logic supplies 0.24 V below avdd at ff_hot
-was rerun at commit 4147f68 with the drivers' decoupling, which adds gate
-leakage (74.49 uA before it), and 83.17 uA of it comes from avdd. The slave latches sit on avdd with
+With the logic supplies 0.24 V below avdd at ff_hot, 83.17 uA of the
+power-down current comes from avdd. The slave latches sit on avdd with
 write PMOS whose gates swing to vddl, so their subthreshold leakage is the
 likely cause, which the runs did not separate. The power-down wake-up with
 avdd at the other end of its range (ss_cold at 1.32 V, ff_hot at 1.08 V)
-reaches 0.5 LSB in 2.50 and 3.52 us.
+reaches 0.5 LSB in 2.50 and 3.52 us (powerdown_wake testbench, commit
+797f276, whose bias_gen is that of 4147f68).
 
 12. Open items
 ==============
