@@ -27,9 +27,14 @@ export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # ---------------------------------------------------------------- clock tree
-# Liberty's fanout limit of 8 holds on the clock too.
+# Liberty's fanout limit of 8 holds on the clock too. Trees are built only
+# under the two clock gates. The free clock reaches the six mode flip-flops
+# and both gates, eight sinks within that limit, and a tree there would run
+# through standby and draw most of its power.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                  -sink_clustering_size $(CTS_CLUSTER_SIZE) -clk_nets {input_clk output_clk}
 
 # ---------------------------------------------------------------- finish
 # Decap cells break the kit's rule M1.b, so only fill cells are placed.

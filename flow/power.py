@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# power.py  Routed decoder's power at the sine's own activity
+# power.py  Routed decoder's power from a gate-level run
 # ==============================================================================
 
 import argparse
@@ -23,6 +23,15 @@ TYPICAL = FLOW_HOME / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_typ_1
 CELL_VERILOG = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 SCOPE = "power_tb/dut"
 PERIODS = 4
+
+# Pins and clock of each activity, as power_tb.v's plusargs
+ACTIVITIES = {
+    "sine":                    {"standby": 0, "power_down": 0, "held": 0, "stopped": 0},
+    "standby_held":            {"standby": 1, "power_down": 0, "held": 1, "stopped": 0},
+    "standby_toggling":        {"standby": 1, "power_down": 0, "held": 0, "stopped": 0},
+    "powerdown_clock_running": {"standby": 0, "power_down": 1, "held": 0, "stopped": 0},
+    "powerdown_clock_stopped": {"standby": 0, "power_down": 1, "held": 1, "stopped": 1},
+}
 
 
 class PowerError(Exception):
@@ -79,9 +88,9 @@ def toggle_rates(table):
 
 
 # ---------------------------------------------------------------- runs
-def run(command, log, environment=None):
+def run(command, log, work, environment=None):
     with open(log, "w") as stream:
-        status = subprocess.run(command, cwd=BUILD, stdout=stream, stderr=subprocess.STDOUT,
+        status = subprocess.run(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT,
                                 env=environment).returncode
     if status != 0:
         tail = log.read_text().splitlines()[-20:]
@@ -89,44 +98,67 @@ def run(command, log, environment=None):
     return log.read_text()
 
 
-def simulate(table):
+def summary(activity, periods=PERIODS):
+    """The line with which power_tb.v ends a run that kept to its outputs."""
+    pins = ACTIVITIES[activity]
+    return (f"power_tb: standby {pins['standby']}, power_down {pins['power_down']}, data held {pins['held']}, "
+            f"clock stopped {pins['stopped']}, {periods} periods of {codes.CODES} codes, 0 mismatches")
+
+
+def simulate(table, activity, results, work):
+    if activity not in ACTIVITIES:
+        raise PowerError(f"no activity '{activity}'")
     for name in ("6_final.v", "6_final.odb", "6_final.spef"):
-        if not (RESULTS / name).is_file():
-            raise PowerError(f"no routed decoder: {RESULTS / name} is missing (python3 flow/run.py)")
-    BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / "decoder.vcd").unlink(missing_ok=True)
-    (BUILD / "codes.hex").write_text("".join(f"{int(code):02x}\n" for code in table))
-    run(["iverilog", "-g2012", "-o", "power_tb.vvp", str(ROOT / "flow" / "power_tb.v"), str(RESULTS / "6_final.v"),
-         str(CELL_VERILOG / "sg13g2_stdcell.v"), str(CELL_VERILOG / "sg13g2_udp.v")], BUILD / "iverilog.log")
-    log = run(["vvp", "-n", "power_tb.vvp", f"+periods={PERIODS}"], BUILD / "vvp.log")
-    if f"power_tb: {PERIODS} periods of {codes.CODES} codes, 0 mismatches" not in log:
-        raise PowerError(f"the gate-level run did not finish with q as the table's codes, see {BUILD / 'vvp.log'}")
-    if not (BUILD / "decoder.vcd").is_file():
-        raise PowerError("the gate-level run wrote no VCD")
+        if not (results / name).is_file():
+            raise PowerError(f"no routed decoder: {results / name} is missing (python3 flow/run.py)")
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "decoder.vcd").unlink(missing_ok=True)
+    (work / "codes.hex").write_text("".join(f"{int(code):02x}\n" for code in table))
+    run(["iverilog", "-g2012", "-o", "power_tb.vvp", str(ROOT / "flow" / "power_tb.v"), str(results / "6_final.v"),
+         str(CELL_VERILOG / "sg13g2_stdcell.v"), str(CELL_VERILOG / "sg13g2_udp.v")], work / "iverilog.log", work)
+    plusargs = [f"+{name}={value}" for name, value in ACTIVITIES[activity].items()]
+    log = run(["vvp", "-n", "power_tb.vvp", f"+periods={PERIODS}", *plusargs], work / "vvp.log", work)
+    if summary(activity) not in log:
+        raise PowerError(f"the gate-level run of {activity} did not keep q, park and pwdn to the activity, "
+                         f"see {work / 'vvp.log'}")
+    if not (work / "decoder.vcd").is_file():
+        raise PowerError(f"the gate-level run of {activity} wrote no VCD")
 
 
-def report():
-    environment = dict(os.environ, RESULTS=str(RESULTS), LIBERTY=str(TYPICAL), SDC=str(ROOT / "flow" / "decoder.sdc"),
-                       VCD=str(BUILD / "decoder.vcd"), SCOPE=SCOPE)
+def report(results, work, stopped=False):
+    environment = dict(os.environ, RESULTS=str(results), LIBERTY=str(TYPICAL), SDC=str(ROOT / "flow" / "decoder.sdc"),
+                       VCD=str(work / "decoder.vcd"), SCOPE=SCOPE, CLOCK_STOPPED=str(int(stopped)))
     return run(["openroad", "-exit", "-no_init", "-no_splash", str(ROOT / "flow" / "power.tcl")],
-               BUILD / "power.log", environment)
+               work / "power.log", work, environment)
+
+
+def measure(table, activity, results=RESULTS, work=None):
+    """OpenROAD's power report of the routed netlist under one activity."""
+    work = work or BUILD / activity
+    simulate(table, activity, results, work)
+    text = report(results, work, ACTIVITIES[activity]["stopped"])
+    annotated, _ = annotation(text)
+    if annotated == 0:
+        raise PowerError(f"no pin took its activity from the {activity} run")
+    return text
+
+
+def sine_table():
+    phase, _ = codes.search_phase()
+    return codes.code_table(phase)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Power of the routed decoder with the sine table's activity.")
     parser.parse_args(argv)
 
-    phase, _ = codes.search_phase()
-    table = codes.code_table(phase)
+    table = sine_table()
     try:
-        simulate(table)
-        text = report()
+        text = measure(table, "sine")
         rows = power_table(text)
         annotated, missing = annotation(text)
     except PowerError as error:
         sys.exit(f"decoder_power: {error}")
-    if annotated == 0:
-        sys.exit("decoder_power: no pin took its activity from the simulation")
 
     rates = toggle_rates(table)
     print("decoder_power: typical library (1.2 V, 25 C), routed netlist with its SPEF, activity of "

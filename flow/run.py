@@ -12,6 +12,11 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from yarstep import scripts  # noqa: E402
+
+power = scripts.load("flow/power.py")
+
 BUILD = ROOT / "build" / "flow"
 FLOW_HOME = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = "ihp-sg13g2"
@@ -23,6 +28,7 @@ CORNERS = {
 }
 SOURCES = ["rtl/decoder.sv", "flow/config.mk", "flow/decoder.sdc", "flow/tracks.tcl", "flow/fastroute.tcl"]
 PHYSICAL_ONLY = {"Fill cell", "Tap cell", "Endcap cell"}
+MODES = ["standby_held", "standby_toggling", "powerdown_clock_running", "powerdown_clock_stopped"]
 
 
 class FlowError(Exception):
@@ -59,6 +65,26 @@ def worst_slack(log, kind):
     if len(found) != 1:
         raise FlowError(f"expected one 'worst slack {kind}' line, found {len(found)}")
     return number(found[0], f"worst slack {kind}")
+
+
+def gate_slacks(log):
+    """Worst setup and hold slack of the clock gates' enable checks, from
+    sta.tcl's section of its own."""
+    count = re.findall(r"^clock gates (\d+)\s*$", log, re.M)
+    if len(count) != 1 or int(count[0]) == 0:
+        raise FlowError("no clock gate in the timing report")
+    gates = int(count[0])
+    sections = re.split(r"^== gates (max|min)\s*$", log, flags=re.M)
+    found = {}
+    for index in range(1, len(sections) - 1, 2):
+        kind, body = sections[index], sections[index + 1]
+        values = re.findall(r"^\S+/GATE \(\w+\)\s+\S+\s+\S+\s+(\S+) \((?:MET|VIOLATED)\)\s*$", body, re.M)
+        if len(values) != gates or kind in found:
+            raise FlowError(f"{len(values)} enable checks under 'gates {kind}' for {gates} clock gates")
+        found[kind] = min(number(value, f"gate {kind} slack") for value in values)
+    if set(found) != {"max", "min"}:
+        raise FlowError("the timing report lacks the gates' setup or hold section")
+    return found
 
 
 def corner_power(report):
@@ -110,16 +136,53 @@ def figures(route_log, cell_log, finish_report, timing_logs):
     hold = {corner: worst_slack(log, "min") for corner, log in timing_logs.items()}
     if set(setup) != set(CORNERS):
         raise FlowError(f"timing of corners {sorted(setup)}, not {sorted(CORNERS)}")
-    power = corner_power(finish_report)
+    gates = {corner: gate_slacks(log) for corner, log in timing_logs.items()}
+
+    # The worst slack must already hold the gates' own checks.
+    for corner in CORNERS:
+        for kind, worst in (("max", setup[corner]), ("min", hold[corner])):
+            if worst > gates[corner][kind] + 1e-4:
+                raise FlowError(f"worst slack {kind} at {corner} ({worst}) is above the clock gates' "
+                                f"({gates[corner][kind]}), so it leaves them out")
+
+    corners = corner_power(finish_report)
     count, area = cell_usage(cell_log)
     return {
         "route_violations": route_violations(route_log),
         "setup_slack_ns": min(setup.values()),
         "hold_slack_ns": min(hold.values()),
+        "gate_setup_slack_ns": min(gates[corner]["max"] for corner in CORNERS),
+        "gate_hold_slack_ns": min(gates[corner]["min"] for corner in CORNERS),
         "area_um2": area,
         "cells": count,
-        "power_mw": 1e3 * max(power.values()),
-        "power_corner": max(power, key=power.get),
+        "power_mw": 1e3 * max(corners.values()),
+        "power_corner": max(corners, key=corners.get),
+    }
+
+
+def mode_figures(reports):
+    """Standby, power-down and leakage figures from the power report of each
+    mode's gate-level run."""
+    missing = [mode for mode in MODES if mode not in reports]
+    if missing:
+        raise FlowError(f"no power report of {', '.join(missing)}")
+    total = {}
+    for mode in MODES:
+        try:
+            total[mode] = power.power_table(reports[mode])["Total"]
+        except power.PowerError as error:
+            raise FlowError(f"{mode}: {error}") from None
+
+    internal, switching, leakage, _ = total["powerdown_clock_stopped"]
+    if internal + switching > 1e-3 * leakage:
+        raise FlowError(f"the run with the clock stopped still switches ({internal + switching:.3g} W)")
+    held, toggling = total["standby_held"][3], total["standby_toggling"][3]
+    return {
+        "standby_held_mw": 1e3 * held,
+        "standby_toggling_mw": 1e3 * toggling,
+        "standby_mw": 1e3 * max(held, toggling),
+        "powerdown_clock_running_uw": 1e6 * total["powerdown_clock_running"][3],
+        "leakage_uw": 1e6 * leakage,
     }
 
 
@@ -167,24 +230,41 @@ def flow():
     return results
 
 
+def mode_power(results):
+    """Power report of each mode, from gate-level runs of the routed netlist."""
+    table = power.sine_table()
+    return {mode: power.measure(table, mode, results, BUILD / "power" / mode) for mode in MODES}
+
+
 def main():
     try:
         results = flow()
         values = collect(BUILD)
         drivers = output_cells(read(results / "6_final.v"))
-    except FlowError as error:
+        values.update(mode_figures(mode_power(results)))
+    except (FlowError, power.PowerError) as error:
         sys.exit(f"flow: {error}")
 
     kinds = sorted(set(drivers.values()))
     print(f"flow: q driven by {', '.join(kinds)} ({len(drivers)} ports)")
     print(f"flow: power at the {values['power_corner']} corner, 200 MHz, OpenSTA's default activity "
           "(0.1 transitions a clock period at each input, duty 0.5, propagated through the logic)")
+    print("flow: mode power at the typical library, 200 MHz, from gate-level runs of the routed netlist: "
+          "standby with d held and with d on the sine table, power-down with the clock running and d on the "
+          "sine table, leakage in power-down with the clock stopped low")
     print(f"route_violations = {values['route_violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
+    print(f"gate_setup_slack_ns = {values['gate_setup_slack_ns']:.4f}")
+    print(f"gate_hold_slack_ns = {values['gate_hold_slack_ns']:.4f}")
     print(f"area_um2 = {values['area_um2']:.2f}")
     print(f"cells = {values['cells']}")
     print(f"power_mw = {values['power_mw']:.4f}")
+    print(f"standby_held_mw = {values['standby_held_mw']:.4f}")
+    print(f"standby_toggling_mw = {values['standby_toggling_mw']:.4f}")
+    print(f"standby_mw = {values['standby_mw']:.4f}")
+    print(f"powerdown_clock_running_uw = {values['powerdown_clock_running_uw']:.2f}")
+    print(f"leakage_uw = {values['leakage_uw']:.4f}")
 
 
 if __name__ == "__main__":

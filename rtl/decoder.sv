@@ -18,29 +18,56 @@ module decoder (
 
     localparam int Cells = 19;
 
+    // Clock gates
+    // The input register is enabled from the mode pins, which meet the same
+    // setup as d, so it takes the code at the edge where the mode register
+    // falls. The output register stops once it has taken q = 0.
+    logic standby_mode;
+    logic power_down_mode;
+    logic quiet;
+    logic was_quiet;
+    logic input_enable;
+    logic output_enable;
+    logic input_clk;
+    logic output_clk;
+
+    assign quiet         = standby_mode | power_down_mode;
+    assign input_enable  = ~(standby | power_down);
+    assign output_enable = ~(quiet & was_quiet);
+
+    sg13g2_lgcp_1 input_gate  (.GCLK(input_clk),  .CLK(clk), .GATE(input_enable));
+    sg13g2_lgcp_1 output_gate (.GCLK(output_clk), .CLK(clk), .GATE(output_enable));
+
+    // Mode register
+    // Reset leaves the macro in standby, so a reset during sleep never
+    // turns the bias and the cells on.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            standby_mode    <= 1'b1;
+            power_down_mode <= 1'b0;
+        end else begin
+            standby_mode    <= standby;
+            power_down_mode <= power_down;
+        end
+    end
+
     // Input register
     logic [7:0] code;
     logic       signed_code;
     logic       test_mode;
     logic [4:0] test_cell;
-    logic       standby_mode;
-    logic       power_down_mode;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge input_clk or negedge rst_n) begin
         if (!rst_n) begin
-            code            <= '0;
-            signed_code     <= 1'b0;
-            test_mode       <= 1'b0;
-            test_cell       <= '0;
-            standby_mode    <= 1'b0;
-            power_down_mode <= 1'b0;
+            code        <= '0;
+            signed_code <= 1'b0;
+            test_mode   <= 1'b0;
+            test_cell   <= '0;
         end else begin
-            code            <= d;
-            signed_code     <= twos_complement;
-            test_mode       <= test_en;
-            test_cell       <= test_sel;
-            standby_mode    <= standby;
-            power_down_mode <= power_down;
+            code        <= d;
+            signed_code <= twos_complement;
+            test_mode   <= test_en;
+            test_cell   <= test_sel;
         end
     end
 
@@ -71,22 +98,24 @@ module decoder (
 
     // Output register
     // The cells see only register outputs, so no decode hazard reaches the
-    // latches. Reset steers every cell to outn, and so does either mode.
-    logic quiet;
-    logic was_quiet;
-    logic was_power_down;
+    // latches. Reset and either mode hold q = 0, and park keeps the cells off.
+    always_ff @(posedge output_clk or negedge rst_n) begin
+        if (!rst_n)
+            q <= '0;
+        else
+            q <= quiet ? '0 : (test_mode ? selected : normal);
+    end
 
-    assign quiet = standby_mode | power_down_mode;
+    // Mode sequence
+    logic was_power_down;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            q              <= '0;
-            was_quiet      <= 1'b0;
+            was_quiet      <= 1'b1;
             was_power_down <= 1'b0;
-            park           <= 1'b0;
+            park           <= 1'b1;
             pwdn           <= 1'b0;
         end else begin
-            q              <= quiet ? '0 : (test_mode ? selected : normal);
             was_quiet      <= quiet;
             was_power_down <= power_down_mode;
             // park falls one clock after q resumes, so the latches already

@@ -1,8 +1,9 @@
 # ==============================================================================
-# test_decoder_power.py  Decoder power report at the sine's activity
+# test_decoder_power.py  Decoder power report and its gate-level runs
 # ==============================================================================
 
 import pathlib
+import re
 
 import pytest
 
@@ -54,3 +55,28 @@ def test_annotation():
 ])
 def test_toggle_rates(table, expected):
     assert power.toggle_rates(table) == pytest.approx(expected)
+
+
+# ---------------------------------------------------------------- activities
+def test_summary_names_the_pins_of_each_activity():
+    assert power.summary("powerdown_clock_stopped", 4) == (
+        "power_tb: standby 0, power_down 1, data held 1, clock stopped 1, 4 periods of 128 codes, 0 mismatches")
+
+
+def test_summary_is_the_testbench_line():
+    text = (ROOT / "flow" / "power_tb.v").read_text()
+    line = re.search(r'\$display\("(power_tb: standby .*?)",', text).group(1)
+    for mode, pins in power.ACTIVITIES.items():
+        printed = line.replace("%0d", "{}").format(pins["standby"], pins["power_down"], pins["held"],
+                                                   pins["stopped"], power.PERIODS, 128, 0)
+        assert printed == power.summary(mode)
+
+
+def test_unknown_activity_fails(tmp_path):
+    with pytest.raises(power.PowerError, match="no activity"):
+        power.simulate([0] * 128, "idle", tmp_path, tmp_path / "work")
+
+
+def test_missing_routed_netlist_fails(tmp_path):
+    with pytest.raises(power.PowerError, match="no routed decoder"):
+        power.measure([0] * 128, "standby_held", tmp_path, tmp_path / "work")

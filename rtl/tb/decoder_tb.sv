@@ -44,16 +44,15 @@ module decoder_tb;
 
     // Inputs taken at each rising edge, newest first. Outputs after edge n
     // answer the inputs taken at edge n - 1, and the mode outputs also those
-    // taken at edge n - 2.
+    // taken at edge n - 2. Reset stands for a standby request already taken.
     logic [18:0] expected_q;
     logic        quiet_1, quiet_2, power_down_1, power_down_2;
-    logic        expected_park, expected_pwdn;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             expected_q   <= '0;
-            quiet_1      <= 1'b0;
-            quiet_2      <= 1'b0;
+            quiet_1      <= 1'b1;
+            quiet_2      <= 1'b1;
             power_down_1 <= 1'b0;
             power_down_2 <= 1'b0;
         end else begin
@@ -71,7 +70,7 @@ module decoder_tb;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             staged_q      <= '0;
-            staged_park   <= 1'b0;
+            staged_park   <= 1'b1;
             staged_pwdn   <= 1'b0;
         end else begin
             staged_q      <= expected_q;
@@ -80,14 +79,49 @@ module decoder_tb;
         end
     end
 
+    // Gated registers
+    // The input register holds at every edge that sees a mode pin high, and
+    // the output register once q = 0 has been taken. Each gated clock must
+    // pulse exactly at the edges where its register is open.
+    logic [14:0] held_inputs;
+    logic        input_open, output_open;
+    int          input_pulses = 0;
+    int          output_pulses = 0;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            held_inputs <= '0;
+        else if (!(standby | power_down))
+            held_inputs <= {d, twos_complement, test_en, test_sel};
+    end
+
+    always @(posedge clk) begin
+        input_open  = !(standby | power_down);
+        output_open = !(quiet_1 & quiet_2);
+    end
+
+    always @(posedge dut.input_clk) input_pulses++;
+    always @(posedge dut.output_clk) output_pulses++;
+
+    // Checks at each falling edge
     always @(negedge clk) begin
         checks++;
         if (q !== staged_q || park !== staged_park || pwdn !== staged_pwdn) begin
             failures++;
             if (failures <= 10)
-                $display("mismatch at %0t ps: q = %05h park = %b pwdn = %b, expected %05h %b %b",
-                         $time, q, park, pwdn, staged_q, staged_park, staged_pwdn);
+                $display("mismatch at %0.1f ns: q = %05h park = %b pwdn = %b, expected %05h %b %b",
+                         $realtime, q, park, pwdn, staged_q, staged_park, staged_pwdn);
         end
+        if ({dut.code, dut.signed_code, dut.test_mode, dut.test_cell} !== held_inputs
+            || input_pulses != int'(input_open) || output_pulses != int'(output_open)) begin
+            failures++;
+            if (failures <= 10)
+                $display("gating mismatch at %0.1f ns: inputs %04h, expected %04h, pulses %0d %0d, expected %0d %0d",
+                         $realtime, {dut.code, dut.signed_code, dut.test_mode, dut.test_cell}, held_inputs,
+                         input_pulses, output_pulses, input_open, output_open);
+        end
+        input_pulses  = 0;
+        output_pulses = 0;
     end
 
     // Stimulus, changed on falling edges
@@ -140,7 +174,8 @@ module decoder_tb;
                                                   state[18], ~state[18]);
         end
 
-        // Reset in the middle of a run, with a mode asserted
+        // Reset in the middle of a run, with a mode asserted, then left with
+        // both pins low
         @(negedge clk);
         rst_n = 1'b0;
         repeat (2) apply(8'h5a, 1'b0, 1'b0, 5'd0, 1'b1, 1'b1);
@@ -148,6 +183,17 @@ module decoder_tb;
         rst_n = 1'b1;
         for (int code = 255; code >= 0; code--)
             apply(8'(code), 1'b0, 1'b0, 5'd0, 1'b0, 1'b0);
+
+        // Reset with power-down held through the release, so that pwdn
+        // rises at the third edge, then power-down left
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (2) apply(8'ha5, 1'b0, 1'b0, 5'd0, 1'b0, 1'b1);
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (6) apply(8'h3c, 1'b1, 1'b0, 5'd0, 1'b0, 1'b1);
+        for (int code = 0; code < 64; code++)
+            apply(8'(5 * code), 1'b1, 1'b0, 5'd0, 1'b0, 1'b0);
 
         repeat (3) @(negedge clk);
         $display("checks = %0d", checks);

@@ -1,37 +1,0 @@
-Yarstep latch supply: 20 mV tone on vddl under the SFDR sine
-* ==============================================================================
-* latch_supply.spice  SFDR sine with a tone on the latch supply
-* ==============================================================================
-* The 128-code table repeats from clock 0, so the 640 ns record that starts at
-* 40 ns holds exactly one period. benches/sfdr_post.py reads the trace.
-
-.include dac_bench.inc
-.include sine_codes.inc
-
-* ---------------------------------------------------------------- supplies
-Vavdd avdd 0 {vdd}
-* 20 mV at 10.9375 MHz, bin 7 of the record
-Vvddl vddl 0 SIN({vddl} 20m 10.9375meg)
-Vvdd  vdd  0 {vdd}
-
-.control
-save v(outp) v(outn) v(avdd) v(vddl) v(vdd) i(vavdd) i(vvddl) i(vvdd) v(xdac.vswl)
-* reltol 1e-3 read 62.14 dBc where 1e-4 read 62.18 dBc (tt, schematic) in
-* about half the CPU time.
-option reltol=1e-3
-tran 50p 681n
-
-* power over the record, load current included
-let supply_w = -(v(avdd)*i(vavdd) + v(vddl)*i(vvddl) + v(vdd)*i(vvdd))
-meas tran power_w avg supply_w from=40n to=680n
-let power_mw = power_w*1e3
-print power_mw
-
-meas tran vswl_pp_v pp v(xdac.vswl) from=40n to=680n
-let vswl_pp_mv = vswl_pp_v*1e3
-print vswl_pp_mv
-
-let differential = v(outp)-v(outn)
-wrdata sfdr_trace.txt differential
-.endc
-.end
