@@ -35,14 +35,22 @@ build: deps decoder extract
 
 # ------------------------------------------------------------------ decoder
 # vlnggen compiles with Verilator's own flags (-Os). Never add -march=native:
-# gcc 12 miscompiles under it on some hosts.
+# gcc 12 miscompiles under it on some hosts. Every register starts at 0, so
+# the library's first state never depends on the host. The kit's cell models
+# follow the wrapper, because vlnggen names the library after the first .v
+# source.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_CELLS   := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+KIT_WAIVERS := rtl/kit_cells.vlt
+
 decoder: $(DECODER_LIB)
 
-$(DECODER_LIB): $(DECODER_RTL)
+$(DECODER_LIB): $(DECODER_RTL) $(KIT_WAIVERS)
 	rm -rf $(DECODER_DIR)
 	mkdir -p $(DECODER_DIR)
-	cd $(DECODER_DIR) && $(NGSPICE) -b $(VLNGGEN) -- -Wall --top-module decoder_cosim \
-		$(addprefix $(CURDIR)/,$(DECODER_RTL)) > vlnggen.log 2>&1
+	cd $(DECODER_DIR) && $(NGSPICE) -b $(VLNGGEN) -- -Wall --x-initial 0 --timescale 1ns/1ps \
+		--top-module decoder_cosim $(addprefix $(CURDIR)/,$(KIT_WAIVERS) $(DECODER_RTL)) $(KIT_CELLS) \
+		> vlnggen.log 2>&1
 	test -f $@ || { cat $(DECODER_DIR)/vlnggen.log; exit 1; }
 
 # ------------------------------------------------------------------ layout
@@ -68,19 +76,21 @@ layout-png: layout
 
 # ------------------------------------------------------------------ logic benches
 # Verilator runs the self-checking bench and prints failures = N. Icarus runs
-# the reset test, which is four-state, and prints reset_unknowns = N.
+# the reset test, which is four-state, and prints reset_unknowns = N and
+# reset_failures = N. Both read the kit's own model of the clock gate.
 LOGIC_DIR := $(BUILD)/logic
 
 logic:
 	rm -rf $(LOGIC_DIR)/verilator
 	mkdir -p $(LOGIC_DIR)
-	verilator --binary --timing -Wno-TIMESCALEMOD --top-module decoder_tb \
-		-Mdir $(LOGIC_DIR)/verilator rtl/decoder.sv rtl/tb/decoder_tb.sv > /dev/null
+	verilator --binary --timing -Wno-TIMESCALEMOD --top-module decoder_tb -Mdir $(LOGIC_DIR)/verilator \
+		$(KIT_WAIVERS) rtl/decoder.sv rtl/tb/decoder_tb.sv $(KIT_CELLS) > /dev/null
 	$(LOGIC_DIR)/verilator/Vdecoder_tb | grep -v '^- '
 
 reset:
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -o $(LOGIC_DIR)/decoder_reset.vvp rtl/decoder.sv rtl/tb/decoder_reset_tb.sv
+	iverilog -g2012 -o $(LOGIC_DIR)/decoder_reset.vvp rtl/tb/decoder_reset_tb.sv rtl/decoder.sv $(KIT_CELLS) \
+		> $(LOGIC_DIR)/iverilog.log 2>&1 || { cat $(LOGIC_DIR)/iverilog.log; exit 1; }
 	vvp -n $(LOGIC_DIR)/decoder_reset.vvp | grep '^reset_'
 
 # ------------------------------------------------------------------ code table
@@ -94,19 +104,20 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------ main job
-# The SFDR bench at typical, then its spectrum in build/. sfdr-png redraws
-# that spectrum from the last run without simulating again, and sfdr-doc
-# draws it into the datasheet's copy in doc/. Each plot names the commit of
-# the run that it shows.
+# The SFDR bench's sine deck at typical, without the model's fits, then its
+# spectrum in build/. sfdr-png redraws that spectrum from the last run
+# without simulating again, and sfdr-doc draws it into the datasheet's copy
+# in doc/. Each plot names the commit of the run that it shows.
 COMMIT      := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
-SFDR_RUN    := $(BUILD)/signoff/yarstep.sim.sfdr/spec/sfdr/tt
+SFDR_OUT    := $(BUILD)/sfdr
+SFDR_RUN    := $(SFDR_OUT)/spec/sfdr_deck/tt
 SFDR_COMMIT := $(BUILD)/sfdr_commit.txt
 SFDR_PNG    := $(BUILD)/sfdr_spectrum.png
 SFDR_DOC    := doc/sfdr_spectrum_tt.png
 
 sfdr: build
 	rm -f $(SFDR_COMMIT)
-	signoff sim signoff/yarstep.toml sfdr --corner tt
+	signoff sim benches/crossings.toml sfdr_deck --corner tt --out $(SFDR_OUT)
 	echo $(COMMIT) > $(SFDR_COMMIT)
 	$(MAKE) sfdr-png
 

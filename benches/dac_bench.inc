@@ -7,7 +7,11 @@
 * The clock rises at 2.5 ns + n x 5 ns, half a period after code n is applied.
 Vclk   clk_source  0 PULSE(0 {vddl} 2.5n 50p 50p 2.45n 5n)
 Rclk   clk_source  clk     50
-Vrst   rst_source  0 PWL(0 0 2n 0 2.1n {vdd})
+* rst_n is held high. A reset parks the switches, and the tails' kick on
+* vb0 as they leave the park settles over microseconds, longer than the
+* record. The decoder model starts with every register at 0, the state
+* that the standby exit leaves with code 0.
+Vrst   rst_source  0 {vdd}
 Rrst   rst_source  rst_n   1k
 Rtest  0 test_en 1k
 Rsel0  0 ts0     1k

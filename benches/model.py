@@ -1,12 +1,11 @@
 # ==============================================================================
-# model.py  Model fits at one corner against the transistor sine
+# model.py  Model fits at one corner from block simulations
 # ==============================================================================
 
 import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -103,7 +102,7 @@ def read_table(path, names):
     return {name: table[:, header.index(name)] for name in names}
 
 
-# ---------------------------------------------------------------- transistor sine deck
+# ---------------------------------------------------------------- deck files
 def inline(path, seen=()):
     """Lines of a deck file with its relative includes put in place and
     $ROOT and $PDK_ROOT written out, as signoff assembles a deck."""
@@ -120,55 +119,6 @@ def inline(path, seen=()):
         else:
             lines.append(line)
     return lines
-
-
-def netlist_holds(netlist, cell):
-    return re.search(rf"^\.subckt\s+{cell}\s", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE)
-
-
-def kit_cells(netlist):
-    """The kit's standard cells, where signoff's netlist lacks the buffer
-    that stands for the decoder's output cell."""
-    if netlist_holds(netlist, "sg13g2_buf_1"):
-        return []
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return [f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
-
-
-def sine_deck(header, netlist):
-    lines = inline(ROOT / "benches" / "sfdr.spice")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + kit_cells(netlist)
-                     + lines[1:]) + "\n"
-
-
-def run_sine(folder, header, netlist, timeout):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("sfdr_trace.txt", "sine.log"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "sine.sp").write_text(sine_deck(header, netlist))
-    with open(folder / "sine.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "sine.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        try:
-            status = process.wait(timeout=timeout)
-        except BaseException:
-            process.kill()
-            process.wait()
-            raise
-    return status
-
-
-def transistor_sine(folder, header, netlist, timeout):
-    try:
-        status = run_sine(folder, header, netlist, timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"the transistor sine ran past {timeout} s, see {folder}/sine.log") from None
-    text = (folder / "sine.log").read_text()
-    if status != 0 or re.search(r"^\s*(Error|error:)", text, re.MULTILINE):
-        raise BenchError(f"the transistor sine failed, see {folder}/sine.log")
-    try:
-        return record.read_trace(folder / "sfdr_trace.txt")
-    except spectrum.RecordError as error:
-        raise BenchError(f"the transistor sine's trace: {error}") from None
 
 
 # ---------------------------------------------------------------- static fit
@@ -417,25 +367,9 @@ def budget(folder, header, netlist):
     return [(name, figures[name]) for name in keep]
 
 
-def agreement(modelled, transistors):
-    """Figures of the model against the transistor sine at one corner."""
-    return [("sfdr_error_db", abs(modelled.result.sfdr_dbc - transistors.result.sfdr_dbc)),
-            ("own_spur_error_db", abs(modelled.own.spur_dbc - transistors.own.spur_dbc)),
-            ("transistor_sfdr_dbc", transistors.result.sfdr_dbc),
-            ("transistor_spur_bin", transistors.result.spur_bin),
-            ("transistor_own_spur_dbc", transistors.own.spur_dbc),
-            ("transistor_own_spur_bin", transistors.own.spur_bin)]
-
-
-def fits_and_sine(folder, header, netlist, with_sine, save_to, timeout):
-    """Fits, then the transistor sine, so that a worker never runs two
-    ngspice processes at once."""
-    fitted, steps = fit(str(folder), header, netlist)
+def report(fitted, steps):
+    """The model's figures and its fits, with each switching step printed."""
     modelled = record.model_tone(fitted)
-    if save_to:
-        model.save(fitted, save_to)
-    transistors = transistor_sine(folder / "sine", header, netlist, timeout) if with_sine else None
-
     for step in steps:
         charges = ", ".join(f"{1e15 * charge:.2f}" for charge in step.charges)
         crossing = f"crossing {1e12 * (step.crossing - step.edge):.1f} ps" if step.one_way else "cells move both ways"
@@ -443,23 +377,30 @@ def fits_and_sine(folder, header, netlist, with_sine, save_to, timeout):
               f"charge {charges} fC")
     print("The noise figure is an estimate from .noise of array and bias at full scale, "
           "1 to 100 MHz, because ngspice has no periodic noise analysis.")
-
     figures = [("model_sfdr_dbc", modelled.result.sfdr_dbc),
                ("model_spur_bin", modelled.result.spur_bin),
                ("model_own_spur_dbc", modelled.own.spur_dbc),
                ("model_own_spur_bin", modelled.own.spur_bin)]
-    if transistors:
-        figures = agreement(modelled, transistors) + figures
-    return figures + fit_figures(fitted)
+    return modelled, figures + fit_figures(fitted)
+
+
+def fits_only(folder, header, netlist, save_to):
+    fitted, steps = fit(str(folder), header, netlist)
+    if save_to:
+        model.save(fitted, save_to)
+    return report(fitted, steps)[1]
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Fit the model at one corner and compare it with the transistors.")
-    parser.add_argument("--no-sine", action="store_true", help="fits and the model's figures only")
+    parser = argparse.ArgumentParser(description="Fit the model at one corner from block simulations.")
     parser.add_argument("--static-only", action="store_true", help="cell currents alone")
     parser.add_argument("--budget", action="store_true", help="switching fits alone, held to their budgets")
     parser.add_argument("--save", type=Path, help="write the fitted parameters to this JSON file")
-    parser.add_argument("--timeout", type=float, default=3600, help="seconds allowed for the transistor sine")
     arguments = parser.parse_args(argv)
 
     # Every figure is printed at the end, so a failure prints none.
@@ -472,12 +413,10 @@ def main(argv=None):
         elif arguments.budget:
             figures = budget(folder, header, netlist)
         else:
-            figures = fits_and_sine(folder, header, netlist, not arguments.no_sine, arguments.save,
-                                    arguments.timeout)
+            figures = fits_only(folder, header, netlist, arguments.save)
     except FAILURES as error:
         sys.exit(f"model: {error}")
-    for name, value in figures:
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

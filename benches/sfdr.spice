@@ -3,22 +3,28 @@ Yarstep SFDR: 45.3 MHz full-scale sine at 200 MS/s
 * sfdr.spice  Whole DAC with a coherent full-scale sine
 * ==============================================================================
 * The 128-code table repeats from clock 0, so the 640 ns record that starts at
-* 40 ns holds exactly one period. benches/sfdr_post.py reads the trace.
+* 40 ns holds exactly one period. vddl carries a 20 mV tone at bin 7, the
+* supply noise of a baseband on the same die. benches/sfdr.py runs the deck
+* and reads the trace.
 
 .include dac_bench.inc
 .include sine_codes.inc
 
 * ---------------------------------------------------------------- supplies
 Vavdd avdd 0 {vdd}
-Vvddl vddl 0 {vddl}
+* 20 mV at 10.9375 MHz, bin 7 of the record
+Vvddl vddl 0 SIN({vddl} 20m 10.9375meg)
 Vvdd  vdd  0 {vdd}
 
 .control
 save v(outp) v(outn) v(avdd) v(vddl) v(vdd) i(vavdd) i(vvddl) i(vvdd) v(xdac.vswl) v(xdac.vswl18)
-* reltol 1e-3 read 62.14 dBc where 1e-4 read 62.18 dBc (tt, schematic) in
-* about half the CPU time.
+* Against a reference at tt (reltol 1e-4, trtol 1, 10 ps steps: 62.07 dBc,
+* own spur -64.46 dBc, 55.6 CPU-minutes), xtrtol 7 with KLU and a 100 ps
+* print step read 62.02 dBc and -64.60 dBc in 9.7 minutes (design note 4.13).
+set xtrtol=7
+option klu
 option reltol=1e-3
-tran 50p 681n
+tran 100p 681n
 
 * power over the record, load current included
 let supply_w = -(v(avdd)*i(vavdd) + v(vddl)*i(vvddl) + v(vdd)*i(vvdd))

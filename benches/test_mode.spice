@@ -16,7 +16,8 @@ Vvdd   vdd   0 {vdd}
 * falling edge, half a period ahead of the rising edge that takes it.
 Vclk   clk_source 0 PULSE(0 {vddl} 2.5n 50p 50p 2.45n 5n)
 Rclk   clk_source clk 50
-Vrst   rst_source 0 PWL(0 0 2n 0 2.1n {vdd})
+* rst_n is held high, as in dac_bench.inc
+Vrst   rst_source 0 {vdd}
 Rrst   rst_source rst_n 1k
 
 * ---------------------------------------------------------------- test mode

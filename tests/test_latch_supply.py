@@ -65,7 +65,7 @@ def write_trace(folder, time, value):
 
 def read_post(post, folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    post.main(["--tone-bin", str(TONE_BIN)])
+    post.main([])
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, _, value = line.partition(" = ")
@@ -88,15 +88,15 @@ def test_tone_reads_past_the_table_spur(post, table, tmp_path, monkeypatch, caps
     write_trace(tmp_path, *held_trace(table, tone))
 
     figures = read_post(post, tmp_path, monkeypatch, capsys)
-    assert figures["spur_dbfs"] == pytest.approx(TONE_DBFS, abs=0.5)
-    assert figures["record_spur_dbfs"] == pytest.approx(plain, abs=0.2)
+    assert figures["latch_spur_dbfs"] == pytest.approx(TONE_DBFS, abs=0.5)
+    assert figures["latch_record_spur_dbfs"] == pytest.approx(plain, abs=0.2)
 
 
 def test_table_alone_reads_no_tone(post, table, tmp_path, monkeypatch, capsys):
     write_trace(tmp_path, *held_trace(table))
     figures = read_post(post, tmp_path, monkeypatch, capsys)
-    assert figures["spur_dbfs"] < -100
-    assert figures["record_spur_dbfs"] == pytest.approx(-64.3, abs=0.3)
+    assert figures["latch_spur_dbfs"] < -100
+    assert figures["latch_record_spur_dbfs"] == pytest.approx(-64.3, abs=0.3)
 
 
 def test_sideband_is_read_above_the_fundamental(post, table, tmp_path, monkeypatch, capsys):
@@ -105,7 +105,7 @@ def test_sideband_is_read_above_the_fundamental(post, table, tmp_path, monkeypat
     value = value + level * np.sin(2 * np.pi * 36 * (time - record.RECORD_START) / RECORD + 0.4)
     write_trace(tmp_path, time, value)
     figures = read_post(post, tmp_path, monkeypatch, capsys)
-    assert figures["spur_dbfs"] == pytest.approx(-61, abs=0.5)
+    assert figures["latch_spur_dbfs"] == pytest.approx(-61, abs=0.5)
 
 
 # ------------------------------------------------------------------ bad records

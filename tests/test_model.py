@@ -302,20 +302,6 @@ def test_switching_deck_replaces_only_the_stimulus():
     assert "Vd11 ds11 0 PWL(0 0 6.3n 0 6.4n {vdd}" in deck
 
 
-def test_sine_deck_is_the_sfdr_deck(tmp_path):
-    bench = load_bench()
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
-    deck = bench.sine_deck("header.spice", str(netlist))
-    lines = deck.splitlines()
-    assert lines[0] == (ROOT / "benches" / "sfdr.spice").read_text().splitlines()[0]
-    assert not any(line.startswith(".include") and "dac_bench" in line for line in lines)
-    assert not any(line.startswith(".include") and "dac_core" in line for line in lines)
-    assert "$ROOT" not in deck
-    assert "wrdata sfdr_trace.txt differential" in deck
-    assert "Xdac clk rst_n" in deck
-
-
 def test_saved_model_reads_back_the_same(tmp_path, table):
     fitted = synthetic_model()
     model.save(fitted, tmp_path / "model.json")
@@ -338,49 +324,3 @@ def test_mismatch_sweep_refuses_a_garbled_sample(tmp_path):
     (tmp_path / "tt_sample_2" / "currents.json").write_text(json.dumps({"currents": currents[:18]}))
     with pytest.raises(ValueError, match="not 19 finite cell currents"):
         sweeps.sample_currents(tmp_path)
-
-
-# ---------------------------------------------------------------- agreement rows
-# The transistors' figures of the last CI run on the extracted array
-# (README, section 2): SFDR and the circuit's own largest spur, in dBc.
-TRANSISTORS = {"tt": (61.82, -64.19), "ss_cold": (60.68, -62.88),
-               "ss_hot": (61.46, -63.87), "ff_hot": (62.45, -65.22)}
-
-
-def project_row(name):
-    """A row of the project's configuration or of the limits that it includes."""
-    import tomllib
-    project = tomllib.loads((ROOT / "signoff" / "yarstep.toml").read_text())
-    limits = tomllib.loads((ROOT / project["include"]).read_text())
-    rows = project["spec"] + limits["spec"]
-    return next(row for row in rows if row["name"] == name)
-
-
-def transistor_record(sfdr_dbc, own_dbc):
-    return record.SineRecord(
-        averages=np.zeros(1),
-        result=spectrum.Spectrum(sfdr_dbc=sfdr_dbc, fundamental=1.0, spur_bin=7, spur_dbc=-sfdr_dbc,
-                                 spur_dbfs=None, amplitudes=np.zeros(1), levels_dbc=np.zeros(1),
-                                 levels_dbfs=None, bin_hz=1.0),
-        own=spectrum.OwnSpur(spur_bin=41, spur_dbc=own_dbc, gain=-1.0, delay=0.0, amplitudes=np.zeros(65)),
-        ideal_sfdr_dbc=62.60)
-
-
-@pytest.mark.parametrize("corner", sorted(TRANSISTORS))
-def test_ideal_model_fails_the_own_spur_row(corner):
-    bench = load_bench()
-    ideal = record.model_tone(model.ideal_model())
-    figures = dict(bench.agreement(ideal, transistor_record(*TRANSISTORS[corner])))
-
-    # The specification's row cannot tell the ideal model from the transistors.
-    assert figures["sfdr_error_db"] <= project_row("model_agreement")["max"]
-    assert figures["own_spur_error_db"] > project_row("own_spur_agreement")["max"]
-
-
-@pytest.mark.parametrize("modelled, transistors", [(-62.97, -64.19), (-64.19, -62.97)])
-def test_own_spur_error_in_both_orders(modelled, transistors):
-    bench = load_bench()
-    figures = dict(bench.agreement(transistor_record(61.0, modelled), transistor_record(61.8, transistors)))
-    assert figures["own_spur_error_db"] == pytest.approx(1.22, abs=1e-9)
-    assert figures["sfdr_error_db"] == pytest.approx(0.8, abs=1e-9)
-    assert figures["transistor_own_spur_dbc"] == transistors
