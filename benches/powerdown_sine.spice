@@ -19,7 +19,8 @@ Vclkraw clk_raw 0 PULSE(0 1 2.5n 50p 50p 2.45n 5n)
 Vclkrun clk_run 0 PWL(0 1 81n 1 81.1n 0 146n 0 146.1n 1)
 Bclk   clk_source 0 V = v(clk_raw) * v(clk_run) * {vddl}
 Rclk   clk_source clk 50
-Vrst   rst_source 0 PWL(0 0 2n 0 2.1n {vddl})
+* rst_n is held high, as in dac_bench.inc
+Vrst   rst_source 0 {vddl}
 Rrst   rst_source rst_n 1k
 
 * ---------------------------------------------------------------- power_down
@@ -47,8 +48,13 @@ Rref   iref 0    10meg
 .control
 save v(avdd) v(vddl) v(outp) v(outn) v(xdac.vb0) v(xdac.vswl) v(xdac.pd)
 save v(xdac.xdriver0.m) v(xdac.xdriver0.mb) v(xdac.xdriver0.s) v(xdac.xdriver0.sb) v(xdac.xdriver1.m) v(xdac.xdriver1.mb) v(xdac.xdriver1.s) v(xdac.xdriver1.sb) v(xdac.xdriver2.m) v(xdac.xdriver2.mb) v(xdac.xdriver2.s) v(xdac.xdriver2.sb) v(xdac.xdriver3.m) v(xdac.xdriver3.mb) v(xdac.xdriver3.s) v(xdac.xdriver3.sb) v(xdac.xdriver4.m) v(xdac.xdriver4.mb) v(xdac.xdriver4.s) v(xdac.xdriver4.sb) v(xdac.xdriver5.m) v(xdac.xdriver5.mb) v(xdac.xdriver5.s) v(xdac.xdriver5.sb) v(xdac.xdriver6.m) v(xdac.xdriver6.mb) v(xdac.xdriver6.s) v(xdac.xdriver6.sb) v(xdac.xdriver7.m) v(xdac.xdriver7.mb) v(xdac.xdriver7.s) v(xdac.xdriver7.sb) v(xdac.xdriver8.m) v(xdac.xdriver8.mb) v(xdac.xdriver8.s) v(xdac.xdriver8.sb) v(xdac.xdriver9.m) v(xdac.xdriver9.mb) v(xdac.xdriver9.s) v(xdac.xdriver9.sb) v(xdac.xdriver10.m) v(xdac.xdriver10.mb) v(xdac.xdriver10.s) v(xdac.xdriver10.sb) v(xdac.xdriver11.m) v(xdac.xdriver11.mb) v(xdac.xdriver11.s) v(xdac.xdriver11.sb) v(xdac.xdriver12.m) v(xdac.xdriver12.mb) v(xdac.xdriver12.s) v(xdac.xdriver12.sb) v(xdac.xdriver13.m) v(xdac.xdriver13.mb) v(xdac.xdriver13.s) v(xdac.xdriver13.sb) v(xdac.xdriver14.m) v(xdac.xdriver14.mb) v(xdac.xdriver14.s) v(xdac.xdriver14.sb) v(xdac.xdriver15.m) v(xdac.xdriver15.mb) v(xdac.xdriver15.s) v(xdac.xdriver15.sb) v(xdac.xdriver16.m) v(xdac.xdriver16.mb) v(xdac.xdriver16.s) v(xdac.xdriver16.sb) v(xdac.xdriver17.m) v(xdac.xdriver17.mb) v(xdac.xdriver17.s) v(xdac.xdriver17.sb) v(xdac.xdriver18.m) v(xdac.xdriver18.mb) v(xdac.xdriver18.s) v(xdac.xdriver18.sb)
+* trtol 7 and KLU, where the decoder's XSPICE devices would set trtol 1. A tight run
+* (reltol 1e-4, trtol 1, 10 ps) reads a mode_step_ratio of 0.767 at tt and 0.685 at
+* ss_hot, 0.0002 and 0.0016 above this one.
 option reltol=1e-3
-tran 50p 250n
+option klu
+set xtrtol=7
+tran 200p 250n
 let differential_ua = 1e6 * (v(outn) - v(outp)) / 50
 
 * ---------------------------------------------------------------- clock-to-clock steps

@@ -28,8 +28,12 @@ Rd7    code_source dac_d7      1k
 save v(avdd) v(outp) v(outn) v(xdac.vswl)
 * reltol 1e-3 as in the sfdr bench. The small-signal check (psrr_ac bench)
 * agrees within 0.1 dB at tt.
+* trtol 7 and KLU, where the decoder's XSPICE devices would set trtol 1. A tight
+* run (reltol 1e-4, trtol 1, 10 ps) reads 55.16 dB at tt, 0.003 dB above this one.
 option reltol=1e-3
-tran 50p 301n
+option klu
+set xtrtol=7
+tran 500p 301n
 
 meas tran vswl_pp_v pp v(xdac.vswl) from=100n to=300n
 let vswl_pp_mv = vswl_pp_v*1e3

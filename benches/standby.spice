@@ -21,7 +21,8 @@ Vvdd   vdd   0 {vlogic}
 * The clock rises at 2.5 ns + n x 5 ns, half a period after code n is applied.
 Vclk   clk_source  0 PULSE(0 {vddl} 2.5n 50p 50p 2.45n 5n)
 Rclk   clk_source  clk     50
-Vrst   rst_source  0 PWL(0 0 2n 0 2.1n {vlogic})
+* rst_n is held high, as in dac_bench.inc
+Vrst   rst_source  0 {vlogic}
 Rrst   rst_source  rst_n   1k
 Vstby  stby_source 0 PWL(0 0 100n 0 100.1n {vlogic} 290n {vlogic} 290.1n 0)
 Rstby  stby_source standby 1k
@@ -62,9 +63,13 @@ save v(xdac.xdriver15.m) v(xdac.xdriver15.mb) v(xdac.xdriver15.s) v(xdac.xdriver
 save v(xdac.xdriver16.m) v(xdac.xdriver16.mb) v(xdac.xdriver16.s) v(xdac.xdriver16.sb)
 save v(xdac.xdriver17.m) v(xdac.xdriver17.mb) v(xdac.xdriver17.s) v(xdac.xdriver17.sb)
 save v(xdac.xdriver18.m) v(xdac.xdriver18.mb) v(xdac.xdriver18.s) v(xdac.xdriver18.sb)
-* reltol 1e-3, as in the sfdr testbench
+* reltol 1e-3 as in the sfdr testbench, trtol 7, KLU, and steps up to 200 ps on
+* the 50 ps grid that the readings below index. A tight run (reltol 1e-4, trtol 1,
+* 10 ps) reads a mode_step_ratio of 0.846 at tt, 0.012 below this one.
 option reltol=1e-3
-tran 50p 335n
+option klu
+set xtrtol=7
+tran 50p 335n 0 200p
 
 * ---------------------------------------------------------------- supply current while parked
 * Over 26 clocks from 150 ns, 40 ns after the park, with the clock running.

@@ -3,9 +3,10 @@ Yarstep start-up: supplies from zero, then iref, then clock and codes
 * startup.spice  Power-up of the whole DAC from zero
 * ==============================================================================
 * Every node starts at 0 V. The supplies ramp over 1 us, iref follows at
-* 1 us and reset is released at 1.1 us. The clock starts at 4.2 us, once the
-* bias has settled, and codes 0, 255, 128 and 0 are each held for 200 ns from
-* then. With iref_on = 0 the reference stays off.
+* 1 us and reset is released at 1.1 us, which leaves the switches parked.
+* The clock starts at 4.2 us, once the bias has settled, the standby exit
+* releases the switches at the third edge, and codes 0, 255, 128 and 0 are
+* each held for 200 ns from 4.2 us. With iref_on = 0 the reference stays off.
 
 .param iref_on = 1
 
@@ -19,7 +20,10 @@ Iref   0     iref PWL(0 0 1u 0 1.01u {39.2u * iref_on})
 Rref   iref  0    10meg
 
 * ---------------------------------------------------------------- reset, clock, mode
-Vrst   rst_source 0 PWL(0 0 1.1u 0 1.1001u {vdd})
+* rst_n follows the logic supply up and falls at 0.8 us, because the decoder
+* model starts two-state with every register at 0 and takes its reset at a
+* falling edge of rst_n or at a clock edge.
+Vrst   rst_source 0 PWL(0 0 0.8u {0.8*vdd} 0.8001u 0 1.1u 0 1.1001u {vdd})
 Rrst   rst_source rst_n 1k
 Vclk   clk_source 0 PULSE(0 {vddl} 4.2025u 50p 50p 2.45n 5n)
 Rclk   clk_source clk 50

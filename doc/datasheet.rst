@@ -23,16 +23,21 @@ The blocks are shown in the diagram below. The decoder registers the code on
 the rising clock edge, and each cell's latch passes it to the switch driver
 on the falling edge half a period later. The drivers swing the switch gates
 between avdd and vswl, a rail that the bias generator holds 0.7 to 0.8 V
-below avdd, so the switch source follows the output's own supply.
+below avdd, so the switch source follows the output's own supply. The
+decoder also registers the format and mode pins, and mode_ctl shifts its
+park and pwdn requests to avdd, where park holds the drivers and pd turns
+the clock tree and the bias off (section 11).
 
 ::
 
-   d[7:0] --+   +--------------+ 15 therm  +---------+     +------------------+ swp/swn +--------------+ outp - 50 ohm -+
-   test_en  +-->| decoder (SV) +---------->| kit     +---->| sw_driver x19    +-------->| cs_array     |               avdd
-   test_sel-+   | reg @ clk ^  | 4 binary  | sg13g2_ |     | latch @ clk v    |  avdd   | 15 unary x16 | outn - 50 ohm -+
-   rst_n ------>+--------------+           | buf_1   |     | (vddl), output   |  ..vswl | 4 binary 1-8 | (+ C_PAD each)
-   clk ------------------------------------------------->  | stage avdd..vswl |         +------^-------+
-                clk_tree (avdd) ------------------------->+------------------+                | vb0 vb1
+   d[7:0] ---+  +--------------+ 15 therm  +---------+     +------------------+ swp/swn +--------------+ outp - 50 ohm -+
+   test_en   +->| decoder (SV) +---------->| kit     +---->| sw_driver x19    +-------->| cs_array     |               avdd
+   test_sel  |  | reg @ clk ^  | 4 binary  | sg13g2_ |     | latch @ clk v    |  avdd   | 15 unary x16 | outn - 50 ohm -+
+   twos_comp.+  |              |           | buf_1   |     | (vddl), output   |  ..vswl | 4 binary 1-8 | (+ C_PAD each)
+   standby --+  |              | park,pwdn +---------+     | stage avdd..vswl |         +------^-------+
+   power_down+  |              +---------> mode_ctl (avdd) -> park: drivers; pd: tree, bias   | vb0 vb1
+   rst_n ------>+--------------+                           +------------------+                |
+   clk ------------------------------------------------->  clk_tree (avdd) --> latches         |
    iref --------------------------------------------------> bias_gen -- vswl (sink + decap) ---+
 
 2. Pins
@@ -55,8 +60,10 @@ The macro's pins are listed below in the order of its top-level subcircuit.
    * - rst_n
      - in
      - vdd logic
-     - asynchronous reset of the decoder, active low. With the clock
-       running, every cell then steers to outn
+     - asynchronous reset of the decoder, active low. It leaves the macro
+       in standby with every switch pair parked, whether the clock runs
+       or not, and the mode pins then take effect once the clock runs
+       (section 11)
    * - d0 to d7
      - in
      - vdd logic
@@ -154,18 +161,18 @@ and 0.251 pF at 100 MHz).
      - 200 MHz, high for 40 to 60 % of the period
      - driver testbench at 40 and 60 % duty at ss_cold and ff_hot
        (``make conditions``), and the decoder's timing
-       (``make decoder-pins``)
+       (``make decoder-pins``, commit 32ac788)
    * - Setup of d, twos_complement, test_en, test_sel, standby and
        power_down before the rising clk edge
-     - 0.56 ns (slow), 0.35 ns (typical), 0.23 ns (fast)
-     - ``make decoder-pins``
+     - 0.49 ns (slow), 0.31 ns (typical), 0.21 ns (fast)
+     - ``make decoder-pins``, commit 32ac788
    * - Hold of the same pins after the rising clk edge
-     - 0 ns (the worst requirement is -0.13 ns, fast)
-     - ``make decoder-pins``
+     - 0 ns (the worst requirement is -0.07 ns, fast)
+     - ``make decoder-pins``, commit 32ac788
    * - rst_n release before the rising clk edge (recovery) and after it
        (removal)
-     - 1.06 ns and 0.02 ns
-     - ``make decoder-pins``, slow and fast libraries
+     - 1.32 ns and 0.04 ns
+     - ``make decoder-pins``, commit 32ac788, slow library
 
 A source resistance returned to avdd with 0.1 pF across it lowers the
 rejection of an avdd tone at 10 MHz as the table below gives
@@ -213,13 +220,18 @@ At 110 % T1 keeps only 9.6 mV above VDSAT at ss_hot and the ON switch sits
 1.0 mV below its knee at ff_hot, while Zout (at least 143.3 kohm) and the
 rejection (at least 44.47 dB) still hold, so 43.1 uA is the top of the
 range. At 90 % T0 keeps 27.7 mV at ss_cold, Zout is at least 228.8 kohm and
-the rejection at least 47.87 dB. The setup and hold figures come from OpenSTA on the
-routed decoder with its parasitics and the 5 % derate, as the input delay
-at the clk pin at which each pin's worst slack is zero. With a duty cycle
-of 40 or 60 % the hand-off and skew read as at 50 % (-1.21 ps and 1.55 ps
-at ss_cold, 0.45 and 0.72 ps of hand-off and 3.84 and 3.86 ps of skew at
-ff_hot), and the latches' setup margin on q at the slow corner is 0.59 ns
-at 40 %.
+the rejection at least 47.87 dB.
+
+The setup and hold figures come from ``make decoder-pins`` on the routed
+decoder of commit 32ac788. OpenSTA
+reads the routed netlist with its parasitics and the 5 % derate, and each
+figure is the input delay at the clk pin at which the pin's worst slack is
+zero. standby and power_down also enable the input register's clock gate,
+and their figures include that gate's check. With a duty cycle of 40 or
+60 % the hand-off and skew read as at 50 % (-1.21 ps and 1.55 ps at
+ss_cold, 0.45 and 0.72 ps of hand-off and 3.84 and 3.86 ps of skew at
+ff_hot), and the latches' setup margin on q at the slow library is
+0.50 ns at 40 % (1.00 ns at 50 %, same run).
 
 3.1 Start-up and missing inputs
 -------------------------------
@@ -228,21 +240,26 @@ The bias has no self-biased loop and no second operating state. After the
 supplies are up and iref starts, the full scale settles within 0.5 LSB in
 2.5 to 3.6 us and reads up to 11 % high 2 us after the start (bias_settle
 testbench, four corners, ``make conditions`` at commit 4147f68, array and
-bias with the switch gates held as the drivers hold them). The overshoot comes from vb0, which rises above its
-final level while vb1, which comes up later through the PMOS mirror, holds
-the reference cascode in triode. From supplies ramped from zero over 1 us,
-with iref following at 1 us, every bias node is within 4 mV of its final
-value by 4 us (``make startup`` at ss_cold and ff_hot, design review record
-section 4).
+bias with the switch gates held as the drivers hold them). The overshoot
+comes from vb0, which rises above its final level while vb1, which comes up
+later through the PMOS mirror, holds the reference cascode in triode. From
+supplies ramped from zero over 1 us, with iref following at 1 us, every bias
+node is within 4 mV of its final value by 4 us (``make startup`` at ss_cold
+and ff_hot, design review record section 4).
 
-With iref absent the outputs carry about 0.1 uA, vb0 and vb1 stay near
-avss, and vswl rises toward avdd with its sink off (0.947 V at tt, the same
-record). Without a clock the latches hold whatever state they last took.
-In the start-up runs they held every cell on outn until the first falling
-clock edge, and the outputs followed the codes from the first code once the
-clock ran. A clock stopped during operation was not simulated. The
-latches are static, so the output is expected to stay at the last code. The mode pins need the clock too,
-since the decoder registers them (section 11).
+With iref absent the outputs carry about 0.1 uA, vb0 and vb1 stay near avss,
+and vswl rises toward avdd with its sink off (0.947 V at tt, the same
+record). Without a clock the latches hold whatever state they last took. In
+the start-up runs, which predate the reset into standby, they held every
+cell on outn until the first falling clock edge, and the outputs followed
+the codes from the first code once the clock ran. With the present decoder a
+reset parks every switch pair whatever the clock does, so no cell current
+reaches the outputs while rst_n is held low during power-up. Once rst_n is
+released and the clock runs, the standby exit of section 11 follows. That
+sequence was checked at the decoder's pins (section 11), not on the whole
+DAC. A clock stopped during operation was not simulated. The latches are
+static, so the output is expected to stay at the last code. The mode pins
+need the clock too, since the decoder registers them (section 11).
 
 The figures of this datasheet are given at the four corners of the table
 below.
@@ -285,9 +302,9 @@ MOS), as the design review record gives in its section 3.
 ==============
 
 Every figure in the tables of this section was made by the sign-off command
-in the clean-clone CI run of commit 4147f68. The array in these runs is the drawn
-layout, extracted for capacitance, and the other blocks are schematics with
-estimated wire loads. The table gives the specification's rows at each
+in the clean-clone CI run of commit 4147f68. The array in these runs is the
+drawn layout, extracted for capacitance, and the other blocks are schematics
+with estimated wire loads. The table gives the specification's rows at each
 corner.
 
 .. list-table::
@@ -495,11 +512,15 @@ extracted array, design review record section 2).
      - 3.84
 
 The decoder is synthesised and routed by the PDK's stock OpenROAD flow
-(``flow`` testbench, CI run of 4147f68). Its registers are timed with the
-200 MHz clock at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of
-the standard cells, each corner on its own with a 5 % derate, with the
-results given below. Inputs change 0.3 ns after the rising edge, and the
-outputs are taken by the latches at the falling edge.
+(``flow`` testbench, routed decoder of commit 32ac788). Two of the kit's
+clock gates (sg13g2_lgcp_1) clock its registers: input_gate the 15 data and
+test flip-flops, and output_gate the 19 flip-flops of q. The six mode and
+sequencing flip-flops and both gates take the free clock directly, and the
+clock tree is built under the two gates only. The registers are timed with
+the 200 MHz clock at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+corners of the standard cells, each corner on its own with a 5 % derate,
+with the results given below. Inputs change 0.3 ns after the rising edge,
+and the outputs are taken by the latches at the falling edge.
 
 .. list-table::
    :header-rows: 1
@@ -512,11 +533,23 @@ outputs are taken by the latches at the falling edge.
      - 0
      -
    * - Worst setup slack (ns)
-     - 1.09
-     - slow, output q[16]
+     - 1.002
+     - slow, q[18] register to output q[18]
    * - Worst hold slack (ns)
-     - 0.139
-     - fast, power_down_mode to was_power_down
+     - 0.124
+     - fast, power_down_mode to q[2]
+   * - Clock gate enable, setup slack (ns)
+     - 3.687
+     - slow, output_gate
+   * - Clock gate enable, hold slack (ns)
+     - 0.201
+     - fast, output_gate
+   * - Cells, fill cells left out
+     - 204
+     -
+   * - Cell area (um2)
+     - 3559.85
+     -
 
 6. Test mode
 ============
@@ -711,24 +744,25 @@ kit's DRC and matches its schematic in LVS. The picture below is written by
 .. image:: cs_array_layout.png
    :alt: Layout of the switched current-source array
 
-The decoder is placed and routed apart from the array, in 188 cells of
-3400 um2 (``flow`` testbench, CI run of 4147f68, fill cells left out).
+The decoder is placed and routed apart from the array, in 204 cells of 3560
+um2 (``flow`` testbench, routed decoder of commit 32ac788, fill cells left
+out).
 
 10. Power
 =========
 
 With a full-scale 45.3 MHz sine at 200 MS/s the analog part of the macro
-draws 6.82 mW at tt, and the whole macro 7.60 mW with the decoder's logic
-at the sine's own activity, against the specification's 14 mW. The table
-below gives each part. The analog supplies come from the sfdr testbench
-(tt, CI run of 4147f68, extracted array), whose vdd feeds only the 19 kit
-buffers that stand for the decoder's output cells, because the logic runs
-as a Verilator model inside the simulator. The decoder's figure is the
-routed decoder's own, output cells included, from OpenROAD's power report
-at the kit's typical library (1.2 V, 25 C) with the parasitics of its
-routing (``make decoder-power``, commit 0a76136). Its switching activity
-comes from a zero-delay simulation of the routed gate netlist with the
-kit's cell Verilog over four periods of the sine's code table, in which
+draws 6.82 mW at tt, and the whole macro 7.62 mW with the decoder's logic at
+the sine's own activity, against the specification's 14 mW. The table below
+gives each part. The analog supplies come from the sfdr testbench (tt, CI
+run of 4147f68, extracted array), whose vdd feeds only the 19 kit buffers
+that stand for the decoder's output cells, because the logic runs as a
+Verilator model inside the simulator. The decoder's figure is the routed
+decoder's own, output cells included, from OpenROAD's power report at the
+kit's typical library (1.2 V, 25 C) with the parasitics of its routing
+(``make decoder-power``, routed decoder of commit 32ac788). Its switching
+activity comes from a zero-delay simulation of the routed gate netlist with
+the kit's cell Verilog over four periods of the sine's code table, in which
 every output matched the expected code. Glitches inside the logic are
 therefore left out. The inputs d0 to d7 toggle 0.39 to 0.64 times a clock.
 
@@ -751,27 +785,30 @@ therefore left out. The inputs d0 to d7 toggle 0.39 to 0.64 times a clock.
      - 6.824
    * - Decoder registers
      - vdd
-     - 0.548
-   * - Decoder clock tree
+     - 0.554
+   * - Decoder clock tree and clock gates
      - vdd
-     - 0.124
+     - 0.143
    * - Decoder logic and output cells
      - vdd
-     - 0.103
+     - 0.096
    * - Decoder
      - vdd
-     - 0.774
+     - 0.793
    * - Macro
      -
-     - 7.598
+     - 7.617
 
 The load current of about 5 mA from avdd makes up about 6 mW of the analog
 part. The specification's power row reads the sfdr testbench's own figure,
 6.86 mW at tt, which is the analog part plus 0.035 mW of the 19 stand-in
-buffers on vdd. At OpenSTA's default activity (0.1 transitions per clock
-period on each input) the routed decoder draws 0.738 mW at the fast corner
-(``flow`` testbench, commit 7f289cb). The power in standby and in
-power-down is given in section 11.
+buffers on vdd. The decoder before the clock gating read 0.774 mW through
+the same flow and activity, so the gating costs about 0.019 mW while the
+data runs. At OpenSTA's default activity (0.1 transitions per clock period
+on each input) the routed decoder draws 0.396 mW at the fast corner
+(``flow`` testbench, routed decoder of commit 32ac788). The power in standby
+and in power-down is given in section 11.
+
 
 11. Standby and power-down
 ==========================
@@ -781,8 +818,11 @@ registers at the rising edge of clk like the data. Standby is the fast
 mode of a time-division radio: every switch pair is parked with both gates
 at avss, so no cell current flows, while iref, vb0, vb1 and vswl stay at
 their levels and the clock tree keeps running. Power-down turns the bias,
-the switch rail and the clock tree off, and the macro draws leakage only.
-The pins behave as the table below gives.
+the switch rail and the clock tree off, and with the clock stopped the
+macro draws leakage only. In either mode the decoder's clock gates hold its
+input and output registers, and only its six mode and sequencing
+flip-flops keep the free clock. A reset leaves the macro in standby. The
+pins behave as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -805,13 +845,16 @@ The pins behave as the table below gives.
    * - clk
      - must run, since the pin is registered
      - must run for the edge that takes power_down and the two edges after
-       it, and may then stop low
+       it. It may then stop low, or keep running at the higher current of
+       section 11.1
    * - d0 to d7, test_en, test_sel, twos_complement
      - ignored
      - ignored
    * - rst_n
-     - resets the decoder, which clears the mode
-     - resets the decoder, which clears the mode
+     - puts the decoder in standby at once, whatever the clock does
+     - puts the decoder in standby at once, so pd falls and the bias wakes
+       with every switch pair parked. With power_down still high, pd rises
+       again at the third rising edge once the clock runs
 
 The sequence in clocks is given below. Edge n is the rising edge that
 registers the pin.
@@ -836,26 +879,89 @@ registers the pin.
      - edge m + 2, after 4 ns of both gates at avdd
      - edge m + 2, while the bias wakes
 
-The park reaches the drivers 0.87 to 1.78 ns after edge n + 1, ahead of the
-latches' write at the falling edge, so the forced code never reaches the
-switches. On the way out the latches already hold the real code when the
-switches are released, and both gates of each pair are first held at avdd
-for about 4 ns, so the charge that the parked tails draw back is common
-mode. When power-down is entered, every master latch takes q = 0 before
-the tree is held, and each slave then follows its master, so every latch
-is in a known state with the clock stopped.
+A reset sets standby_mode, was_quiet and park, and clears power_down_mode,
+was_power_down, pwdn, q and the input register. The outputs then carry no
+cell current, and the supplies draw at most the standby figure of section
+11.1, whatever the clock does. Once rst_n is released and the clock runs,
+the first rising edge registers the mode pins. With both pins low it acts as
+edge m of the table, so q follows the data from the second rising edge, the
+switches are released at the third, and the standby wake-up of section 11.2
+applies. With power_down high it acts as edge n, so pd rises at the third
+rising edge and the switches stay parked. The decoder's reset test (``make
+reset``, Icarus, commit 32ac788) checks both cases, with the clock running
+through the reset and with it stopped low.
+
+When standby or power-down is entered, park_b falls first and park follows
+it. The forced q = 0 reaches the latches at the falling clock after edge n +
+1. By then park_b is low, and each driver's gate control, whose two NAND
+stages and pull-down tail all take park_b, no longer follows its latch, so
+the forced code never reaches the switches. Between park_b's fall and park's
+rise the release precharge pulls both gates of each pair toward avdd, and
+park then takes them to avss. The table below gives the timing within that
+clock at the slow corners, where the margin is least, with the clock high
+for 40 % of the period. It comes from a copy of the standby testbench with
+that clock, which also reads park_b and the clock at each latch (whole DAC,
+ss_cold and ss_hot, commit 32ac788, extracted array). Times run from edge n
++ 1 at the clk pin to half avdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Time after edge n + 1 (ns), clock high 40 %
+     - ss_cold
+     - ss_hot
+   * - park_b falls at the drivers, decoder model
+     - 1.153
+     - 1.182
+   * - park rises at the drivers, decoder model
+     - 1.761
+     - 1.777
+   * - Clock falls at the earliest latch (the latches' write)
+     - 2.350
+     - 2.351
+   * - park_b ahead of the write, routed decoder
+     - 0.670
+     - 0.644
+   * - park ahead of the write, routed decoder
+     - 0.063
+     - 0.048
+
+The testbench runs the decoder as a Verilator model in d_cosim, which gives
+park 10 ps after clk. The routed decoder gives it 0.536 ns after clk at the
+kit's slow library (1.08 V, 125 C) and 0.223 to 0.246 ns at the fast library
+(OpenSTA on the routed netlist with its parasitics and the 5 % derate,
+routed decoder of commit 32ac788). The kit has no slow library at -40 C, so
+the slow library's figure serves both slow corners. The last two rows add
+the difference, 0.526 ns, to the model's times. The model's own bridges and
+stand-in buffer are then counted twice, so these margins are lower bounds.
+park alone leads the write by only 0.05 to 0.06 ns at 40 %, and park_b's
+earlier fall is what keeps the forced code from the switches. At 50 % the
+write comes 0.5 ns later.
+
+On the way out the latches already hold the real code when the switches
+are released, and both gates of each pair are first held at avdd for
+about 4 ns, so the charge that the parked tails draw back is common mode.
+When power-down is entered, every master latch takes q = 0 before the tree
+is held, and each slave then follows its master, so every latch is in a
+known state with the clock stopped.
 
 11.1 Supply current
 -------------------
 
-In standby with the clock running the macro draws the power below from
-avdd, vddl and vdd together, averaged over 26 clocks from 40 ns after the
-park (standby testbench, whole DAC, CI run of 4147f68, extracted array).
-Almost all of it is avdd: the bias generator (vswl sink, reference, mirror
-and feedforward, about 0.57 mW at tt) and the clock tree with the latches'
-clock devices, which keep running. vdd feeds only the kit cells that stand
-for the decoder's output cells, because its logic runs in Verilator. The
-specification's budget for standby is 1 mW at tt.
+In standby with the clock running the analog blocks draw the power below
+from avdd, vddl and vdd together, averaged over 26 clocks from 40 ns after
+the park (standby testbench, whole DAC, CI run of 4147f68, extracted
+array). Almost all of it is avdd: the bias generator (vswl sink,
+reference, mirror and feedforward, about 0.57 mW at tt) and the clock tree
+with the latches' clock devices, which keep running. vdd feeds only the
+kit cells that stand for the decoder's output cells, because its logic
+runs in Verilator. The routed decoder's own standby power comes from
+gate-level runs of the routed netlist at the kit's typical library (1.2 V,
+25 C) with its parasitics and the clock at 200 MHz (``flow`` testbench,
+routed decoder of commit 32ac788).
+The macro's standby budget of 1 mW at tt is split into 0.8 mW for the
+analog blocks and 0.2 mW for the routed decoder, each a row of the project.
 
 .. list-table::
    :header-rows: 1
@@ -865,10 +971,10 @@ specification's budget for standby is 1 mW at tt.
      - tt
      - ss_hot
      - Limit
-   * - Standby, all supplies (mW)
+   * - Analog blocks, all supplies (mW)
      - 0.701
      - 0.582
-     - at most 1 at tt
+     - at most 0.8 at tt
    * - of it avdd (mW)
      - 0.701
      - 0.582
@@ -877,22 +983,41 @@ specification's budget for standby is 1 mW at tt.
      - 0.017
      - 0.032
      -
+   * - Routed decoder, d held (mW)
+     - 0.068
+     -
+     -
+   * - Routed decoder, d on the sine (mW)
+     - 0.103
+     -
+     - at most 0.2 at tt
+   * - Macro, d on the sine (mW)
+     - 0.804
+     -
+     - at most 1 at tt
    * - Full-scale sine before standby, same run (mW)
      - 6.87
      - 6.16
      -
 
-The standby testbench at ss_cold and ff_hot, run with the supplies split,
-reads 0.584 to 0.881 mW (section 11.4).
+In standby the decoder's clock gates hold its 34 data, test and q
+flip-flops, so most of its power goes to the six flip-flops on the free
+clock and the two gates. Data on the sine adds the input cells' switching
+up to the gated registers. The macro's figure adds the decoder's worst case
+to the analog blocks, and counts the stand-in cells on vdd twice, which is
+negligible. The standby testbench at ss_cold and ff_hot, run with the
+supplies split, reads 0.584 to 0.881 mW (section 11.4).
 
-With power-down asserted and the clock stopped low the macro draws the
-currents below, averaged from 300 to 400 ns of the powerdown_current
+With power-down asserted and the clock stopped low the analog blocks draw
+the currents below, averaged from 300 to 400 ns of the powerdown_current
 testbench, about 270 ns after pd rose (whole DAC, CI run of 4147f68,
 extracted array). At ss_hot the current is still falling in that window,
-so the figure is an upper bound there. A reference source left on keeps
-flowing into iref and to avss. That current is drawn from none of the three
-supplies and is not counted. A reference made from avdd (a mirror, for
-example) should be switched off with power_down.
+so the figure is an upper bound there. The specification's rows of 5 uA
+at tt and 100 uA at every corner hold this case, with the clock stopped
+low. A reference source left on keeps flowing into iref and to avss. That
+current is drawn from none of the three supplies and is not counted. A
+reference made from avdd (a mirror, for example) should be switched off
+with power_down.
 
 .. list-table::
    :header-rows: 1
@@ -923,11 +1048,87 @@ example) should be switched off with power_down.
      - 0.750
      - 2.196
      - 48.28
+   * - Routed decoder, leakage
+     - 0.038
+     - at most 0.193
+     - 0.193
+     - about 8.6
+   * - Macro
+     - 3.687
+     - at most 0.943
+     - 2.389
+     - about 56.9
 
-The total at tt rose from 2.03 uA (commit 797f276) to 3.65 uA when the
-drivers took their share of the vswl decoupling, whose gates stay on avdd
-while vswl sits at avss, so its gate leakage is the likely part added. The
-runs did not separate the other parts.
+The decoder's leakage is OpenROAD's power report of the routed netlist with
+the clock stopped low after power-down (``flow`` testbench, routed decoder
+of commit 32ac788), 0.045 uW at the typical library, divided by the supply.
+At ss_hot it is 0.209 uW at the slow library (1.08 V, 125 C), from the same
+activity and netlist read by hand, not by the testbench. The kit has no slow
+library at -40 C, so the ss_hot figure bounds ss_cold, and none at the fast
+process and 125 C. The ff_hot figure is therefore an estimate, the
+testbench's 23 kit cells on vdd (0.462 uA) scaled by the ratio of the routed
+decoder's leakage to theirs at the typical library (18.6). The same scaling
+gives 0.037 uA at tt and 0.22 uA at ss_hot against the library figures
+above. The macro's row counts the stand-in cells twice, at most 0.46 uA at
+ff_hot.
+
+With power-down asserted and the clock left running, the analog blocks draw
+the currents below over the same window (a copy of the powerdown_current
+testbench with the clock running, whole DAC, commit 32ac788, extracted
+array). The powerdown_current testbench itself, run on the same tree, reads
+3.649 uA at tt and 2.196 uA at ss_hot as in the CI run, so the running clock
+adds 3.26 and 2.86 uA there. The clock receiver's first stage on avdd keeps
+switching while pd holds the tree behind it, which is the likely source,
+though the runs did not separate it. The routed decoder draws 111.93 uW at
+tt in that state with d on the sine (``flow`` testbench, typical library,
+routed decoder of commit 32ac788), or 93.3 uA at 1.2 V. Its figure at the
+other corners was not run. No row of the specification holds this case, so
+the clock should be stopped low where the power-down current matters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Supply current (uA)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - avdd
+     - 6.900
+     - 3.660
+     - 5.031
+     - 51.34
+   * - vddl
+     - 0.003
+     - 0.001
+     - 0.008
+     - 0.294
+   * - vdd
+     - 0.002
+     - 0.0001
+     - 0.012
+     - 0.462
+   * - Analog blocks
+     - 6.904
+     - 3.661
+     - 5.051
+     - 52.10
+   * - Routed decoder
+     - 93.3
+     -
+     -
+     -
+   * - Macro
+     - 100.2
+     -
+     -
+     -
+
+The total at tt with the clock stopped rose from 2.03 uA (commit 797f276)
+to 3.65 uA when the drivers took their share of the vswl decoupling, whose
+gates stay on avdd while vswl sits at avss, so its gate leakage is the
+likely part added. The runs did not separate the other parts.
 
 11.2 Wake-up
 ------------
@@ -1100,9 +1301,12 @@ reaches 0.5 LSB in 2.50 and 3.52 us (powerdown_wake testbench, commit
 12. Open items
 ==============
 
-Every row of the specification is met, and the project's pending list holds
-no row. The items below are budgets of the design, parts not drawn yet and a
-known limit of the model, none of them a row of the specification.
+Every row of the specification is met in the runs named in this datasheet,
+and the project's pending list holds no row. The rows on the routed
+decoder's standby power and on the reset state are met by the runs of the
+commit 32ac788. The items below are
+budgets of the design, parts not drawn or not simulated yet and known
+limits of the models, none of them a row of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -1135,3 +1339,22 @@ known limit of the model, none of them a row of the specification.
        code in the model's block fit at tt against 0.073 ps per code in the
        transistor sine's own crossings. The cause is not found, and the model
        reads its own spur 0.8 to 1.4 dB above the transistors'.
+   * - Decoder delays in the whole-DAC testbenches
+     - The testbenches run the decoder as a Verilator model with 10 ps from
+       clk to its outputs. The routed decoder's 0.536 ns to park at the slow
+       library is added by hand in section 11, where park alone leads the
+       latches' write by 0.05 ns at a 40 % duty and park_b by 0.64 ns.
+   * - Reset on the whole DAC
+     - The reset into standby is checked at the decoder's pins only. The
+       whole-DAC testbenches hold rst_n high and start from the model's
+       all-zero state, because the tails' kick on vb0 as they leave the
+       park settles over microseconds, longer than their records. The
+       start-up runs predate the reset into standby.
+   * - Power-down with the clock running
+     - No row holds it. The routed decoder draws 93.3 uA at tt with the
+       clock running against 0.038 uA with it stopped, and its figure at
+       the other corners was not run.
+   * - Decoder leakage at ss_cold and ff_hot
+     - The kit has no slow library at -40 C and no fast library at 125 C.
+       The ss_hot figure bounds ss_cold, and the ff_hot figure, about
+       8.6 uA, is an estimate (section 11.1).

@@ -515,6 +515,49 @@ quotes the library path, which keeps a clone path with capitals working.
 Icarus refused constant selects inside ``always_*`` processes. The upper
 nibble is taken into a separate ``segment`` wire first.
 
+3.4 Clock tree that ran through standby
+---------------------------------------
+The first flow of the clock-gated decoder drew 0.192 mW in standby at the
+typical library with the data toggling, against the 0.2 mW of the project
+row decoder_standby_power. The clock tree synthesis took the two clock
+gates as sinks of the free clock and built two trees for it, with two delay
+buffers to balance them against the gated trees: nine buffers that kept
+switching in standby, about 87 uW. The trees are now built only on the two
+gated clock nets, and the free clock reaches the six mode flip-flops and
+both gates directly, eight sinks within the fanout limit of 8. Standby
+then reads 0.1035 mW, and the setup slack rose (flow testbench, commit
+32ac788).
+
+3.5 Stopped clock read as a running one
+---------------------------------------
+The power report of the gate-level run with the clock stopped low still
+showed the full power of the clock network, because OpenSTA takes the
+activity of a clock from the constraints and not from the VCD. The clock
+cannot be deleted before the VCD is read, since ``read_vcd`` needs one
+(STA-0820), so ``flow/power.tcl`` deletes it afterwards when the run's
+clock is stopped.
+
+3.6 Dump that caught the clock's last fall
+------------------------------------------
+The stopped-clock run still showed a little switching power, because the
+VCD started while the clock was high and caught its last fall. The
+testbench now stops the clock one period before the dump starts, and
+``flow/run.py`` fails when the stopped run shows any switching at all.
+
+3.7 Keyword and directive slips
+-------------------------------
+A function named ``matches`` in ``flow/power_tb.v`` stopped Icarus under
+``-g2012``, where it is a keyword, and was renamed. In ``rtl/kit_cells.vlt``
+a comment that began with the word Verilator was read as a directive and
+gave a syntax error, so it was reworded.
+
+3.8 Kit warnings over the reset figures
+---------------------------------------
+With the kit's cell models in the reset test, Icarus printed many "sorry"
+warnings on their specify blocks ahead of the ``reset_`` lines. The reset
+target now writes the compile log to ``build/logic/iverilog.log`` and shows
+it only when the compile fails.
+
 4. Benches
 ==========
 
@@ -630,6 +673,118 @@ whole. With 1 kohm the DC was right, but vb0 then saw 1 kohm to AC ground
 and the 10 MHz rejection read 55.36 dB against psrr_ac's 53.01 dB. The copy
 now takes vb0 and vb1 through unity followers (testbench sources) into
 1 kohm and 1 F, and the paths add to the whole within 0.015 %.
+
+4.12 Three sines a corner
+-------------------------
+The sfdr, latch_supply and model testbenches each ran the same 681 ns sine
+of the whole DAC at every corner, and with the model's 5 ps switching fit
+they took about 400 of the 498 CPU-minutes of release 0.4's CI run. The
+latch_supply sine differed only by its 20 mV vddl tone, which moved SFDR by
+0.02 to 0.09 dB against the sfdr sine at the four corners. The sfdr
+testbench is now a command bench that runs ``benches/sfdr.spice``, which
+carries the tone, and then fits the model at the same corner. It prints
+the latch-supply spur and the model's agreement from that one sine, and
+the latch_supply and model testbenches are gone.
+
+4.13 Simulator settings of the sine
+-----------------------------------
+Any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, so
+the decoder's bridges held every whole-DAC transient to trtol 1. A ``set
+xtrtol`` line in the deck's control section sets it instead. The settings
+were chosen against one tight reference run of ``benches/sfdr.spice`` at tt
+(reltol 1e-4, trtol 1, 10 ps print step, Sparse), each run alone in its own
+process on the extracted array, six of them side by side. Every setting
+keeps reltol 1e-3, and the print step bounds the time step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Settings
+     - SFDR (dBc)
+     - Own spur (dBc)
+     - Iterations
+     - Steps
+     - Rejected
+     - CPU (s)
+   * - Reference
+     - 62.071
+     - -64.457
+     - 252512
+     - 83353
+     - 10373
+     - 3334
+   * - trtol 1, Sparse, 50 ps (release 0.4)
+     - 62.208
+     - -64.651
+     - 97448
+     - 25558
+     - 5590
+     - 1278
+   * - xtrtol 3, KLU, 50 ps
+     - 62.207
+     - -64.700
+     - 74110
+     - 20450
+     - 3158
+     - 922
+   * - xtrtol 3, KLU, 200 ps
+     - 62.380
+     - -65.138
+     - 59601
+     - 13510
+     - 3243
+     - 705
+   * - xtrtol 7, KLU, 50 ps
+     - 62.372
+     - -65.708
+     - 58713
+     - 17819
+     - 1268
+     - 765
+   * - xtrtol 7, KLU, 100 ps
+     - 62.021
+     - -64.601
+     - 49123
+     - 12854
+     - 1405
+     - 581
+   * - xtrtol 7, KLU, 200 ps
+     - 62.289
+     - -64.989
+     - 44208
+     - 10554
+     - 1541
+     - 541
+
+The errors do not fall steadily with tighter settings. xtrtol 7 with a
+50 ps step read the own spur 1.25 dB low, while the same with 100 ps read
+it 0.14 dB low, so the spread among the cheap settings is about 0.3 dB of
+SFDR and 1 dB of own spur. The deck runs xtrtol 7 with KLU and a 100 ps
+print step, 0.05 dB of SFDR and 0.14 dB of own spur from the reference in
+17 % of its CPU time, and power reads 6.857 mW against 6.859 mW. At ss_cold
+release 0.4's settings read 60.039 dBc and -61.996 dBc in 1195 s, and
+xtrtol 7 with KLU read 59.970 and -61.863 dBc with the 100 ps step in 581 s
+(60.052 and -61.938 dBc with 200 ps). Note 4.6 had found KLU slower on the
+schematic array at trtol 1, where device evaluation set the time. Every run
+of this note used the circuits and decoder of commit 478cdaa, whose analog
+blocks this release leaves as they are, the extracted array, and the sine
+deck of commit 005d9bb with each row's settings and release 0.4's reset
+pulse, which leaves the same starting state.
+
+4.16 Whole-DAC testbenches without a reset pulse
+------------------------------------------------
+A reset now parks the switches (note 8.8), so a testbench that resets at
+2 ns starts from an operating point with the tails in triode. When the park
+is released about 15 ns later the tails kick vb0 by about 20 mV, and full
+scale takes about 1.5 us to come within 0.5 LSB (standby_wake), far longer
+than the 681 ns sine. The whole-DAC testbenches therefore hold rst_n high
+from time 0, and the decoder's library is built with every register at 0
+(Verilator's ``--x-initial 0``), which is the state that the standby exit
+leaves with code 0. The analog operating point is the one they had before,
+so their figures do not move. The reset itself is covered by the Icarus
+reset test and by ``make startup``, which ramps the supplies, releases the
+reset with the clock stopped and wakes the macro from standby.
 
 5. Layout
 =========
@@ -859,3 +1014,36 @@ one more. The whole DAC's transients are set by device evaluation (note
 against 93.1 s before the park (the two run side by side, one thread each,
 without the decoupling). The mid-sine mode rows therefore run at
 tt and ss_hot only, to keep CI within its CPU budget.
+
+8.8 Reset that turned the macro on
+----------------------------------
+The decoder's asynchronous reset cleared park and pwdn. With power_down
+high and the clock stopped low, a reset pulse (a system reset during sleep)
+therefore brought the bias and vswl up and released the switches with
+q = 0, so every cell steered to outn, about 6.6 mW at tt with a full-scale
+DC output for as long as the clock stayed stopped. The reset state is now
+standby: the mode register reads standby, park is high and pwdn low. After
+a reset no cell current reaches the outputs whatever the clock does, and
+the supplies draw the standby figure at most (less with the clock stopped).
+With both mode pins low the usual standby exit follows once the clock runs,
+and with power_down high pwdn rises at the third rising edge. Power-down
+was not chosen as the reset state, because every reset would then turn the
+bias off, and the macro would need the power-down wake-up of about 4 us
+after each one instead of the standby wake-up of about 2 us. The Icarus reset
+test checks this sequence value by value (logic_reset_state). The cost to
+the whole-DAC testbenches is in note 4.16.
+
+8.9 Standby budget without the decoder
+--------------------------------------
+The standby row read avdd, vddl and the kit cells on vdd, 0.701 mW at tt,
+but the decoder runs as a Verilator model there and draws nothing, while
+its 40 flip-flops kept clocking in either mode: 0.556 to 0.653 mW at 200 MHz
+at the typical library, which put the macro at 1.26 to 1.35 mW against
+1 mW. The data, test and output registers are now clocked through the
+kit's clock gate, sg13g2_lgcp_1, which stops them once q = 0 has been
+taken, and only the six mode and sequencing flip-flops stay on the free
+clock. The budget is split into two project rows at tt: the analog blocks
+at most 0.8 mW (standby testbench) and the routed decoder at most 0.2 mW
+(flow testbench, 0.1035 mW with the data toggling, commit 32ac788). The
+analog clock tree keeps running in standby, since the analog blocks meet
+their share without holding it.

@@ -10,8 +10,9 @@ found by reading the plan and the specification later, and while building.
 Findings R11 to R17 came from a review of the first landing, R18 to R22 from
 a review of the revised plan, F1 to F5 from a review of the supply
 feedforward added to bias_gen (design note 1.12), which changed the
-architecture, R23 to R30 from a review of release 0.3, and R31 to R35 from a
-review of the plan for the modes and the drawn blocks.
+architecture, R23 to R30 from a review of release 0.3, R31 to R35 from a
+review of the plan for the modes and the drawn blocks, and R36 to R38 from a
+review of release 0.4.
 
 1. Findings
 ===========
@@ -338,10 +339,48 @@ The table lists each finding with its severity and its fix.
      - vswl's decoupling beside the array is too far from the drivers.
      - moderate
      - The decoupling is to be spread along the driver row when it is drawn.
-       Until then dac_top gives the rail a wire load of 120 fF and no
-       resistance.
-     - Not covered yet: vswl's movement at the farthest driver is to be read
-       on the extracted driver row.
+       Until then dac_top gives the rail the kit's parasitic resistance up
+       the array and along the driver row, and each driver its share of the
+       decoupling (design note 2.14).
+     - In part: the sfdr testbench prints vswl's peak-to-peak at bias_gen
+       and at the farthest driver on the schematic rail. The reading on the
+       extracted driver row comes with its layout.
+   * - R36
+     - The standby budget leaves out the decoder, whose 40 flip-flops kept
+       clocking in either mode: 0.556 to 0.653 mW at 200 MHz, 1.26 to
+       1.35 mW for the macro against 1 mW.
+     - serious
+     - The data, test and output registers are clock-gated in either mode by
+       the kit's sg13g2_lgcp_1, only the six mode and sequencing flip-flops
+       stay on the free clock, and the clock trees are built under the gates
+       only. The 1 mW is split between the analog blocks (0.8 mW) and the
+       routed decoder (0.2 mW) (design notes 3.4 and 8.9).
+     - Project rows standby_power (standby testbench, tt) and
+       decoder_standby_power (flow testbench, gate-level run of the routed
+       netlist); the logic bench counts the gated clocks' pulses in either
+       mode, and the reset test checks that neither pulses while a mode is
+       held.
+   * - R37
+     - A reset during power-down with the clock stopped cleared park and
+       pwdn and turned the macro on, about 6.6 mW with a full-scale DC
+       output.
+     - moderate
+     - The reset state is standby: park high, pwdn low, q = 0. With
+       power_down high pwdn rises at the third edge once the clock runs.
+       The whole-DAC testbenches hold rst_n high and start from the decoder
+       model's all-zero state (design notes 4.16 and 8.8).
+     - The Icarus reset test of that sequence, failing on any unknown output
+       and counting wrong values (rows logic_reset and logic_reset_state);
+       ``make startup``.
+   * - R38
+     - CI ran the whole-DAC sine three times a corner: 497.7 CPU-minutes
+       against 200.
+     - serious
+     - One sine a corner: the sfdr testbench carries the 20 mV latch-supply
+       tone and fits the model at the same corner. Simulator settings chosen
+       against one tight reference run (design notes 4.12 to 4.15).
+     - The CPU time that ``.ci/run`` prints on a clean clone, and each
+       bench's share in the README.
    * - F1
      - At ss MOS with bcs passives, 1.08 V and 125 C the first feedforward
        read 39.61 dB (psrr_ac) and 39.52 dB (whole DAC), and 22 of 30
