@@ -247,19 +247,18 @@ supplies ramped from zero over 1 us, with iref following at 1 us, every bias
 node is within 4 mV of its final value by 4 us (``make startup`` at ss_cold
 and ff_hot, design review record section 4).
 
-With iref absent the outputs carry about 0.1 uA, vb0 and vb1 stay near avss,
-and vswl rises toward avdd with its sink off (0.947 V at tt, the same
-record). Without a clock the latches hold whatever state they last took. In
-the start-up runs, which predate the reset into standby, they held every
-cell on outn until the first falling clock edge, and the outputs followed
-the codes from the first code once the clock ran. With the present decoder a
-reset parks every switch pair whatever the clock does, so no cell current
-reaches the outputs while rst_n is held low during power-up. Once rst_n is
-released and the clock runs, the standby exit of section 11 follows. That
-sequence was checked at the decoder's pins (section 11), not on the whole
-DAC. A clock stopped during operation was not simulated. The latches are
-static, so the output is expected to stay at the last code. The mode pins
-need the clock too, since the decoder registers them (section 11).
+With iref absent the outputs carry about 0.2 uA, vb0 and vb1 stay near avss,
+and vswl rises toward avdd with its sink off (0.974 V at tt at the end of
+the record). A reset leaves the macro in standby whatever the clock does,
+so with the clock stopped after the reset no cell current reaches the
+outputs (at most 24 pA in the start-up runs). Once the clock runs, its
+first three edges take the macro out of standby and the standby wake-up of
+section 11.2 follows, so full scale is within 0.5 LSB about 2 us after the
+release (``make startup`` at ss_cold and ff_hot, commit 9b83517, whole DAC,
+extracted array, design review record section 4). A clock stopped during
+operation was not simulated. The latches are static, so the output is
+expected to stay at the last code. The mode pins need the clock too, since
+the decoder registers them (section 11).
 
 The figures of this datasheet are given at the four corners of the table
 below.
@@ -302,10 +301,11 @@ MOS), as the design review record gives in its section 3.
 ==============
 
 Every figure in the tables of this section was made by the sign-off command
-in the clean-clone CI run of commit 4147f68. The array in these runs is the
+in the clean-clone CI run of commit 9b83517. The array in these runs is the
 drawn layout, extracted for capacitance, and the other blocks are schematics
-with estimated wire loads. The table gives the specification's rows at each
-corner.
+with estimated wire loads. SFDR, power and the latch-supply spur come from
+one sine a corner, which carries a 20 mV tone at 10.9375 MHz on vddl. The
+table gives the specification's rows at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -320,53 +320,53 @@ corner.
      - Testbench, run
    * - SFDR, 45.3 MHz out, 200 MS/s (dBc)
      - at least 50
-     - 62.29
-     - 60.11
-     - 60.80
-     - 62.43
-     - sfdr, CI run of 4147f68, extracted array
+     - 62.02
+     - 59.97
+     - 60.22
+     - 62.39
+     - sfdr, CI run of 9b83517, extracted array
    * - SFDR, stretch (dBc)
      - at least 56
-     - 62.29
-     - 60.11
-     - 60.80
-     - 62.43
-     - sfdr, CI run of 4147f68, extracted array
+     - 62.02
+     - 59.97
+     - 60.22
+     - 62.39
+     - sfdr, CI run of 9b83517, extracted array
    * - Unary cell Zout at 100 MHz (kohm)
      - at least 40
      - 485.2
      - 781.6
      - 291.8
      - 182.6
-     - zout, CI run of 4147f68, extracted array
+     - zout, CI run of 9b83517, extracted array
    * - avdd tone rejection, 10 MHz, full scale (dB)
      - at least 40
-     - 55.17
+     - 55.16
      - 51.54
-     - 48.37
-     - 47.62
-     - psrr, CI run of 4147f68, extracted array
+     - 48.35
+     - 47.69
+     - psrr, CI run of 9b83517, extracted array
    * - Spur from a 20 mV vddl tone, stretch (dBFS)
      - at most -60
-     - -96.34
-     - -86.87
-     - -87.06
-     - -96.51
-     - latch_supply, CI run of 4147f68, extracted array
+     - -90.83
+     - -81.55
+     - -87.89
+     - -90.53
+     - sfdr, CI run of 9b83517, extracted array
    * - Power, full-scale sine, load included (mW)
      - at most 14
      - 6.86
      -
      -
      -
-     - sfdr, CI run of 4147f68, extracted array
+     - sfdr, CI run of 9b83517, extracted array
    * - Output current per side, codes 0 to 255 (mA)
      - 4.75 to 5.25
      - 4.913
      - 4.847
      - 4.953
      - 5.137
-     - linearity, CI run of 4147f68, extracted array
+     - linearity, CI run of 9b83517, extracted array
 
 The output current per side is a row of the project, which holds the scale
 of the unit current that SFDR in dBc and INL in LSB cannot see. Power is
@@ -386,15 +386,15 @@ the results given below.
    * - \|INL\|, untrimmed (LSB)
      - at most 0.75
      - 0.194 (sample 29)
-     - linearity, CI run of 4147f68, extracted array
+     - linearity, CI run of 9b83517, extracted array
    * - \|DNL\|, untrimmed (LSB)
      - at most 0.5
      - 0.177 (sample 18)
-     - linearity, CI run of 4147f68, extracted array
+     - linearity, CI run of 9b83517, extracted array
    * - INL from test-mode currents against the code sweep (LSB)
      - at most 0.1
      - 0.0007
-     - linearity, CI run of 4147f68, extracted array
+     - linearity, CI run of 9b83517, extracted array
 
 ``make linearity300`` ran the same testbench over 300 samples at tt on
 commit 665235f, before the vb1 change of design note 1.23. Its worst figures
@@ -613,17 +613,17 @@ the difference of 0.2 kohm.
 The Python model (``yarstep/model.py``) computes the differential output of
 the DAC from the cell currents, the output admittance, the switch timing and
 the glitch charge. Each is fitted at the corner from block simulations that
-the ``model`` testbench runs in the same command: DC runs of the array and
-bias in the 20 test-mode states, .ac of the array's output admittance at
-five codes, and transients of the clock tree, drivers, array and bias in
-which 1 to 19 cells switch. The model then reads the same 128-code table as
-the sfdr testbench with the same spectrum code. The same testbench then runs
-the sfdr testbench's transistor deck, one ngspice process after the other.
+the sfdr testbench runs in the same command, after its transistor sine and
+one ngspice process after the other: DC runs of the array and bias in the
+20 test-mode states, .ac of the array's output admittance at five codes,
+and transients of the clock tree, drivers, array and bias in which 1 to 19
+cells switch. The model then reads the same 128-code table as the sine
+with the same spectrum code.
 The specification holds the two within 3 dB of SFDR, and a row of the
 project holds the model's own largest spur (the record less the ideal code
 table) within 3 dB of the transistors', since the code table's spurs set
 SFDR on both sides. The table gives the
-figures of the ``model`` testbench at each corner (CI run of 4147f68,
+model's figures of the sfdr testbench at each corner (CI run of 9b83517,
 extracted array).
 
 .. list-table::
@@ -636,33 +636,33 @@ extracted array).
      - ss_hot
      - ff_hot
    * - SFDR, transistors (dBc)
-     - 62.29
-     - 60.11
-     - 60.80
-     - 62.43
+     - 62.02
+     - 59.97
+     - 60.22
+     - 62.39
    * - SFDR, model (dBc)
      - 61.10
      - 59.52
      - 60.11
      - 62.45
    * - Difference, limit 3 dB (dB)
-     - 1.18
-     - 0.59
-     - 0.69
-     - 0.02
+     - 0.92
+     - 0.45
+     - 0.10
+     - 0.06
    * - Circuit's own largest spur, transistors (dBc)
-     - -64.77
-     - -62.07
-     - -62.92
-     - -65.62
+     - -64.60
+     - -61.86
+     - -62.19
+     - -65.42
    * - Circuit's own largest spur, model (dBc)
      - -63.46
      - -61.52
      - -62.26
      - -65.15
    * - Feedthrough charge per unary edge (fC)
-     - 0.72
      - 0.17
+     - 0.72
      - 0.63
      - 0.34
    * - Hand-off, 1 cell switching (ps)
@@ -683,7 +683,7 @@ extracted array).
 
 Both circuit-own spurs are the third harmonic at bin 41 (64.1 MHz), so the
 model agrees with the transistors below the code table's quantization
-spurs as well, where it reads 0.5 to 1.3 dB high. The hand-off times run
+spurs as well, where it reads 0.1 to 1.2 dB apart. The hand-off times run
 from the clock edge at the latch pins to the crossing of the output step.
 The noise density is the rms of .noise of the array and bias at full scale
 over 1 to 100 MHz. It is an estimate only, because ngspice has no periodic
@@ -755,7 +755,7 @@ With a full-scale 45.3 MHz sine at 200 MS/s the analog part of the macro
 draws 6.82 mW at tt, and the whole macro 7.62 mW with the decoder's logic at
 the sine's own activity, against the specification's 14 mW. The table below
 gives each part. The analog supplies come from the sfdr testbench (tt, CI
-run of 4147f68, extracted array), whose vdd feeds only the 19 kit buffers
+run of 9b83517, extracted array), whose vdd feeds only the 19 kit buffers
 that stand for the decoder's output cells, because the logic runs as a
 Verilator model inside the simulator. The decoder's figure is the routed
 decoder's own, output cells included, from OpenROAD's power report at the
@@ -776,13 +776,13 @@ therefore left out. The inputs d0 to d7 toggle 0.39 to 0.64 times a clock.
    * - Array, bias, clock tree, slave latches, drivers' output stages,
        load current
      - avdd
-     - 6.790
+     - 6.789
    * - Data inputs and master latches
      - vddl
      - 0.034
    * - Analog part
      -
-     - 6.824
+     - 6.823
    * - Decoder registers
      - vdd
      - 0.554
@@ -797,7 +797,7 @@ therefore left out. The inputs d0 to d7 toggle 0.39 to 0.64 times a clock.
      - 0.793
    * - Macro
      -
-     - 7.617
+     - 7.616
 
 The load current of about 5 mA from avdd makes up about 6 mW of the analog
 part. The specification's power row reads the sfdr testbench's own figure,
@@ -951,7 +951,7 @@ known state with the clock stopped.
 
 In standby with the clock running the analog blocks draw the power below
 from avdd, vddl and vdd together, averaged over 26 clocks from 40 ns after
-the park (standby testbench, whole DAC, CI run of 4147f68, extracted
+the park (standby testbench, whole DAC, CI run of 9b83517, extracted
 array). Almost all of it is avdd: the bias generator (vswl sink,
 reference, mirror and feedforward, about 0.57 mW at tt) and the clock tree
 with the latches' clock devices, which keep running. vdd feeds only the
@@ -972,16 +972,16 @@ analog blocks and 0.2 mW for the routed decoder, each a row of the project.
      - ss_hot
      - Limit
    * - Analog blocks, all supplies (mW)
-     - 0.701
-     - 0.582
+     - 0.700
+     - 0.581
      - at most 0.8 at tt
    * - of it avdd (mW)
-     - 0.701
-     - 0.582
+     - 0.700
+     - 0.581
      -
    * - of it vddl and vdd (uW)
-     - 0.017
-     - 0.032
+     - -0.019
+     - 0.023
      -
    * - Routed decoder, d held (mW)
      - 0.068
@@ -992,7 +992,7 @@ analog blocks and 0.2 mW for the routed decoder, each a row of the project.
      -
      - at most 0.2 at tt
    * - Macro, d on the sine (mW)
-     - 0.804
+     - 0.803
      -
      - at most 1 at tt
    * - Full-scale sine before standby, same run (mW)
@@ -1010,9 +1010,9 @@ supplies split, reads 0.584 to 0.881 mW (section 11.4).
 
 With power-down asserted and the clock stopped low the analog blocks draw
 the currents below, averaged from 300 to 400 ns of the powerdown_current
-testbench, about 270 ns after pd rose (whole DAC, CI run of 4147f68,
+testbench, about 270 ns after pd rose (whole DAC, CI run of 9b83517,
 extracted array). At ss_hot the current is still falling in that window,
-so the figure is an upper bound there. The specification's rows of 5 uA
+so the figure is an upper bound there. The project's rows of 5 uA
 at tt and 100 uA at every corner hold this case, with the clock stopped
 low. A reference source left on keeps flowing into iref and to avss. That
 current is drawn from none of the three supplies and is not counted. A
@@ -1030,9 +1030,9 @@ with power_down.
      - ff_hot
    * - avdd
      - 3.644
-     - 0.748
-     - 2.176
-     - 47.52
+     - 0.742
+     - 2.175
+     - 47.53
    * - vddl
      - 0.003
      - 0.001
@@ -1045,8 +1045,8 @@ with power_down.
      - 0.462
    * - Total, at most 5 at tt and 100 at every corner
      - 3.649
-     - 0.750
-     - 2.196
+     - 0.742
+     - 2.195
      - 48.28
    * - Routed decoder, leakage
      - 0.038
@@ -1055,8 +1055,8 @@ with power_down.
      - about 8.6
    * - Macro
      - 3.687
-     - at most 0.943
-     - 2.389
+     - at most 0.935
+     - 2.388
      - about 56.9
 
 The decoder's leakage is OpenROAD's power report of the routed netlist with
@@ -1198,7 +1198,7 @@ falling (power-down), which is one clock after the pin is seen low.
 
 Each mode was entered and left during the 45.3 MHz sine on the whole DAC
 at tt and ss_hot (standby and powerdown_sine testbenches, CI run of
-4147f68, extracted array). The table gives the largest output move on the
+9b83517, extracted array). The table gives the largest output move on the
 way in and out against the sine's own largest clock-to-clock step, the
 latches after the mode, and vb0's rise when standby ends. No move is
 larger than the sine's own step, and no latch node is left away from its
@@ -1213,20 +1213,20 @@ rails.
      - ss_hot
      - Limit
    * - Standby: largest move against the sine's step
-     - 0.850
-     - 0.831
+     - 0.857
+     - 0.836
      - at most 1
    * - Standby: latch pairs at opposite rails (fraction of supply)
-     - 0.99998
-     - 0.99994
+     - 0.99986
+     - 0.99999
      - at least 0.95
    * - Standby: vb0 rise when standby ends (mV)
-     - 20.0
+     - 20.1
      - 26.0
      - at most 30
    * - Power-down: largest step against the sine's step
-     - 0.767
-     - 0.693
+     - 0.766
+     - 0.684
      - at most 1
    * - Power-down: undefined latch nodes, clock stopped and after exit
      - 0, 0
@@ -1240,7 +1240,8 @@ supply feedforward's node rises with the PMOS mirror as the bias wakes and
 couples into vb0 through its injection capacitor. Its share of vb0's
 overshoot was not separated by a run. The split-supply runs of the standby
 testbench at ss_cold and ff_hot read step ratios of 0.830 to 0.866 and vb0
-rises of 16.6 to 26.1 mV (commit 4147f68).
+rises of 16.6 to 26.1 mV (commit 4147f68, before the settings of design
+note 4.14).
 
 11.4 Supplies split
 -------------------
@@ -1302,11 +1303,9 @@ reaches 0.5 LSB in 2.50 and 3.52 us (powerdown_wake testbench, commit
 ==============
 
 Every row of the specification is met in the runs named in this datasheet,
-and the project's pending list holds no row. The rows on the routed
-decoder's standby power and on the reset state are met by the runs of the
-commit 32ac788. The items below are
-budgets of the design, parts not drawn or not simulated yet and known
-limits of the models, none of them a row of the specification.
+and the project's pending list holds no row. The items below are budgets of
+the design, parts not drawn or not simulated yet and known limits of the
+models, none of them a row of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -1324,7 +1323,7 @@ limits of the models, none of them a row of the specification.
        driver, but 6.82 ps at ss MOS with bcs passives at 125 C in the
        crossing runs (design note 2.10), while SFDR holds at every corner.
    * - Circuit's own third harmonic
-     - The circuit's own spur at bin 41 reads -62.9 to -65.2 dBc on the
+     - The circuit's own spur at bin 41 reads -61.9 to -65.4 dBc on the
        transistors. It was not lowered further (design note 1.20).
    * - Drivers, clock tree and bias drawn
      - Only the array is drawn. The vswl rail carries an estimated
@@ -1345,11 +1344,18 @@ limits of the models, none of them a row of the specification.
        library is added by hand in section 11, where park alone leads the
        latches' write by 0.05 ns at a 40 % duty and park_b by 0.64 ns.
    * - Reset on the whole DAC
-     - The reset into standby is checked at the decoder's pins only. The
-       whole-DAC testbenches hold rst_n high and start from the model's
+     - The reset into standby is checked at the decoder's pins (Icarus) and
+       once on the whole DAC in the start-up runs at ss_cold and ff_hot.
+       The CI testbenches hold rst_n high and start from the model's
        all-zero state, because the tails' kick on vb0 as they leave the
-       park settles over microseconds, longer than their records. The
-       start-up runs predate the reset into standby.
+       park settles over microseconds, longer than their records.
+   * - Park timing at a 40 % clock duty
+     - Read from a copy of the standby testbench with its clock changed,
+       outside the project's configurations, so no make target repeats it.
+   * - CPU time of CI
+     - 172.9 CPU-minutes against the 200 allowed, above the 150 that would
+       leave room for the drawn blocks. The model's 5 ps switching fit is
+       now the larger part of the sfdr bench (design note 4.15).
    * - Power-down with the clock running
      - No row holds it. The routed decoder draws 93.3 uA at tt with the
        clock running against 0.038 uA with it stopped, and its figure at

@@ -772,6 +772,134 @@ blocks this release leaves as they are, the extracted array, and the sine
 deck of commit 005d9bb with each row's settings and release 0.4's reset
 pulse, which leaves the same starting state.
 
+4.14 Settings of the short whole-DAC testbenches
+------------------------------------------------
+The psrr, standby, powerdown_current and powerdown_sine testbenches carry
+the decoder's bridges too, and each was run at tt against a tight
+reference of its own (reltol 1e-4, trtol 1, 10 ps print step, Sparse).
+Each now runs xtrtol 7 with KLU at reltol 1e-3, with the longest step that
+its readings allow: 500 ps for psrr, whose 200 ns record reads a 10 MHz
+tone, 1 ns for powerdown_current, whose figures are averages and levels
+with the clock stopped, 200 ps for powerdown_sine, whose readings are
+interpolated at set times, and a 50 ps print step with steps up to 200 ps
+for standby, whose readings index the 50 ps grid. Against the references
+psrr read 0.003 dB low (55.16 dB), powerdown_current 0.0005 uA low (3.649
+uA), powerdown_sine's step ratio 0.0002 low at tt and 0.0016 low at ss_hot
+(0.767 and 0.685), and standby's step ratio 0.012 high (0.846). Each
+setting was also compared with release 0.4's settings at one more corner.
+
+4.15 Step of the switching fit
+------------------------------
+The model's switching transient runs ``tran 5p`` over 133.5 ns, which holds
+every step to 5 ps and takes 13 to 18 CPU-minutes a corner, more than the
+sine itself with the settings of note 4.13. Longer steps were run against
+it on the same fit (model_budget testbench, extracted array), and the bound
+was 0.5 ps on each hand-off fit and 10 % on each charge fit. The charges
+held within 4 % even at 50 ps, but the hand-off did not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Step, corner
+     - 1 cell (ps)
+     - 19 cells (ps)
+     - 19 less 1 (ps)
+     - Unary on (fC)
+     - Feedthrough (fC)
+     - CPU (s)
+   * - 5 ps, tt
+     - 664.13
+     - 662.88
+     - -1.26
+     - 17.58
+     - 0.174
+     - 836
+   * - 8 ps, tt
+     - 664.08
+     - 662.96
+     - -1.13
+     - 17.52
+     - 0.163
+     - 665
+   * - 10 ps, tt
+     - 664.28
+     - 663.02
+     - -1.26
+     - 17.44
+     - 0.190
+     - 442
+   * - 20 ps, tt
+     - 662.66
+     - 662.46
+     - -0.20
+     - 17.22
+     - 0.318
+     - 339
+   * - 50 ps, tt
+     - 662.90
+     - 662.70
+     - -0.20
+     - 17.43
+     - 0.176
+     - 300
+   * - 5 ps, ss_hot
+     - 963.74
+     - 964.42
+     - 0.68
+     - 16.30
+     - 0.630
+     - 828
+   * - 8 ps, ss_hot
+     - 963.45
+     - 964.28
+     - 0.83
+     - 16.24
+     - 0.627
+     - 690
+   * - 10 ps, ss_hot
+     - 963.19
+     - 964.07
+     - 0.88
+     - 16.19
+     - 0.607
+     - 476
+   * - 20 ps, ss_hot
+     - 963.68
+     - 965.32
+     - 1.64
+     - 15.51
+     - 0.579
+     - 295
+   * - 5 ps, ss_cold
+     - 1040.82
+     - 1041.08
+     - 0.26
+     - 28.50
+     - 0.716
+     - 1062
+   * - 8 ps, ss_cold
+     - 1040.16
+     - 1040.43
+     - 0.27
+     - 28.42
+     - 0.695
+     - 778
+
+20 ps and longer move the difference between 19 cells and 1 by about 1 ps,
+and 10 ps moves the one-cell hand-off at ss_hot by 0.55 ps. 8 ps holds every
+figure at tt and ss_hot, but moves both hand-offs at ss_cold by 0.66 ps, a
+common shift that leaves their difference within 0.01 ps and past the
+bound all the same. 7 ps held the hand-offs within 0.42 ps at the four
+corners but moved the binary cells' charge at ff_hot by 20 %, and 6 ps held
+the hand-offs within 0.21 ps and the unary charges within 3 %, with the
+binary charge at ff_hot 10.0 % off, on the bound, for about 15 % fewer
+iterations. The fit keeps 5 ps in this release, the step of the CI run of
+the README, since 6 ps would save about 10 CPU-minutes in all and sits on
+the bound at one corner. The CPU times are single runs side
+by side with other runs, which read within about 1.5 times, and the 5 ps
+run at tt gives its wall time from the run folder's file times.
+
 4.16 Whole-DAC testbenches without a reset pulse
 ------------------------------------------------
 A reset now parks the switches (note 8.8), so a testbench that resets at
@@ -785,6 +913,19 @@ leaves with code 0. The analog operating point is the one they had before,
 so their figures do not move. The reset itself is covered by the Icarus
 reset test and by ``make startup``, which ramps the supplies, releases the
 reset with the clock stopped and wakes the macro from standby.
+
+4.17 Reset held low from time zero
+----------------------------------
+The first start-up run with the new reset read -4.85 mA before the clock
+at ss_cold, every cell on outn, where a parked macro carries no cell
+current. The decoder model runs two-state with every register at 0, and
+its asynchronous reset acts at a falling edge of rst_n or at a clock edge.
+With rst_n low from time zero and the clock stopped, neither came, so the
+model stayed in its all-zero state with park low. The start-up testbench's
+rst_n now follows the logic supply up and falls at 0.8 us, as a supply
+supervisor's reset would, and the outputs then carry at most 24 pA before
+the clock (design review record section 4). The Icarus reset test, which
+is four-state, sees the reset from its first instant.
 
 5. Layout
 =========

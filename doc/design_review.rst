@@ -694,10 +694,11 @@ psrr there 44.57 dB.
 ===========
 
 ``make startup`` ramps every supply from zero over 1 us, starts iref at
-1 us, releases reset at 1.1 us and starts the clock at 4.2 us, then applies
-codes 0, 255, 128 and 0 for 200 ns each (``benches/startup.spice``, whole
-DAC, extracted array). The table gives the bias nodes as they settle and
-the differential output current at the end of each code.
+1 us, asserts reset at 0.8 us and releases it at 1.1 us, starts the clock at
+4.2 us, then applies codes 0, 255, 128 and 0 for 200 ns each from 4.2 us
+(``benches/startup.spice``, whole DAC, extracted array, commit 9b83517 with
+the reset of design note 8.8). The table gives the bias nodes as they settle
+and the differential output current at the end of each code.
 
 .. list-table::
    :header-rows: 1
@@ -708,45 +709,57 @@ the differential output current at the end of each code.
      - ff_hot
      - tt, no iref
    * - vb0 at 2 / 3 / 4 us (V)
-     - 0.462 / 0.396 / 0.393
-     - 0.298 / 0.265 / 0.254
+     - 0.459 / 0.397 / 0.395
+     - 0.290 / 0.261 / 0.254
      - 0.004 / 0.005 / 0.005
    * - vb0 at the end (V)
-     - 0.3927
-     - 0.2530
-     - 0.0051
+     - 0.3953
+     - 0.2554
+     - 0.0052
    * - vb1 at 2 / 3 / 4 us (V)
-     - 0.528 / 0.805 / 0.822
-     - 0.358 / 0.640 / 0.667
-     - 0.019 / 0.019 / 0.020
+     - 0.526 / 0.747 / 0.746
+     - 0.357 / 0.645 / 0.684
+     - 0.010 / 0.010 / 0.010
    * - vb1 at the end (V)
-     - 0.8262
-     - 0.6691
-     - 0.0212
+     - 0.7517
+     - 0.7048
+     - 0.0211
    * - vswl at 2 / 3 / 4 us (V)
-     - 0.199 / 0.267 / 0.277
-     - 0.586 / 0.599 / 0.619
-     - 0.931 / 0.926 / 0.921
+     - 0.205 / 0.265 / 0.273
+     - 0.595 / 0.604 / 0.618
+     - 0.952 / 0.947 / 0.942
    * - vswl at the end (V)
-     - 0.2773
-     - 0.6209
-     - 0.9473
+     - 0.2716
+     - 0.6158
+     - 0.9744
    * - output before the clock (mA)
-     - -4.8720
-     - -5.1376
-     - -1.1e-04
+     - 1.4e-09
+     - -2.4e-08
+     - 3.4e-07
    * - code 0, 255, 128, 0 (mA)
-     - -4.8704 / 4.8695 / 0.0191 / -4.8683
-     - -5.1280 / 5.1224 / 0.0201 / -5.1168
-     - -1.1e-04 / 1.0e-04 / -1.0e-06 / -1.1e-04
+     - -5.4432 / 5.0855 / 0.0194 / -4.8836
+     - -5.9690 / 5.6031 / 0.0212 / -5.2929
+     - -1.9e-04 / 1.2e-04 / -1.4e-06 / -1.1e-04
 
 The bias takes a few microseconds because 39.2 uA of iref charges about
-130 pF on vb0 and the vb1 source charges about 61 pF. By 4 us every bias
-node is within 4 mV of its value at 5 us, and the full scale at code 0
-moves by 0.04 % (ss_cold) and 0.2 % (ff_hot) from 4.4 to 5.0 us, where vb1
-is still settling at ff_hot. Before the clock the latches held the
-all-to-outn state in both runs, which nothing in the circuit forces. With
-the clock running the outputs follow the codes from the first code at
-either corner. With iref absent the outputs carry about 0.1 uA, and vswl
-rises toward avdd with its sink off. The bias has no self-biased loop, so
-no second operating state.
+130 pF on vb0 and the vb1 source charges about 61 pF. The reset leaves the
+macro in standby, so with the clock stopped every switch pair stays parked
+and the outputs carry no cell current, at most 24 pA, while the bias comes
+up. The clock's first three edges take the macro out of standby, and the
+switches are released about 15 ns after the clock starts. The tails then
+kick vb0 as they leave triode, so the codes read 12 to 16 % above the
+settled full scale 180 ns later (-4.85 and -5.16 mA in the runs of release
+0.4, which started unparked) and 0.8 and 2.6 % above it 780 ns later. Full
+scale comes within 0.5 LSB about 2 us after the release at every corner
+(standby_wake). At ff_hot vb1 also still settles through the record. With
+iref absent the outputs carry about 0.2 uA, and vswl rises toward avdd with
+its sink off. The bias has no self-biased loop, so no second operating
+state.
+
+The decoder model runs two-state with every register at 0 from the start,
+so it takes its reset only at a falling edge of rst_n or at a clock edge.
+The testbench's rst_n therefore follows the logic supply up and falls at
+0.8 us. With rst_n held low from time zero and the clock stopped, the model
+would never reset and the outputs would show the all-to-outn state of its
+start, as the first run of this release did (-4.85 mA before the clock at
+ss_cold).

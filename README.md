@@ -38,7 +38,7 @@ The blocks are hand-written SPICE subcircuits, one a file, in `spice/`.
 | sw_driver | `spice/sw_driver.spice` | falling-edge master latch on vddl, slave on avdd, timed-release output stage between avdd and vswl, park devices that hold both switch gates at avss in standby and power-down |
 | clk_tree | `spice/clk_tree.spice` | avdd receiver and a balanced two-level tree of inverters to the 19 latches, all on avdd, held low in power-down |
 | mode_ctl | `spice/mode_ctl.spice` | level shifts of the standby and power-down requests from vdd to avdd, and their buffers |
-| decoder | `rtl/decoder.sv`, `spice/decoder.spice`, `flow/` | input and output registers, two's complement input, 4-to-15 thermometer, test-mode select, standby and power-down sequencing, run in ngspice through d_cosim and Verilator, and routed by the PDK's stock OpenROAD flow |
+| decoder | `rtl/decoder.sv`, `spice/decoder.spice`, `flow/` | input and output registers, clock-gated by the kit's sg13g2_lgcp_1 in either mode, two's complement input, 4-to-15 thermometer, test-mode select, standby and power-down sequencing, run in ngspice through d_cosim and Verilator, and routed by the PDK's stock OpenROAD flow |
 | top level | `spice/dac_top.spice` | the blocks joined with estimated wire loads (`cparasitic`) outside the drawn array, and the vswl rail's resistance along the driver row (`Rparasitic`) |
 
 Three pins set the data format and the modes, each registered by the
@@ -46,8 +46,10 @@ decoder at the rising clock edge. `twos_complement` reads d[7:0] as two's
 complement. `standby` parks every switch pair with both gates at avss while
 the bias stays up, for a wake-up of about 2 us. `power_down` also turns the
 bias, the switch rail and the clock tree off, for leakage only and a
-wake-up of about 4 us. The datasheet's section 11 gives their sequence,
-currents and wake-up times.
+wake-up of about 4 us. In either mode the decoder's data, test and output
+registers stop clocking. A reset leaves the macro in standby, so it never
+turns the cells or the bias on by itself. The datasheet's section 11 gives
+the sequence, currents and wake-up times.
 
 The array alone is drawn. `layout/cs_array.py` places the kit's PCells with
 klayout.db: a 16 x 16 matrix of unit T0s (240 unary, 15 binary, one spare
@@ -65,25 +67,35 @@ runs on that extracted array.
 ## 2. Results
 
 Every figure below was made by `signoff run` on both configurations inside
-`.ci/run`, on a clean clone of commit 4147f68 with an empty HOME. Both ended
+`.ci/run`, on a clean clone of commit 9b83517 with an empty HOME. Both ended
 SIGNOFF PASS. The array in these runs is the drawn one, extracted for
 capacitance, and the other blocks are schematics with estimated wire loads.
 signoff labels such a row "on the schematic" because some of its blocks
 are. The table gives the rows of the specification at each corner (tt;
 ss_cold is ss, 1.08 V, -40 C; ss_hot is ss, 1.08 V, 125 C; ff_hot is ff,
-1.32 V, 125 C). The model column gives the model bench's figure of the same
+1.32 V, 125 C). One sine a corner serves SFDR, power, the latch-supply
+spur and the model's agreement: the sfdr bench runs `benches/sfdr.spice`,
+which carries a 20 mV tone at 10.9375 MHz on vddl, and then fits the model
+at the same corner. The model column gives the model's figure of the same
 row at the four corners, in the same order.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Model | Status |
 |---|---|---|---|---|---|---|---|
-| SFDR, 45.3 MHz, 200 MS/s (dBc) | at least 50 | 62.29 | 60.11 | 60.80 | 62.43 | 61.10, 59.52, 60.11, 62.45 | met, extracted array |
-| SFDR stretch (dBc) | at least 56 | 62.29 | 60.11 | 60.80 | 62.43 | 61.10, 59.52, 60.11, 62.45 | met, extracted array |
-| Model and transistors agree on SFDR (dB) | at most 3 | 1.18 | 0.59 | 0.69 | 0.02 | | met, model against extracted array |
-| Power, full-scale sine, load included (mW) | at most 14 | 6.86 | | | | not modelled | met, extracted array; avdd, vddl and 19 kit buffers on vdd that stand for the decoder's output cells. The whole macro with the routed decoder at the sine's activity draws about 7.60 mW (datasheet section 10) |
+| SFDR, 45.3 MHz, 200 MS/s (dBc) | at least 50 | 62.02 | 59.97 | 60.22 | 62.39 | 61.10, 59.52, 60.11, 62.45 | met, extracted array |
+| SFDR stretch (dBc) | at least 56 | 62.02 | 59.97 | 60.22 | 62.39 | 61.10, 59.52, 60.11, 62.45 | met, extracted array |
+| Model and transistors agree on SFDR (dB) | at most 3 | 0.92 | 0.45 | 0.10 | 0.06 | | met, model against extracted array |
+| Power, full-scale sine, load included (mW) | at most 14 | 6.86 | | | | not modelled | met, extracted array; avdd, vddl and 19 kit buffers on vdd that stand for the decoder's output cells. The whole macro with the routed decoder at the sine's activity draws about 7.62 mW (datasheet section 10) |
 | Unary cell output impedance at 100 MHz (kohm) | at least 40 | 485.2 | 781.6 | 291.8 | 182.6 | not modelled | met, extracted array, both configurations |
-| avdd tone rejection, 10 MHz (dB) | at least 40 | 55.17 | 51.54 | 48.37 | 47.62 | not modelled | met, extracted array |
-| Latch supply spur, stretch (dBFS) | at most -60 | -96.34 | -86.87 | -87.06 | -96.51 | not modelled | met, extracted array; the record less the ideal code table |
+| avdd tone rejection, 10 MHz (dB) | at least 40 | 55.16 | 51.54 | 48.35 | 47.69 | not modelled | met, extracted array |
+| Latch supply spur, stretch (dBFS) | at most -60 | -90.83 | -81.55 | -87.89 | -90.53 | not modelled | met, extracted array; the record less the ideal code table, read from the SFDR sine |
 | Output swing per side, codes 0 to 255 (mA) | 4.75 to 5.25 | 4.913 | 4.847 | 4.953 | 5.137 | not modelled | met, extracted array (project row) |
+
+The simulator settings of the sine (xtrtol 7, KLU, reltol 1e-3, 100 ps
+print step) were chosen against one tight reference run at tt (reltol
+1e-4, trtol 1, 10 ps steps), which read 62.07 dBc with the circuit's own
+spur at -64.46 dBc. The CI settings read 0.05 dB of SFDR and 0.14 dB of own
+spur from it (design note 4.13). The short whole-DAC benches were set the
+same way (design note 4.14).
 
 The linearity rows are judged at tt over 30 fixed-seed mismatch samples.
 
@@ -98,11 +110,13 @@ corners of the standard cells, each alone with a 5 % derate.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Decoder bench failures, both data formats and both modes | 0 | 0 | met |
+| Decoder bench failures, both data formats, both modes and the gated clocks | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | met |
+| Wrong outputs after reset, clock stopped and restarted, Icarus (project row) | 0 | 0 | met |
 | Routed decoder, violations | 0 | 0 | met |
-| Worst setup slack (ns) | at least 0 | 1.09 (slow corner) | met |
-| Worst hold slack (ns) | at least 0 | 0.139 (fast corner) | met |
+| Worst setup slack (ns) | at least 0 | 1.0015 (slow corner) | met |
+| Worst hold slack (ns) | at least 0 | 0.1242 (fast corner) | met |
+| Routed decoder in standby, clock running, typical library (mW, project row) | at most 0.2 | 0.1035 | met |
 
 The project's own rows are given below, from the same run. The mid-sine
 mode rows run at tt and ss_hot only, to hold CI's time (design note 8.7).
@@ -112,19 +126,25 @@ mode rows run at tt and ss_hot only, to hold CI's time (design note 8.7).
 | Array and bias rejection at 1.08 and 1.32 V (dB) | at least 40 | | 52.10, 58.62 | 48.66, 49.36 | |
 | T0 above its vdss, full scale (mV) | at least 20 | 43.8 | 30.7 | 38.3 | 65.5 |
 | T1 above its vdss, full scale (mV) | at least 20 | 259.9 | 150.4 | 35.5 | 326.9 |
-| Model and transistors agree on the circuit's own spur (dB) | at most 3 | 1.31 | 0.56 | 0.66 | 0.46 |
+| Model and transistors agree on the circuit's own spur (dB) | at most 3 | 1.14 | 0.35 | 0.07 | 0.27 |
 | Hand-off, 19 cells switching against 1, driver bench (ps) | -5 to 5 | -0.36 | -1.21 | 0.76 | 0.23 |
-| Standby, all three supplies, clock running (mW) | at most 1 | 0.701 | | | |
+| Standby, analog blocks, all three supplies, clock running (mW) | at most 0.8 | 0.700 | | | |
 | Standby wake-up, error 2 us after release (LSB) | at most 0.5 | 0.031 | 0.056 | 0.263 | 0.302 |
-| Standby entry and exit mid-sine, step against the sine's own | at most 1 | 0.850 | | 0.831 | |
-| Standby, latch pairs at opposite rails after exit (fraction of supply) | at least 0.95 | 0.99998 | | 0.99994 | |
-| Standby, vb0 kick on exit (mV) | at most 30 | 20.0 | | 26.0 | |
-| Power-down, all three supplies, clock stopped (uA) | at most 5 at tt, 100 at every corner | 3.65 | 0.75 | 2.20 | 48.28 |
+| Standby entry and exit mid-sine, step against the sine's own | at most 1 | 0.857 | | 0.836 | |
+| Standby, latch pairs at opposite rails after exit (fraction of supply) | at least 0.95 | 0.99986 | | 0.99999 | |
+| Standby, vb0 kick on exit (mV) | at most 30 | 20.1 | | 26.0 | |
+| Power-down, all three supplies, clock stopped (uA) | at most 5 at tt, 100 at every corner | 3.65 | 0.74 | 2.20 | 48.28 |
 | Power-down, undefined latch nodes | 0 | 0 | 0 | 0 | 0 |
 | Power-down wake-up, error 10 us after release (LSB) | at most 0.5 | 0.00018 | 0.00023 | 0.00025 | 0.00011 |
 | Power-down, array and bias avdd current (uA) | at most 100 | 1.55 | 0.12 | 0.97 | 23.99 |
-| Power-down entry and exit mid-sine, step against the sine's own | at most 1 | 0.767 | | 0.693 | |
+| Power-down entry and exit mid-sine, step against the sine's own | at most 1 | 0.766 | | 0.684 | |
 | Power-down mid-sine, undefined latch nodes, clock stopped and after exit | 0 | 0, 0 | | 0, 0 | |
+
+With the routed decoder's 0.1035 mW the whole macro draws about 0.80 mW
+in standby at tt, against the 1 mW budget. The power-down rows hold the
+clock stopped low. With the clock left running in power-down the routed
+decoder's free clock draws about 93 uA at tt and the macro about 100 uA
+(datasheet section 11.1).
 
 The drawn array's own configuration, `signoff/cs_array.toml`, passes DRC
 and LVS. The five planted faults are each caught: a thermometer off by one
@@ -144,16 +164,17 @@ ngspice has no periodic noise analysis.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| circuit's own largest spur, bin 41, transistors (dBc) | -64.77 | -62.07 | -62.92 | -65.62 |
+| circuit's own largest spur, bin 41, transistors (dBc) | -64.60 | -61.86 | -62.19 | -65.42 |
 | circuit's own largest spur, bin 41, model (dBc) | -63.46 | -61.52 | -62.26 | -65.15 |
 | feedthrough charge per unary edge, model fit (fC) | 0.17 | 0.72 | 0.63 | 0.34 |
 | hand-off, 19 cells against 1, model fit (ps) | -1.26 | 0.26 | 0.68 | -3.01 |
 | output noise density, estimate (nV/rtHz) | 2.24 | 2.15 | 2.28 | 2.34 |
 | ON switch above its vdss (mV) | 127.3 | 211.1 | 94.9 | 19.2 |
-| vswl peak-to-peak over the sine at bias_gen, at the farthest driver (mV) | 20.8, 22.3 | 21.3, 22.0 | 21.3, 22.6 | 15.0, 17.8 |
+| vswl peak-to-peak over the sine at bias_gen, at the farthest driver (mV) | 20.8, 22.4 | 21.3, 22.0 | 21.3, 22.7 | 15.0, 17.8 |
 
-The routed decoder takes 188 cells and 3400 um2 and draws 0.738 mW at the
-fast corner at OpenSTA's default activity (flow bench, same run).
+The routed decoder takes 204 cells and 3560 um2, with two of the kit's
+clock gates, and draws 0.396 mW at the fast corner at OpenSTA's default
+activity (flow bench, same run).
 
 `make linearity300` ran the linearity bench over 300 mismatch samples at
 tt on commit 665235f, before the vb1 change of design note 1.23, in 45 CPU
@@ -162,38 +183,42 @@ were 0.295 LSB of INL (sample 112), 0.223 LSB of DNL (sample 96) and 0.0007
 LSB of prediction error (sample 53). The model's curves
 (`make model-frequency`, `make model-mismatch`) are in the datasheet.
 
-`signoff/pending` holds no row of the specification and no part. It holds
-one budget of the project that is not met, the CPU time of CI. The
-crossing runs, the start-up runs, the 300-sample linearity run and the
-supply feedforward's review are recorded in `doc/design_review.rst`, and
-each design failure in `doc/design_notes.rst`.
+`signoff/pending` holds no row of the specification, no part and no
+budget. The crossing runs, the start-up runs, the 300-sample linearity run
+and the supply feedforward's review are recorded in `doc/design_review.rst`,
+and each design failure in `doc/design_notes.rst`.
 
-The whole `.ci/run` took 78.4 minutes on eight cores and 497.7 CPU minutes
+The whole `.ci/run` took 40.8 minutes on eight cores and 172.9 CPU minutes
 (user and system time of the run and every process under it, printed by
-the run itself), against the 200 CPU minutes that the project allows CI.
-On this machine the same sfdr deck takes about 28 minutes a corner, where
-the run of release 0.3 recorded about 6.5, and the drivers' park devices
-make every whole-DAC transient about 1.5 times slower (design note 8.7).
-The table gives the time of each bench's runs, summed over its corners and
-samples, from the file times of the run folders of the same CI run. These
-are wall times of single-threaded ngspice runs with no more runs than
-cores, so they stand close to the CPU time.
+the run itself), within the 200 CPU minutes that the project allows CI,
+though above the 150 that would leave room for the drawn blocks to come.
+Release 0.4's run took 497.7. The table gives each bench's runs summed
+over its corners and samples, as wall minutes from the file times of the
+run folders of the same CI run. Other simulations shared the machine
+during that run (a load of about 12 on eight cores), so these wall
+minutes add up to 239 against the run's 173 CPU minutes in all. The last
+column scales each by 0.72, the run's CPU time over the benches' summed wall
+time. That is an estimate of each bench's share and an upper one, because
+the run's CPU time also holds the build, the tests, the array's own
+configuration and the planted faults.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| model (fits, then the transistor sine) | 4 | 175.8 |
-| sfdr | 4 | 112.8 |
-| latch_supply | 4 | 111.1 |
-| psrr | 4 | 37.6 |
-| standby | 2 | 21.5 |
-| powerdown_current | 4 | 17.7 |
-| linearity | 34 | 17.2 |
-| powerdown_sine | 2 | 14.6 |
-| driver | 4 | 6.6 |
-| flow | 1 | 3.5 |
-| standby_wake, powerdown_wake | 8 | 2.4 |
-| zout, psrr_ac, logic | 9 | 1.6 |
-| planted faults, all five | 5 | 3.5 (wall time of the fault checks) |
+| Bench | Runs | Wall minutes | CPU minutes, estimated |
+|---|---|---|---|
+| sfdr (sine, then the model's fits) | 4 | 140.6 | 101.9 |
+| linearity | 34 | 29.4 | 21.3 |
+| psrr | 4 | 21.0 | 15.2 |
+| powerdown_current | 4 | 11.0 | 8.0 |
+| powerdown_sine | 2 | 9.4 | 6.8 |
+| driver | 4 | 9.1 | 6.6 |
+| standby | 2 | 7.6 | 5.5 |
+| flow | 1 | 4.9 | 3.5 |
+| standby_wake, powerdown_wake | 8 | 3.5 | 2.5 |
+| zout, psrr_ac, logic | 9 | 2.1 | 1.5 |
+| planted faults, the four of this configuration | 4 | 4.7 | |
+
+Measured alone, one sfdr sine takes 9.7 CPU-minutes at tt and the model's
+5 ps switching fit about 14, so the fit is now the larger part of the
+bench (design notes 4.13 and 4.15).
 
 The spectrum of the tt run is shown below, drawn by
 `benches/sfdr_post.py --plot` from that run's trace. Its largest spurs are
@@ -212,8 +237,9 @@ default `/opt/eda/bin/python3`) and the IHP SG13G2 PDK under `$PDK_ROOT`
 must also be present.
 
 On a fresh machine two commands do all the set-up. The first builds the
-decoder, draws and extracts the array, runs the main job, the SFDR bench at
-typical, and writes its spectrum to `build/sfdr_spectrum.png`. The second
+decoder, draws and extracts the array, runs the main job, the SFDR bench's
+sine at typical (`benches/sfdr.spice` alone, without the model's fits that
+the CI bench adds), and writes its spectrum to `build/sfdr_spectrum.png`. The second
 passes the tests. When HOME is not set the Makefile gives the tools
 `build/home`, because Magic stops on signal 11 without one. `make sfdr-doc`
 renews the datasheet's copy of the spectrum, `doc/sfdr_spectrum_tt.png`,
@@ -265,7 +291,7 @@ The longer runs are make targets outside CI, each recorded in
 | `layout/` | the array's layout script and the finger merge of its extracted netlist |
 | `rtl/` | decoder, its d_cosim wrapper, its self-checking bench and reset test |
 | `flow/` | the decoder's OpenROAD flow script, settings and constraints |
-| `benches/` | ngspice decks, command benches (linearity, model), their post-processing scripts, and the configurations of runs outside CI |
+| `benches/` | ngspice decks, command benches (sfdr, linearity), the model's block fits, their post-processing scripts, and the configurations of runs outside CI |
 | `yarstep/` | spectrum, code table, linearity, tone, the model and the tester tool |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
