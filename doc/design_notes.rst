@@ -787,6 +787,10 @@ psrr read 0.003 dB low (55.16 dB), powerdown_current 0.0005 uA low (3.649
 uA), powerdown_sine's step ratio 0.0002 low at tt and 0.0016 low at ss_hot
 (0.767 and 0.685), and standby's step ratio 0.012 high (0.846). Each
 setting was also compared with release 0.4's settings at one more corner.
+powerdown_sine reads its output at set instants, and at ss_hot one reading
+lands on an edge, so its ratio moved by up to 0.02 with the settings there
+(0.703 with a 50 ps step against the reference's 0.685). Its step was
+therefore chosen against a reference at ss_hot as well as at tt.
 
 4.15 Step of the switching fit
 ------------------------------
