@@ -275,7 +275,9 @@ def switching_deck(header, netlist, sequence):
 
 def switching(folder, header, netlist, sides, pad):
     array_bench.remove(folder, "switching.txt")
-    array_bench.simulate(folder, "switching", switching_deck(header, netlist, SWITCHING_CODES), timeout=1200)
+    # The 5 ps steps take up to about 18 CPU-minutes at the slow corners, so a
+    # loaded machine gets twice that before the run counts as failed.
+    array_bench.simulate(folder, "switching", switching_deck(header, netlist, SWITCHING_CODES), timeout=2400)
     columns = read_table(os.path.join(folder, "switching.txt"), ["time", "v(clk)", "v(outp)", "v(outn)",
                                                                   "v(avdd)", "v(vddl)"])
     time = columns["time"]
