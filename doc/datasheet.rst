@@ -1353,7 +1353,7 @@ models, none of them a row of the specification.
      - Read from a copy of the standby testbench with its clock changed,
        outside the project's configurations, so no make target repeats it.
    * - CPU time of CI
-     - 172.9 CPU-minutes against the 200 allowed, above the 150 that would
+     - 153.5 to 172.9 CPU-minutes against the 200 allowed, above the 150 that would
        leave room for the drawn blocks. The model's 5 ps switching fit is
        now the larger part of the sfdr bench (design note 4.15).
    * - Power-down with the clock running

@@ -189,32 +189,33 @@ and the supply feedforward's review are recorded in `doc/design_review.rst`,
 and each design failure in `doc/design_notes.rst`.
 
 The whole `.ci/run` took 40.8 minutes on eight cores and 172.9 CPU minutes
-(user and system time of the run and every process under it, printed by
-the run itself), within the 200 CPU minutes that the project allows CI,
-though above the 150 that would leave room for the drawn blocks to come.
-Release 0.4's run took 497.7. The table gives each bench's runs summed
-over its corners and samples, as wall minutes from the file times of the
-run folders of the same CI run. Other simulations shared the machine
-during that run (a load of about 12 on eight cores), so these wall
-minutes add up to 239 against the run's 173 CPU minutes in all. The last
-column scales each by 0.72, the run's CPU time over the benches' summed wall
-time. That is an estimate of each bench's share and an upper one, because
-the run's CPU time also holds the build, the tests, the array's own
-configuration and the planted faults.
+on 9b83517, while other simulations shared the machine, and 27.4 minutes
+and 153.5 CPU minutes on a clean clone of 08392d8 with the machine to
+itself (user and system time of the run and every process under it,
+printed by the run itself). Both are within the 200 CPU minutes that the
+project allows CI, though above the 150 that would leave room for the
+drawn blocks to come. Release 0.4's run took 497.7. The run of 08392d8
+read every row's figure exactly as the run of 9b83517. The table gives each
+bench's runs in that second run, summed over its corners and samples, as
+wall minutes from the file times of its run folders. signoff reports no
+CPU time per run, but each run is one single-threaded ngspice process and
+no more ran than there are cores, so these stand close to the CPU time.
+They add up to 143.2 of the run's 153.5 CPU minutes, the rest being the
+build, the tests, the array's own configuration and the planted faults.
 
-| Bench | Runs | Wall minutes | CPU minutes, estimated |
-|---|---|---|---|
-| sfdr (sine, then the model's fits) | 4 | 140.6 | 101.9 |
-| linearity | 34 | 29.4 | 21.3 |
-| psrr | 4 | 21.0 | 15.2 |
-| powerdown_current | 4 | 11.0 | 8.0 |
-| powerdown_sine | 2 | 9.4 | 6.8 |
-| driver | 4 | 9.1 | 6.6 |
-| standby | 2 | 7.6 | 5.5 |
-| flow | 1 | 4.9 | 3.5 |
-| standby_wake, powerdown_wake | 8 | 3.5 | 2.5 |
-| zout, psrr_ac, logic | 9 | 2.1 | 1.5 |
-| planted faults, the four of this configuration | 4 | 4.7 | |
+| Bench | Runs | Minutes |
+|---|---|---|
+| sfdr (sine, then the model's fits) | 4 | 92.5 |
+| linearity | 34 | 12.0 |
+| psrr | 4 | 10.9 |
+| standby | 2 | 7.0 |
+| driver | 4 | 5.4 |
+| powerdown_current | 4 | 5.2 |
+| powerdown_sine | 2 | 4.9 |
+| flow | 1 | 2.5 |
+| standby_wake, powerdown_wake | 8 | 1.7 |
+| zout, psrr_ac, logic | 9 | 1.0 |
+| planted faults, the four of this configuration | 4 | 4.3 |
 
 Measured alone, one sfdr sine takes 9.7 CPU-minutes at tt and the model's
 5 ps switching fit about 14, so the fit is now the larger part of the
