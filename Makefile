@@ -13,6 +13,9 @@ DECODER_LIB := $(DECODER_DIR)/decoder_cosim.so
 DECODER_RTL := rtl/decoder.sv rtl/decoder_cosim.v
 
 CLOCKS   ?= 200
+
+# the drawn analog blocks, each with layout/BLOCK.py and signoff/BLOCK.toml
+BLOCKS := cs_array sw_driver clk_tree bias_gen mode_ctl
 PDK_ROOT ?= /opt/pdk
 
 # Magic stops on signal 11 when HOME is unset, and a fresh clone may run with
@@ -22,8 +25,8 @@ export HOME := $(CURDIR)/$(BUILD)/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all deps build decoder layout extract layout-png logic reset codes test sfdr sfdr-png sfdr-doc padcap linearity300 crossings startup \
-	linearity-plot zout-plot psrr-curve psrr-source conditions decoder-power decoder-pins test-mode model-frequency model-mismatch model-budget signoff clean
+.PHONY: all deps build decoder layout extract layout-png $(BLOCKS:%=layout-%) $(BLOCKS:%=extract-%) $(BLOCKS:%=png-%) logic reset codes test sfdr sfdr-png sfdr-doc padcap linearity300 crossings startup \
+	linearity-plot zout-plot psrr-curve psrr-source conditions decoder-power decoder-pins test-mode model-frequency model-mismatch model-budget bench-minutes signoff clean
 
 all: build
 
@@ -54,25 +57,31 @@ $(DECODER_LIB): $(DECODER_RTL) $(KIT_WAIVERS)
 	test -f $@ || { cat $(DECODER_DIR)/vlnggen.log; exit 1; }
 
 # ------------------------------------------------------------------ layout
-# The array is drawn afresh on every call, so a patched script always counts.
-LAYOUT_GDS := $(BUILD)/layout/cs_array.gds
-LAYOUT_PNG := doc/cs_array_layout.png
+# Each drawn block has its script layout/BLOCK.py and its configuration
+# signoff/BLOCK.toml. A block is drawn afresh on every call, so a patched
+# script always counts.
+layout: $(BLOCKS:%=layout-%)
 
-layout:
-	$(PYTHON_EXE) layout/cs_array.py --output $(LAYOUT_GDS)
+$(BLOCKS:%=layout-%): layout-%:
+	$(PYTHON_EXE) layout/$*.py --output $(BUILD)/layout/$*.gds
 
 # Magic's netlist holds every finger as a device, which slows the whole-DAC
-# transients about threefold. The fingers are merged into one device per
-# parallel group, and signoff matches that netlist against the schematic.
-EXTRACTED := $(BUILD)/extracted/cs_array_merged.spice
+# transients about threefold on the array. The fingers are merged into one
+# device per parallel group, and signoff matches that netlist against the
+# schematic. -D extracted= has Magic's own netlist written first.
+extract: $(BLOCKS:%=extract-%)
 
-extract: layout
-	signoff extract signoff/cs_array.toml cs_array -D extracted= --to $(BUILD)/magic \
-		> $(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }
-	$(PYTHON) layout/merge_fingers.py $(BUILD)/magic/cs_array.spice $(EXTRACTED)
+$(BLOCKS:%=extract-%): extract-%: layout-%
+	mkdir -p $(BUILD)/magic/$*
+	signoff extract signoff/$*.toml $* -D extracted= --to $(BUILD)/magic/$* \
+		> $(BUILD)/magic/$*/extract.log 2>&1 || { cat $(BUILD)/magic/$*/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/magic/$*/$*.spice $(BUILD)/extracted/$*_merged.spice
 
-layout-png: layout
-	$(PYTHON_EXE) layout/cs_array.py --output $(LAYOUT_GDS) --render $(LAYOUT_PNG)
+# doc/BLOCK_layout.png for each block
+layout-png: $(BLOCKS:%=png-%)
+
+$(BLOCKS:%=png-%): png-%: layout-%
+	$(PYTHON_EXE) layout/$*.py --output $(BUILD)/layout/$*.gds --render doc/$*_layout.png
 
 # ------------------------------------------------------------------ logic benches
 # Verilator runs the self-checking bench and prints failures = N. Icarus runs
@@ -124,7 +133,7 @@ sfdr: build
 sfdr-png:
 	test -s $(SFDR_COMMIT) || { echo "no finished sfdr run: make sfdr"; exit 1; }
 	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) benches/sfdr_post.py --plot $(SFDR_PNG) \
-		--label "sfdr bench, tt, extracted array, commit $$(cat $(SFDR_COMMIT))"
+		--label "sfdr bench, tt, extracted blocks, commit $$(cat $(SFDR_COMMIT))"
 	@echo "spectrum: $(SFDR_PNG)"
 
 sfdr-doc:
@@ -153,7 +162,7 @@ linearity300:
 	mkdir -p $(BUILD)
 	status=0; signoff sim signoff/yarstep.toml linearity --corner tt --samples 300 -j $(JOBS) \
 		--out $(LINEARITY_RUN) > $(LINEARITY_RUN).log 2>&1 || status=$$?; \
-	{ echo "# Linearity, 300 mismatch samples at tt, extracted array"; echo; \
+	{ echo "# Linearity, 300 mismatch samples at tt, extracted array and bias"; echo; \
 	  cat $(LINEARITY_RUN)/spec/table.md 2>/dev/null || echo "no table: the run did not finish"; echo; \
 	  echo "## Failed samples"; echo; \
 	  grep -H '^linearity:' $(LINEARITY_RUN)/spec/linearity/*/command.log 2>/dev/null \
@@ -211,14 +220,14 @@ linearity-plot:
 	signoff sim signoff/yarstep.toml linearity --corner tt --samples 30 -j $(JOBS) \
 		--out $(LINEARITY30) > $(LINEARITY30).log 2>&1 || { tail -20 $(LINEARITY30).log; exit 1; }
 	$(PYTHON) benches/linearity_record.py $(LINEARITY30) --png doc/linearity_tt.png \
-		--log tests/cases/tester_tt_worst_inl.csv --label "tt, extracted array, commit $(COMMIT)"
+		--log tests/cases/tester_tt_worst_inl.csv --label "tt, extracted array and bias, commit $(COMMIT)"
 
 zout-plot:
 	signoff sim signoff/yarstep.toml zout_sweep --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
 		--out $(ZOUT_SWEEP) > $(ZOUT_SWEEP).log 2>&1 || { tail -20 $(ZOUT_SWEEP).log; exit 1; }
 	grep '^zout_sweep' $(ZOUT_SWEEP).log
 	$(PYTHON) benches/zout_sweep.py --plot $(ZOUT_SWEEP) doc/zout_unary.png \
-		--label "extracted array, commit $(COMMIT)"
+		--label "extracted array and bias, commit $(COMMIT)"
 
 # avdd rejection of array and bias from 100 kHz to 100 MHz at four corners,
 # with each path's share, into build/psrr_curve.md and doc/psrr_frequency.png
@@ -228,13 +237,13 @@ PSRR_SOURCE := $(BUILD)/psrr_source
 psrr-curve:
 	signoff sim benches/psrr_curve.toml psrr_curve --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
 		--out $(PSRR_CURVE) > $(PSRR_CURVE).log 2>&1 || { tail -20 $(PSRR_CURVE).log; exit 1; }
-	{ echo "# avdd rejection and its paths, array and bias, extracted array, commit $(COMMIT)"; echo; \
+	{ echo "# avdd rejection and its paths, extracted array and bias, commit $(COMMIT)"; echo; \
 	  echo "Levels are dB below the avdd tone at the differential output, full scale."; \
 	  for corner in tt ss_cold ss_hot ff_hot; do echo; echo "## $$corner"; echo; \
 	    cat $(PSRR_CURVE)/spec/psrr_curve/$$corner/psrr_paths.md; done; } > $(PSRR_CURVE).md
 	grep '^psrr_curve' $(PSRR_CURVE).log
 	$(PYTHON) benches/psrr_curve.py --plot $(PSRR_CURVE) doc/psrr_frequency.png \
-		--label "array and bias, extracted array, commit $(COMMIT)"
+		--label "extracted array and bias, commit $(COMMIT)"
 
 # Rejection at 10 MHz at the slow corners against iref's source resistance,
 # returned to avdd with 0.1 pF
@@ -305,7 +314,7 @@ model-frequency:
 	mkdir -p $(BUILD)
 	status=0; $(MAKE) -s $(MODEL_FITS_RUN)/model.json || status=$$?; \
 	$(PYTHON) benches/model_sweeps.py frequency --fits $(MODEL_FITS_RUN)/model.json \
-		--run "model_fits bench at tt, extracted array, commit $$(git rev-parse --short HEAD)" \
+		--run "model_fits bench at tt, extracted blocks, commit $$(git rev-parse --short HEAD)" \
 		--output $(BUILD)/model_frequency.md --plot $(BUILD)/model_frequency.png \
 		--datasheet-plot doc/model_sfdr_frequency.png || status=$$?; \
 	[ $$status = 0 ] || { echo "# Model SFDR against tone and amplitude"; echo; \
@@ -322,7 +331,7 @@ model-mismatch:
 		> $(MODEL_STATIC).log 2>&1 || status=$$?; \
 	$(PYTHON) benches/model_sweeps.py mismatch --fits $(MODEL_FITS_RUN)/model.json \
 		--samples $(MODEL_STATIC)/spec/model_static --expected 30 \
-		--run "model_fits at tt and model_static over 30 samples, extracted array, commit $$(git rev-parse --short HEAD)" \
+		--run "model_fits at tt and model_static over 30 samples, extracted blocks, commit $$(git rev-parse --short HEAD)" \
 		--output $(BUILD)/model_mismatch.md --plot $(BUILD)/model_mismatch.png || status=$$?; \
 	[ -s $(BUILD)/model_mismatch.md ] || { echo "# Model SFDR with mismatch samples"; echo; \
 		echo "The run failed (status $$status); see $(MODEL_FITS).log and $(MODEL_STATIC).log."; } \
@@ -346,6 +355,11 @@ model-budget:
 # ------------------------------------------------------------------ sign-off
 signoff: build
 	signoff run signoff/yarstep.toml
+
+# Minutes of each bench in the last sign-off run of the whole DAC, from the
+# file times of its run folders
+bench-minutes:
+	$(PYTHON) benches/bench_minutes.py $(BUILD)/signoff/yarstep
 
 clean:
 	rm -rf $(DECODER_DIR) $(LOGIC_DIR)

@@ -80,25 +80,25 @@ Xbuf18  d18  da18  vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- clock tree and drivers
 Xclock clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 0 avdd avdd 0 clk_tree
-Xdriver0   d0   ck0   swp0   swn0 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver1   d1   ck1   swp1   swn1 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver2   d2   ck2   swp2   swn2 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver3   d3   ck3   swp3   swn3 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver4   d4   ck4   swp4   swn4 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver5   d5   ck5   swp5   swn5 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver6   d6   ck6   swp6   swn6 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver7   d7   ck7   swp7   swn7 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver8   d8   ck8   swp8   swn8 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver9   d9   ck9   swp9   swn9 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver10  d10  ck10  swp10  swn10 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver11  d11  ck11  swp11  swn11 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver12  d12  ck12  swp12  swn12 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver13  d13  ck13  swp13  swn13 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver14  d14  ck14  swp14  swn14 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver15  d15  ck15  swp15  swn15 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver16  d16  ck16  swp16  swn16 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver17  d17  ck17  swp17  swn17 0 avdd vddl 0 avdd vswl 0 sw_driver
-Xdriver18  d18  ck18  swp18  swn18 0 avdd vddl 0 avdd vswl 0 sw_driver
+Xdriver0   d0   ck0   swp0   swn0 0 avdd vddl 0 avdd vswl0 0 sw_driver
+Xdriver1   d1   ck1   swp1   swn1 0 avdd vddl 0 avdd vswl1 0 sw_driver
+Xdriver2   d2   ck2   swp2   swn2 0 avdd vddl 0 avdd vswl2 0 sw_driver
+Xdriver3   d3   ck3   swp3   swn3 0 avdd vddl 0 avdd vswl3 0 sw_driver
+Xdriver4   d4   ck4   swp4   swn4 0 avdd vddl 0 avdd vswl4 0 sw_driver
+Xdriver5   d5   ck5   swp5   swn5 0 avdd vddl 0 avdd vswl5 0 sw_driver
+Xdriver6   d6   ck6   swp6   swn6 0 avdd vddl 0 avdd vswl6 0 sw_driver
+Xdriver7   d7   ck7   swp7   swn7 0 avdd vddl 0 avdd vswl7 0 sw_driver
+Xdriver8   d8   ck8   swp8   swn8 0 avdd vddl 0 avdd vswl8 0 sw_driver
+Xdriver9   d9   ck9   swp9   swn9 0 avdd vddl 0 avdd vswl9 0 sw_driver
+Xdriver10  d10  ck10  swp10  swn10 0 avdd vddl 0 avdd vswl10 0 sw_driver
+Xdriver11  d11  ck11  swp11  swn11 0 avdd vddl 0 avdd vswl11 0 sw_driver
+Xdriver12  d12  ck12  swp12  swn12 0 avdd vddl 0 avdd vswl12 0 sw_driver
+Xdriver13  d13  ck13  swp13  swn13 0 avdd vddl 0 avdd vswl13 0 sw_driver
+Xdriver14  d14  ck14  swp14  swn14 0 avdd vddl 0 avdd vswl14 0 sw_driver
+Xdriver15  d15  ck15  swp15  swn15 0 avdd vddl 0 avdd vswl15 0 sw_driver
+Xdriver16  d16  ck16  swp16  swn16 0 avdd vddl 0 avdd vswl16 0 sw_driver
+Xdriver17  d17  ck17  swp17  swn17 0 avdd vddl 0 avdd vswl17 0 sw_driver
+Xdriver18  d18  ck18  swp18  swn18 0 avdd vddl 0 avdd vswl18 0 sw_driver
 
 * ---------------------------------------------------------------- bias and array
 * 39.2 uA Norton source returned to avss
@@ -114,68 +114,31 @@ Rloadn avdd outn 50
 Cpadp  outp 0 0.25p
 Cpadn  outn 0 0.25p
 
-* ---------------------------------------------------------------- wire loads, as in dac_top
-* tree leaves to latches, 40 um each
-Xwck0   ck0   0 cparasitic c=8f
-Xwck1   ck1   0 cparasitic c=8f
-Xwck2   ck2   0 cparasitic c=8f
-Xwck3   ck3   0 cparasitic c=8f
-Xwck4   ck4   0 cparasitic c=8f
-Xwck5   ck5   0 cparasitic c=8f
-Xwck6   ck6   0 cparasitic c=8f
-Xwck7   ck7   0 cparasitic c=8f
-Xwck8   ck8   0 cparasitic c=8f
-Xwck9   ck9   0 cparasitic c=8f
-Xwck10  ck10  0 cparasitic c=8f
-Xwck11  ck11  0 cparasitic c=8f
-Xwck12  ck12  0 cparasitic c=8f
-Xwck13  ck13  0 cparasitic c=8f
-Xwck14  ck14  0 cparasitic c=8f
-Xwck15  ck15  0 cparasitic c=8f
-Xwck16  ck16  0 cparasitic c=8f
-Xwck17  ck17  0 cparasitic c=8f
-Xwck18  ck18  0 cparasitic c=8f
-* driver to switch gates, 50 um each, both sides equal
-Xwswp0   swp0   0 cparasitic c=10f
-Xwswn0   swn0   0 cparasitic c=10f
-Xwswp1   swp1   0 cparasitic c=10f
-Xwswn1   swn1   0 cparasitic c=10f
-Xwswp2   swp2   0 cparasitic c=10f
-Xwswn2   swn2   0 cparasitic c=10f
-Xwswp3   swp3   0 cparasitic c=10f
-Xwswn3   swn3   0 cparasitic c=10f
-Xwswp4   swp4   0 cparasitic c=10f
-Xwswn4   swn4   0 cparasitic c=10f
-Xwswp5   swp5   0 cparasitic c=10f
-Xwswn5   swn5   0 cparasitic c=10f
-Xwswp6   swp6   0 cparasitic c=10f
-Xwswn6   swn6   0 cparasitic c=10f
-Xwswp7   swp7   0 cparasitic c=10f
-Xwswn7   swn7   0 cparasitic c=10f
-Xwswp8   swp8   0 cparasitic c=10f
-Xwswn8   swn8   0 cparasitic c=10f
-Xwswp9   swp9   0 cparasitic c=10f
-Xwswn9   swn9   0 cparasitic c=10f
-Xwswp10  swp10  0 cparasitic c=10f
-Xwswn10  swn10  0 cparasitic c=10f
-Xwswp11  swp11  0 cparasitic c=10f
-Xwswn11  swn11  0 cparasitic c=10f
-Xwswp12  swp12  0 cparasitic c=10f
-Xwswn12  swn12  0 cparasitic c=10f
-Xwswp13  swp13  0 cparasitic c=10f
-Xwswn13  swn13  0 cparasitic c=10f
-Xwswp14  swp14  0 cparasitic c=10f
-Xwswn14  swn14  0 cparasitic c=10f
-Xwswp15  swp15  0 cparasitic c=10f
-Xwswn15  swn15  0 cparasitic c=10f
-Xwswp16  swp16  0 cparasitic c=10f
-Xwswn16  swn16  0 cparasitic c=10f
-Xwswp17  swp17  0 cparasitic c=10f
-Xwswn17  swn17  0 cparasitic c=10f
-Xwswp18  swp18  0 cparasitic c=10f
-Xwswn18  swn18  0 cparasitic c=10f
-* vswl rail. vb0, vb1 and the output bus lie inside the drawn array.
-Xwvswl   vswl   0 cparasitic c=120f
+* ---------------------------------------------------------------- vswl rail, as in dac_top
+* The drawn blocks abut, so the clock leaves, the switch-gate lines and the
+* rail along the driver row lie inside their extractions. The rail keeps its
+* resistance, which a capacitance extraction leaves out, and its climb from
+* bias_gen.
+Xrvswl0   vswl    vswl0   Rparasitic r=4.2
+Xrvswl1   vswl0   vswl1   Rparasitic r=0.0089
+Xrvswl2   vswl1   vswl2   Rparasitic r=0.0089
+Xrvswl3   vswl2   vswl3   Rparasitic r=0.0089
+Xrvswl4   vswl3   vswl4   Rparasitic r=0.0089
+Xrvswl5   vswl4   vswl5   Rparasitic r=0.0089
+Xrvswl6   vswl5   vswl6   Rparasitic r=0.0089
+Xrvswl7   vswl6   vswl7   Rparasitic r=0.0089
+Xrvswl8   vswl7   vswl8   Rparasitic r=0.0089
+Xrvswl9   vswl8   vswl9   Rparasitic r=0.0089
+Xrvswl10  vswl9   vswl10  Rparasitic r=0.0089
+Xrvswl11  vswl10  vswl11  Rparasitic r=0.0089
+Xrvswl12  vswl11  vswl12  Rparasitic r=0.0089
+Xrvswl13  vswl12  vswl13  Rparasitic r=0.0089
+Xrvswl14  vswl13  vswl14  Rparasitic r=0.0089
+Xrvswl15  vswl14  vswl15  Rparasitic r=0.0089
+Xrvswl16  vswl15  vswl16  Rparasitic r=0.0089
+Xrvswl17  vswl16  vswl17  Rparasitic r=0.0089
+Xrvswl18  vswl17  vswl18  Rparasitic r=0.0089
+Xwvswl    vswl    0       cparasitic c=38f
 
 * ---------------------------------------------------------------- latch start
 * The clock starts low, so the slaves follow the masters. Each master is set
@@ -187,7 +150,7 @@ Xwvswl   vswl   0 cparasitic c=120f
 .ic v(xdriver16.m)={vddl} v(xdriver17.m)={vddl} v(xdriver18.m)={vddl}
 
 .control
-save v(clk) v(vddl) v(vswl) v(xarray.vy11) v(xarray.ntail11) v(swp0) v(swp1) v(swp2) v(swp3) v(swp4)
+save v(clk) v(vddl) v(vswl) v(vswl18) v(xarray.vy11) v(xarray.ntail11) v(swp0) v(swp1) v(swp2) v(swp3) v(swp4)
 save v(swp5) v(swp6) v(swp7) v(swp8) v(swp9) v(swp10) v(swp11) v(swp12) v(swp13) v(swp14)
 save v(swp15) v(swp16) v(swp17) v(swp18) v(swn0) v(swn1) v(swn2) v(swn3) v(swn4) v(swn5)
 save v(swn6) v(swn7) v(swn8) v(swn9) v(swn10) v(swn11) v(swn12) v(swn13) v(swn14) v(swn15)
@@ -267,7 +230,13 @@ let rise_one = vswl_one_max-vswl_one_start
 let fall_one = vswl_one_start-vswl_one_min
 let vswl_peak_mv_big = 500*(rise_big+fall_big+abs(rise_big-fall_big))
 let vswl_peak_mv_one = 500*(rise_one+fall_one+abs(rise_one-fall_one))
-print vswl_peak_mv_big vswl_peak_mv_one
+meas tran vswl_far_start find v(vswl18) at=8.4n
+meas tran vswl_far_max max v(vswl18) from=8.4n to=13.4n
+meas tran vswl_far_min min v(vswl18) from=8.4n to=13.4n
+let rise_far = vswl_far_max-vswl_far_start
+let fall_far = vswl_far_start-vswl_far_min
+let vswl_far_peak_mv_big = 500*(rise_far+fall_far+abs(rise_far-fall_far))
+print vswl_peak_mv_big vswl_peak_mv_one vswl_far_peak_mv_big
 
 * vy and T0 drain of the reference cell during both transitions
 meas tran vy_big_start find v(xarray.vy11) at=8.4n

@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from yarstep import array_bench, linearity, model, record, spectrum  # noqa: E402
+from yarstep import array_bench, linearity, model, record, scripts, spectrum  # noqa: E402
 
 CODES_AC      = [0, 64, 128, 192, 255]
 AC_POINTS     = "ac lin 8 25meg 200meg"
@@ -393,11 +393,6 @@ def fits_only(folder, header, netlist, save_to):
     return report(fitted, steps)[1]
 
 
-def print_figures(figures):
-    for name, value in figures:
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the model at one corner from block simulations.")
     parser.add_argument("--static-only", action="store_true", help="cell currents alone")
@@ -418,7 +413,7 @@ def main(argv=None):
             figures = fits_only(folder, header, netlist, arguments.save)
     except FAILURES as error:
         sys.exit(f"model: {error}")
-    print_figures(figures)
+    scripts.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -31,6 +31,9 @@ Rpdb   pdb_source pd_b  500
 
 * ---------------------------------------------------------------- dut
 Xbias  iref vb0 vb1 vswl pd pd_b avdd 0 bias_gen
+* The 19 drivers' vswl decoupling, which lies under the rail along the
+* driver row, 400 um2 each with its gate on avdd
+Xcvswl vswl avdd vswl 0 sg13_lv_nmos w=40u l=10u ng=8 m=19
 Xarr   outp outn vb0 vb1 swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18 0 cs_array
 
 * ---------------------------------------------------------------- switch gates

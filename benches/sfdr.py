@@ -6,13 +6,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from yarstep import record, scripts, spectrum  # noqa: E402
+from yarstep import array_bench, record, scripts, spectrum  # noqa: E402
 
 fits = scripts.load("benches/model.py")
 post = scripts.load("benches/sfdr_post.py")
@@ -65,29 +64,16 @@ def deck_figures(log, path="sine.log"):
 
 
 def transistor_sine(folder, header, netlist, timeout):
-    for stale in ("sfdr_trace.txt", "sine.log"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "sine.sp").write_text(sine_deck(header, netlist))
-    with open(folder / "sine.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "sine.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        try:
-            status = process.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            raise BenchError(f"the transistor sine ran past {timeout:g} s, see {folder}/sine.log") from None
-        except BaseException:
-            process.kill()
-            process.wait()
-            raise
-    text = (folder / "sine.log").read_text()
-    if status != 0 or re.search(r"^\s*(Error|error:)", text, re.MULTILINE):
-        raise BenchError(f"the transistor sine failed, see {folder}/sine.log")
+    (folder / "sfdr_trace.txt").unlink(missing_ok=True)
+    try:
+        log = array_bench.simulate(str(folder), "sine", sine_deck(header, netlist), timeout=timeout)
+    except array_bench.SimulationError as error:
+        raise BenchError(f"the transistor sine: {error}") from None
     try:
         sine = record.read_trace(folder / "sfdr_trace.txt")
     except spectrum.RecordError as error:
         raise BenchError(f"the transistor sine's trace: {error}") from None
-    return sine, deck_figures(text, folder / "sine.log")
+    return sine, deck_figures(log, folder / "sine.log")
 
 
 # ---------------------------------------------------------------- agreement
@@ -115,7 +101,7 @@ def main(argv=None):
         sys.exit(f"sfdr: {error}")
 
     figures = post.record_figures(sine) + list(printed.items()) + agreement(modelled, sine) + model_figures
-    fits.print_figures(figures)
+    scripts.print_figures(figures)
 
 
 if __name__ == "__main__":

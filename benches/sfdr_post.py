@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from yarstep import record, spectrum  # noqa: E402
+from yarstep import record, scripts, spectrum  # noqa: E402
 
 # The 20 mV vddl tone of benches/sfdr.spice, 10.9375 MHz
 LATCH_TONE_BIN = 7
@@ -46,8 +46,7 @@ def main(argv=None):
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     sine = record.read_trace(folder / arguments.trace)
-    for name, value in record_figures(sine):
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    scripts.print_figures(record_figures(sine))
 
     if arguments.plot:
         title = "\n".join(filter(None, ["Yarstep, 45.3 MHz full-scale sine", arguments.label]))

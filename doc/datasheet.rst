@@ -731,22 +731,79 @@ array).
 9. Layout
 =========
 
-The switched current-source array is drawn, and the other blocks are
-schematics. The array measures 138.96 x 187.90 um (26110 um2, printed by
-``make layout``). Its unit T0s form a 16 x 16 matrix of 240 unary units,
-15 binary units and one spare in a ring of dummies. Each unary cell is placed
-in four groups point-symmetric about the centre, with the binary units at the
-centre. T1, T2 and T3 of every cell sit in a band above the matrix, and outp
-and outn run as mirrored buses of equal length. The array is clean in the
-kit's DRC and matches its schematic in LVS. The picture below is written by
-``make layout-png``.
+Every analog block is drawn and extracted for capacitance, and every
+whole-DAC figure of this datasheet that names a run of release 0.5 or later
+was made on the five extracted blocks. The blocks abut as the macro places
+them: the 19 drivers stand over the array's switch columns at its 7.14 um
+pitch, so every swp and swn runs straight down with one length, the clock
+tree has its own row over the drivers with each leaf directly above its
+latch, mode_ctl stands at the left end of the driver row and carries park
+and park_b into it, and bias_gen stands beside the array. The wires between
+blocks (decoder outputs, mode lines to the tree and the bias, vswl's climb
+from bias_gen) are estimated loads until the macro is drawn. The table
+gives each block's size, printed by ``make layout``. Each block is clean in
+the kit's DRC deck and matches its schematic in LVS in its own
+configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 60
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Layout
+   * - cs_array
+     - 138.96 x 187.90
+     - 26110
+     - 16 x 16 matrix of unit T0s (240 unary, 15 binary, one spare) in a
+       ring of dummies, each unary cell in four groups point-symmetric about
+       the centre, the binary units at the centre; T1, T2 and T3 of every
+       cell in a band above; outp and outn as mirrored buses of equal length
+   * - sw_driver
+     - 7.14 x 118.60
+     - 847, 16089 for 19
+     - one cell used 19 times; swp and swn halves mirror images about the
+       cell's axis, the two release resistors alike and side by side;
+       400 um2 of vswl decoupling under the rail, 82 um of Metal2 across
+       each column
+   * - clk_tree
+     - 142.80 x 18.20
+     - 2599
+     - receiver and four branches centred, the branches fed through an H of
+       equal paths, twenty alike leaves in one orientation, one over each
+       latch and the dummy at the end of its branch
+   * - bias_gen
+     - 158.95 x 153.89
+     - 24461
+     - reference T0 pair and cascode replica in the array's finger and
+       orientation, feedforward sense and load side by side, vb0 and vb1
+       decoupling as 134 units of 10 x 10 um, the two MIMs
+   * - mode_ctl
+     - 11.10 x 100.00
+     - 1110
+     - the level shifts and buffers in one column beside driver 0
+
+The pictures below are written by ``make layout-png``.
 
 .. image:: cs_array_layout.png
    :alt: Layout of the switched current-source array
 
-The decoder is placed and routed apart from the array, in 204 cells of 3560
-um2 (``flow`` testbench, routed decoder of commit 32ac788, fill cells left
-out).
+.. image:: sw_driver_layout.png
+   :alt: Layout of one switch driver
+
+.. image:: clk_tree_layout.png
+   :alt: Layout of the clock tree row
+
+.. image:: bias_gen_layout.png
+   :alt: Layout of the bias generator
+
+.. image:: mode_ctl_layout.png
+   :alt: Layout of the mode level shifts
+
+The decoder is placed and routed apart from the analog blocks, in 204
+cells of 3560 um2 (``flow`` testbench, routed decoder of commit 32ac788,
+fill cells left out).
 
 10. Power
 =========

@@ -966,6 +966,79 @@ that the schematic's unshared units get, and the extracted devices run
 with ``pre_layout=0``, which drops the model's own fringe estimate (492.4
 kohm at tt with ``pre_layout=1`` against 695.3 kohm without, first layout).
 
+5.4 Wire load on the driver's held slave node
+---------------------------------------------
+The first extracted driver crossed 597 ps after its clock at tt against
+405 ps on the schematic (sw_driver_delay testbench). The release time scales
+with the capacitance of the held slave node s, whose track ran beside gpr,
+which switches the other way. gpr now runs one track further away, the
+tracks are 0.20 um wide, park_b runs on the cell's axis above the footers
+and the avss spine steps off s. s fell from 6.7 to 4.4 fF and the delay to
+496 ps.
+
+5.5 Metal2 slit rule seen only in the driver row
+------------------------------------------------
+One driver was clean in DRC, but 19 abutted copies broke Slt.c.M2, because
+the vswl plane joined across the cells into Metal2 wider than 30 um. The
+plane is now three full-width bands under 30 um high, joined at the axis.
+
+5.6 Delay row blind to narrow gate pull-ups
+-------------------------------------------
+The driver's own row was first a bound on the clock-to-crossing delay.
+With both gate pull-ups drawn at 0.6 um the crossing came 47 to 129 ps
+later but 204 to 279 mV below avdd, and the clean delay at ss_cold
+(805 ps) stands above the faulty one at ff_hot (366 ps), so no bound on the
+delay separates them (sw_driver_delay testbench, extracted driver, four
+corners). The row now bounds the crossing's drop below avdd at 50 mV,
+against 0.08 to 1.3 mV clean, and the delay stays a printed figure.
+
+5.7 First DRC runs of the drawn blocks
+--------------------------------------
+The first GDS of each block broke a few rules of the kit's deck. In the
+driver, 0.24 um wires met 0.29 um via pads with notches (M2.b), a poly bar
+ended inside a contact's enclosure (Cnt.g), taps stood 0.20 um from the
+n-well edge (NW.e) and a 0.3 um keeper's drain with its pad was under the
+Metal1 area. In the tree the 0.3 um hold NMOS's drain strip with its pad
+was under the Metal1 area (M1.d). In the bias the pmos PCell's own pSD,
+0.18 um beyond its active, left 0.18 um gaps between PCells 0.54 um apart
+(pSD.b), and the vb0 and vb1 ports ended in bare via pads under the Metal2
+and Metal3 area. Wires are now as wide as their pads, the small drains
+carry larger pads, one pSD box covers each PMOS row and every port ends in
+a 0.4 um pad. Every block then passed LVS at its first run.
+
+5.8 Substrate shared by two grounds
+-----------------------------------
+The driver's vddl-side NMOS had their bodies on vssl and the rest on avss.
+Both tie the same substrate, so LVS sees one net. The bodies of the six
+vddl-side NMOS now sit on avss, and vssl is the net of their sources only.
+Both are 0 V in every testbench.
+
+5.9 Extracted gates without the model's fringe
+----------------------------------------------
+On the first extracted tree the leaves of the fourth branch switched
+0.18 ps late at tt. The dummy leaf's load had been moved beside its leaf,
+which shortened its wire from 2.33 to 1.51 fF, but the lag stayed. The
+extracted devices run with ``pre_layout=0``, which drops the model's gate
+fringe and overlap estimate, so the extracted dummy PMOS takes 3.95 fC
+from 1.2 V to 0 against 6.89 fC for the testbench's schematic load. With
+``pre_layout=1`` on the two dummy devices the skew fell to 0.139 ps. It was
+left as drawn, because the extracted drivers' clock gates run with
+``pre_layout=0`` too (clk_tree_skew testbench, 0.15 to 0.34 ps at the four
+corners).
+
+5.10 Mode level shifts slowed by their wires
+--------------------------------------------
+With the first extracted mode_ctl, park rose 2.27 to 2.31 ns after its
+request at the slow corners against 1.50 to 1.52 ns on the schematic
+(mode_ctl_delay testbench). The 0.5 um level-shift and NOR devices carry 5
+to 15 fF of wire against 2 to 4 fF of gate load, and neighbouring tracks
+switch the other way. Each stage's NMOS and PMOS now share one row, which
+brought the delay to 1.88 to 1.92 ns; a wider track pitch saved only 25 ps.
+The routed decoder gives park_v 0.536 ns after the clock at the slow
+library, so at a 40 % clock duty park may no longer lead the latches'
+write, while park_b, which disables the gate control, still leads it by
+about 0.6 ns (open, datasheet section 11).
+
 6. Model
 ========
 

@@ -2,12 +2,13 @@
 # cs_array.py  Drawn switched current-source array of Yarstep
 # ==============================================================================
 
-import argparse
 import math
 import os
-import sys
 
 import klayout.db as db
+
+from drawing import (GRID, TRACK_W, VIA, VIA_PAD, Canvas, Device, Frame, horizontal, load_kit,
+                     main, snap, vertical, write)
 
 # ---------------------------------------------------------------- unit sizes
 # These must equal the unit sizes of spice/cs_array.spice. Every pitch,
@@ -35,45 +36,11 @@ FINGER_MAX             = 10.0
 SWITCH_FINGERS_PER_ROW = 8
 
 # ---------------------------------------------------------------- spacing
-GRID         = 0.005
-VIA          = 0.19
-VIA_PAD      = 0.29
-TRACK_W      = 0.24
 TRACK_PITCH  = 0.5
 HEADER_PITCH = 0.5
 BUS_W        = 0.5
 TIE_H        = 0.30
 BAND_TIE_H   = 0.36
-PIN          = 0.20
-CONT         = 0.16
-
-LAYERS = {
-    "activ":   (1, 0),
-    "poly":    (5, 0),
-    "cont":    (6, 0),
-    "psd":     (14, 0),
-    "metal1":  (8, 0),
-    "via1":    (19, 0),
-    "metal2":  (10, 0),
-    "via2":    (29, 0),
-    "metal3":  (30, 0),
-    "via3":    (49, 0),
-    "metal4":  (50, 0),
-    "via4":    (66, 0),
-    "metal5":  (67, 0),
-}
-VIA_BETWEEN = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2",
-               ("metal3", "metal4"): "via3", ("metal4", "metal5"): "via4"}
-METAL_ORDER = ["metal1", "metal2", "metal3", "metal4", "metal5"]
-METAL_NUMBER = {metal: LAYERS[metal][0] for metal in METAL_ORDER}
-
-
-def dbu(value):
-    return int(round(value / GRID)) * int(round(GRID * 1000))
-
-
-def snap(value, step=0.01):
-    return round(value / step) * step
 
 
 # ==============================================================================
@@ -150,100 +117,8 @@ def matrix_plan():
 
 
 # ==============================================================================
-# Drawing helpers
+# Unit device
 # ==============================================================================
-
-class Canvas:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        left, right = sorted((x1, x2))
-        bottom, top = sorted((y1, y2))
-        self.cell.shapes(self.index[layer]).insert(db.Box(dbu(left), dbu(bottom), dbu(right), dbu(top)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, lower, upper, x, y, pads=True):
-        """Vias from metal lower to metal upper at (x, y), with landing pads."""
-        first, last = METAL_ORDER.index(lower), METAL_ORDER.index(upper)
-        for level in range(first, last):
-            self.square(VIA_BETWEEN[(METAL_ORDER[level], METAL_ORDER[level + 1])], x, y, VIA)
-        if pads:
-            for level in range(first, last + 1):
-                size = VIA_PAD if level in (first, last) else 0.4
-                self.square(METAL_ORDER[level], x, y, size)
-
-    def contacts(self, x1, x2, y, pitch=0.5):
-        count = max(1, int((x2 - x1 - CONT) / pitch) + 1)
-        start = (x1 + x2) / 2 - (count - 1) * pitch / 2
-        for index in range(count):
-            self.square("cont", snap(start + index * pitch, GRID), y, CONT)
-
-    def label(self, metal, name, x, y, size=PIN):
-        number = METAL_NUMBER[metal]
-        text = db.Text(name, db.Trans(db.Vector(dbu(x), dbu(y))))
-        self.cell.shapes(self.layout.layer(number, 25)).insert(text)
-        self.cell.shapes(self.layout.layer(number, 2)).insert(
-            db.Box(dbu(x - size / 2), dbu(y - size / 2), dbu(x + size / 2), dbu(y + size / 2)))
-        self.cell.shapes(self.layout.layer(number, 2)).insert(text)
-
-
-class Frame:
-    """Local coordinates of one row of devices, optionally mirrored about its base."""
-
-    def __init__(self, canvas, x0, y0, mirrored=False):
-        self.canvas, self.x0, self.y0, self.mirrored = canvas, x0, y0, mirrored
-
-    def y(self, local):
-        return self.y0 - local if self.mirrored else self.y0 + local
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.canvas.box(layer, self.x0 + x1, self.y(y1), self.x0 + x2, self.y(y2))
-
-    def square(self, layer, x, y, size):
-        self.canvas.square(layer, self.x0 + x, self.y(y), size)
-
-    def via(self, lower, upper, x, y):
-        self.canvas.via(lower, upper, self.x0 + x, self.y(y))
-
-    def contacts(self, x1, x2, y):
-        self.canvas.contacts(self.x0 + x1, self.x0 + x2, self.y(y))
-
-    def place(self, device, x, y):
-        mirror = db.Trans.M0 if self.mirrored else db.Trans.R0
-        position = db.Vector(dbu(self.x0 + x), dbu(self.y(y)))
-        self.canvas.cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(mirror, position)))
-
-
-class Device:
-    """One variant of the kit's nmos PCell and the geometry that it drew."""
-
-    def __init__(self, layout, width, length, fingers):
-        finger = width / fingers
-        if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise SystemExit(f"finger of {finger} um is under 0.3 um and off the 10 nm grid")
-        self.cell = layout.create_cell("nmos", "SG13_dev", {
-            "model": "sg13_lv_nmos", "w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": fingers})
-        if self.cell is None:
-            raise SystemExit("the kit's nmos PCell was not found")
-        self.fingers = fingers
-
-        def boxes(spec):
-            region = db.Region(self.cell.begin_shapes_rec(layout.layer(*spec))).merged()
-            return sorted((shape.bbox() for shape in region.each()), key=lambda box: box.left)
-
-        active = boxes(LAYERS["activ"])[0]
-        self.width = active.width() / 1000
-        self.height = active.height() / 1000
-        self.strips = [((box.left + box.right) / 2000) for box in boxes(LAYERS["metal1"])]
-        self.strip_w = boxes(LAYERS["metal1"])[0].width() / 1000
-        self.gates = [(box.left / 1000, box.right / 1000) for box in boxes(LAYERS["poly"])]
-        assert len(self.strips) == fingers + 1 and len(self.gates) == fingers
-
 
 # ==============================================================================
 # Unit T0 tiles
@@ -368,7 +243,7 @@ class Band:
 
     def device(self, fingers):
         if fingers not in self.devices:
-            self.devices[fingers] = Device(self.layout, fingers * SWITCH_W, SWITCH_L, fingers)
+            self.devices[fingers] = Device(self.layout, "nmos", fingers * SWITCH_W, SWITCH_L, fingers)
         return self.devices[fingers]
 
     def row_width(self, row):
@@ -428,23 +303,6 @@ class Band:
 # Whole array
 # ==============================================================================
 
-def load_kit():
-    root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-    sys.path.insert(0, root)
-    sys.path.insert(0, os.path.join(root, "pycell4klayout-api", "source", "python"))
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-
-
-def vertical(canvas, layer, x, y1, y2, width=TRACK_W):
-    low, high = sorted((y1, y2))
-    canvas.box(layer, x - width / 2, low - VIA_PAD / 2, x + width / 2, high + VIA_PAD / 2)
-
-
-def horizontal(canvas, layer, y, x1, x2, width=TRACK_W):
-    low, high = sorted((x1, x2))
-    canvas.box(layer, low - VIA_PAD / 2, y - width / 2, high + VIA_PAD / 2, y + width / 2)
-
-
 def check_sizes(schematic):
     """Stop when the unit sizes above differ from the schematic's."""
     expected = {"XT0": (T0_W, T0_L), "XT1": (SWITCH_W, SWITCH_L), "XT2": (SWITCH_W, SWITCH_L), "XT3": (SWITCH_W, SWITCH_L)}
@@ -469,7 +327,7 @@ def draw(path):
     owner = matrix_plan()
 
     # unit devices
-    tile = Tile(Device(layout, T0_W, T0_L, unit_fingers(T0_W)))
+    tile = Tile(Device(layout, "nmos", T0_W, T0_L, unit_fingers(T0_W)))
     band = Band(layout)
     tiles = MATRIX + 2
 
@@ -631,36 +489,8 @@ def draw(path):
     print(f"unit matrix: {matrix_w:.2f} x {matrix_h:.2f} um, tile {tile.width:.2f} x {tile.height:.2f} um")
     print(f"switch band: {band_w:.2f} x {top_y - band_y:.2f} um, column {band.pitch:.2f} um")
 
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(path, options)
-
-
-def render(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
-    view.save_image(png, 600, 800)
-
-
-def main():
-    parser = argparse.ArgumentParser(description="draw the switched current-source array")
-    parser.add_argument("--output", default="build/layout/cs_array.gds")
-    parser.add_argument("--render", metavar="PNG", help="render the GDS given by --output into PNG, without drawing")
-    arguments = parser.parse_args()
-    if arguments.render:
-        render(arguments.output, arguments.render)
-    else:
-        draw(arguments.output)
+    write(layout, path)
 
 
 if __name__ == "__main__":
-    main()
+    main("cs_array", "draw the switched current-source array", draw)

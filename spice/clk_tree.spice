@@ -20,8 +20,10 @@ Xnrx2   rx2  rx1  avss avss sg13_lv_nmos w=3.0u l=0.13u
 * state its master took before. The header only slows the rising rx2, which
 * starts the master's write. The falling rx2 that times every crossing keeps
 * its own NMOS and load, so the stage PMOS keeps its size and rx1 its load.
+* The header is four 5 um fingers, so it fits the 6 um device band of the
+* drawn row beside the stage PMOS.
 Xprx2   rx2  rx1  rx2h avdd sg13_lv_pmos w=6.0u l=0.13u
-Xphold  rx2h pd   avdd avdd sg13_lv_pmos w=20u  l=0.13u ng=2
+Xphold  rx2h pd   avdd avdd sg13_lv_pmos w=20u  l=0.13u ng=4
 * minimum width: it only holds a quiet node
 Xnhold  rx2  pd   avss avss sg13_lv_nmos w=0.3u l=0.13u
 

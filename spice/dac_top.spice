@@ -1,8 +1,11 @@
 * ==============================================================================
 * dac_top.spice  Yarstep DAC: blocks joined with wire loads
 * ==============================================================================
-* Included by the whole-DAC benches, never listed as a cell. Wire loads are
-* estimates for a macro of about 300 x 250 um, at 0.2 fF/um of Metal2 to Metal4.
+* Included by the whole-DAC benches, never listed as a cell. The analog blocks
+* are drawn and extracted for capacitance, and they abut: the clock leaves
+* stand over their latches, the drivers over their switch columns, and the
+* park rails run through the driver row. The wires between blocks that are
+* not yet drawn keep estimated loads, at 0.2 fF/um of Metal2 to Metal4.
 
 .subckt dac_top clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 test_en ts0 ts1 ts2 ts3 ts4
 + twos_complement standby power_down iref outp outn avdd avss vddl vssl vdd vss
@@ -65,71 +68,8 @@ Xwq16   q16   vss  cparasitic c=15f
 Xwq17   q17   vss  cparasitic c=15f
 Xwq18   q18   vss  cparasitic c=15f
 
-* tree leaves to latches, 40 um each
-Xwck0   ck0   avss cparasitic c=8f
-Xwck1   ck1   avss cparasitic c=8f
-Xwck2   ck2   avss cparasitic c=8f
-Xwck3   ck3   avss cparasitic c=8f
-Xwck4   ck4   avss cparasitic c=8f
-Xwck5   ck5   avss cparasitic c=8f
-Xwck6   ck6   avss cparasitic c=8f
-Xwck7   ck7   avss cparasitic c=8f
-Xwck8   ck8   avss cparasitic c=8f
-Xwck9   ck9   avss cparasitic c=8f
-Xwck10  ck10  avss cparasitic c=8f
-Xwck11  ck11  avss cparasitic c=8f
-Xwck12  ck12  avss cparasitic c=8f
-Xwck13  ck13  avss cparasitic c=8f
-Xwck14  ck14  avss cparasitic c=8f
-Xwck15  ck15  avss cparasitic c=8f
-Xwck16  ck16  avss cparasitic c=8f
-Xwck17  ck17  avss cparasitic c=8f
-Xwck18  ck18  avss cparasitic c=8f
-
-* driver to switch gates, 50 um each, both sides equal
-Xwswp0  swp0  avss cparasitic c=10f
-Xwswn0  swn0  avss cparasitic c=10f
-Xwswp1  swp1  avss cparasitic c=10f
-Xwswn1  swn1  avss cparasitic c=10f
-Xwswp2  swp2  avss cparasitic c=10f
-Xwswn2  swn2  avss cparasitic c=10f
-Xwswp3  swp3  avss cparasitic c=10f
-Xwswn3  swn3  avss cparasitic c=10f
-Xwswp4  swp4  avss cparasitic c=10f
-Xwswn4  swn4  avss cparasitic c=10f
-Xwswp5  swp5  avss cparasitic c=10f
-Xwswn5  swn5  avss cparasitic c=10f
-Xwswp6  swp6  avss cparasitic c=10f
-Xwswn6  swn6  avss cparasitic c=10f
-Xwswp7  swp7  avss cparasitic c=10f
-Xwswn7  swn7  avss cparasitic c=10f
-Xwswp8  swp8  avss cparasitic c=10f
-Xwswn8  swn8  avss cparasitic c=10f
-Xwswp9  swp9  avss cparasitic c=10f
-Xwswn9  swn9  avss cparasitic c=10f
-Xwswp10 swp10 avss cparasitic c=10f
-Xwswn10 swn10 avss cparasitic c=10f
-Xwswp11 swp11 avss cparasitic c=10f
-Xwswn11 swn11 avss cparasitic c=10f
-Xwswp12 swp12 avss cparasitic c=10f
-Xwswn12 swn12 avss cparasitic c=10f
-Xwswp13 swp13 avss cparasitic c=10f
-Xwswn13 swn13 avss cparasitic c=10f
-Xwswp14 swp14 avss cparasitic c=10f
-Xwswn14 swn14 avss cparasitic c=10f
-Xwswp15 swp15 avss cparasitic c=10f
-Xwswn15 swn15 avss cparasitic c=10f
-Xwswp16 swp16 avss cparasitic c=10f
-Xwswn16 swn16 avss cparasitic c=10f
-Xwswp17 swp17 avss cparasitic c=10f
-Xwswn17 swn17 avss cparasitic c=10f
-Xwswp18 swp18 avss cparasitic c=10f
-Xwswn18 swn18 avss cparasitic c=10f
-
-* mode lines along the driver row, 140 um each, and from the decoder to
-* mode_ctl, 75 um each
-Xwpark   park    avss cparasitic c=28f
-Xwparkb  park_b  avss cparasitic c=28f
+* mode lines from mode_ctl to the tree and the bias, 140 um each, and from
+* the decoder to mode_ctl, 75 um each
 Xwpd     pd      avss cparasitic c=28f
 Xwpdb    pd_b    avss cparasitic c=28f
 Xwparkv  park_v  vss  cparasitic c=15f
@@ -137,33 +77,35 @@ Xwparkvn park_vn vss  cparasitic c=15f
 Xwpwdnv  pwdn_v  vss  cparasitic c=15f
 Xwpwdnvn pwdn_vn vss  cparasitic c=15f
 
-* vswl rail from bias_gen up the side of the array to driver 0, then along
-* the driver row, as 4 um of Metal3 at 88 mohm/sq (the typical sheet of the
-* kit's extraction deck): 190 um up, and one 7.14 um column between drivers.
-* Each driver carries its own share of the decoupling, so the rail carries
-* the average inflow and not the busiest clock's peak.
+* vswl rail from bias_gen up the side of the array to driver 0, an estimate
+* of 190 um of 4 um Metal3 at 88 mohm/sq (the typical sheet of the kit's
+* extraction deck), then along the driver row as drawn, 82 um of Metal2 at
+* 103 mohm/sq across each 7.14 um column. Each driver carries its own share
+* of the decoupling, so the rail carries the average inflow and not the
+* busiest clock's peak.
 Xrvswl0   vswl    vswl0   Rparasitic r=4.2
-Xrvswl1   vswl0   vswl1   Rparasitic r=0.157
-Xrvswl2   vswl1   vswl2   Rparasitic r=0.157
-Xrvswl3   vswl2   vswl3   Rparasitic r=0.157
-Xrvswl4   vswl3   vswl4   Rparasitic r=0.157
-Xrvswl5   vswl4   vswl5   Rparasitic r=0.157
-Xrvswl6   vswl5   vswl6   Rparasitic r=0.157
-Xrvswl7   vswl6   vswl7   Rparasitic r=0.157
-Xrvswl8   vswl7   vswl8   Rparasitic r=0.157
-Xrvswl9   vswl8   vswl9   Rparasitic r=0.157
-Xrvswl10  vswl9   vswl10  Rparasitic r=0.157
-Xrvswl11  vswl10  vswl11  Rparasitic r=0.157
-Xrvswl12  vswl11  vswl12  Rparasitic r=0.157
-Xrvswl13  vswl12  vswl13  Rparasitic r=0.157
-Xrvswl14  vswl13  vswl14  Rparasitic r=0.157
-Xrvswl15  vswl14  vswl15  Rparasitic r=0.157
-Xrvswl16  vswl15  vswl16  Rparasitic r=0.157
-Xrvswl17  vswl16  vswl17  Rparasitic r=0.157
-Xrvswl18  vswl17  vswl18  Rparasitic r=0.157
+Xrvswl1   vswl0   vswl1   Rparasitic r=0.0089
+Xrvswl2   vswl1   vswl2   Rparasitic r=0.0089
+Xrvswl3   vswl2   vswl3   Rparasitic r=0.0089
+Xrvswl4   vswl3   vswl4   Rparasitic r=0.0089
+Xrvswl5   vswl4   vswl5   Rparasitic r=0.0089
+Xrvswl6   vswl5   vswl6   Rparasitic r=0.0089
+Xrvswl7   vswl6   vswl7   Rparasitic r=0.0089
+Xrvswl8   vswl7   vswl8   Rparasitic r=0.0089
+Xrvswl9   vswl8   vswl9   Rparasitic r=0.0089
+Xrvswl10  vswl9   vswl10  Rparasitic r=0.0089
+Xrvswl11  vswl10  vswl11  Rparasitic r=0.0089
+Xrvswl12  vswl11  vswl12  Rparasitic r=0.0089
+Xrvswl13  vswl12  vswl13  Rparasitic r=0.0089
+Xrvswl14  vswl13  vswl14  Rparasitic r=0.0089
+Xrvswl15  vswl14  vswl15  Rparasitic r=0.0089
+Xrvswl16  vswl15  vswl16  Rparasitic r=0.0089
+Xrvswl17  vswl16  vswl17  Rparasitic r=0.0089
+Xrvswl18  vswl17  vswl18  Rparasitic r=0.0089
 
-* vswl rail's wire, lumped at bias_gen. vb0, vb1 and the output bus lie
-* inside the drawn array, whose extracted netlist carries their wiring.
-Xwvswl  vswl  avss cparasitic c=120f
+* The rail's climb from bias_gen to the driver row, lumped at bias_gen. Its
+* run along the row lies inside the drawn drivers, and vb0, vb1 and the
+* output bus inside the drawn array.
+Xwvswl  vswl  avss cparasitic c=38f
 
 .ends dac_top

@@ -7,7 +7,9 @@
 * ---------------------------------------------------------------- data in, vddl
 * d arrives on vdd, so it enters through gates and never through a pass device.
 * Minimum-length inverter, PMOS twice the NMOS, light load on the kit buffer.
-Xndb    db   d    vssl vssl sg13_lv_nmos w=0.5u  l=0.13u
+* The vddl-domain NMOS have their bodies on avss: the substrate is tied to
+* avss alone, and vssl is only the net of their sources.
+Xndb    db   d    vssl avss sg13_lv_nmos w=0.5u  l=0.13u
 Xpdb    db   d    vddl vddl sg13_lv_pmos w=1.0u  l=0.13u
 
 * ---------------------------------------------------------------- master, written while ck is high
@@ -17,16 +19,18 @@ Xpdb    db   d    vddl vddl sg13_lv_pmos w=1.0u  l=0.13u
 * ss_cold with vddl at 1.32 V).
 * The master settles half a period ahead, so one 1 um NMOS stack a side is
 * enough to flip it, and a 1 um clock NMOS keeps the load on the clock leaf low.
-Xnwm    m    d    mt   vssl sg13_lv_nmos w=1.0u  l=0.13u
-Xnwmb   mb   db   mt   vssl sg13_lv_nmos w=1.0u  l=0.13u
-Xnmck   mt   ck   vssl vssl sg13_lv_nmos w=1.0u  l=0.13u
+* The clock NMOS is drawn as two 0.5 um fingers about the cell's axis, with mt
+* in the middle.
+Xnwm    m    d    mt   avss sg13_lv_nmos w=1.0u  l=0.13u
+Xnwmb   mb   db   mt   avss sg13_lv_nmos w=1.0u  l=0.13u
+Xnmck   mt   ck   vssl avss sg13_lv_nmos w=1.0u  l=0.13u ng=2
 
 * Keeper NMOS at 0.5 um holds the low node against the kick of the slave's
 * write gates. Keeper PMOS at 0.3/0.3 um is weak, so the write stack wins
 * with d at 1.08 V and vddl at 1.32 V.
-Xnmk    mb   m    vssl vssl sg13_lv_nmos w=0.5u  l=0.13u
+Xnmk    mb   m    vssl avss sg13_lv_nmos w=0.5u  l=0.13u
 Xpmk    mb   m    vddl vddl sg13_lv_pmos w=0.3u  l=0.3u
-Xnmbk   m    mb   vssl vssl sg13_lv_nmos w=0.5u  l=0.13u
+Xnmbk   m    mb   vssl avss sg13_lv_nmos w=0.5u  l=0.13u
 Xpmbk   m    mb   vddl vddl sg13_lv_pmos w=0.3u  l=0.3u
 
 * ---------------------------------------------------------------- slave, written while ck is low, avdd
@@ -70,11 +74,15 @@ Xngn    gn   sb   footn avss sg13_lv_nmos w=1.0u  l=0.13u
 Xpgn    gn   sb   avdd  avdd sg13_lv_pmos w=2.0u  l=0.13u
 
 * The second gate turns the PMOS pull-down on one stage after the pull-up
-* is off, so no current runs from avdd into vswl. 0.5/1 um for one 2 um gate.
-Xngpb   gpb  gp   footp avss sg13_lv_nmos w=0.5u  l=0.13u
-Xpgpb   gpb  gp   avdd  avdd sg13_lv_pmos w=1.0u  l=0.13u
-Xngnb   gnb  gn   footn avss sg13_lv_nmos w=0.5u  l=0.13u
-Xpgnb   gnb  gn   avdd  avdd sg13_lv_pmos w=1.0u  l=0.13u
+* is off, so no current runs from avdd into vswl. It drives one 2 um gate,
+* but the drawn gpb runs down the column with about 4 fF of wiring, as much
+* as that gate, so the stage is 0.75/1.5 um where 0.5/1 um served the
+* schematic. The extracted clock-to-crossing delay at tt fell from 477.7 to
+* 473.8 ps with it (sw_driver_delay testbench).
+Xngpb   gpb  gp   footp avss sg13_lv_nmos w=0.75u l=0.13u
+Xpgpb   gpb  gp   avdd  avdd sg13_lv_pmos w=1.5u  l=0.13u
+Xngnb   gnb  gn   footn avss sg13_lv_nmos w=0.75u l=0.13u
+Xpgnb   gnb  gn   avdd  avdd sg13_lv_pmos w=1.5u  l=0.13u
 
 * park forcing
 * Both gate-control stages are NANDs with park_b, so a parked driver holds
@@ -104,10 +112,11 @@ Xpgnbk  gnb  park_b  avdd  avdd sg13_lv_pmos w=0.3u  l=0.13u
 * gate-source coupling. NMOS pull-down L = 0.3 um for its lower threshold
 * (0.45 V at ss_cold): about 0.33 V of overdrive at ss_cold with vswl at its
 * loaded peak of 0.296 V (driver testbench, extracted array).
-Xpupp   swp  gp   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
+* Each pull-up is drawn as three 2 um fingers.
+Xpupp   swp  gp   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u ng=3
 Xpdpp   swp  gpb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xnpdp   swp  gp   npd  avss sg13_lv_nmos w=2.0u  l=0.3u
-Xpupn   swn  gn   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u
+Xpupn   swn  gn   avdd avdd sg13_lv_pmos w=6.0u  l=0.13u ng=3
 Xpdpn   swn  gnb  vswl avdd sg13_lv_pmos w=2.0u  l=0.13u
 Xnpdn   swn  gn   npd  avss sg13_lv_nmos w=2.0u  l=0.3u
 
@@ -117,8 +126,9 @@ Xnpdn   swn  gn   npd  avss sg13_lv_nmos w=2.0u  l=0.3u
 * avss. Nothing then runs from avdd or vswl.
 * The tail is shared, because only one gate falls to vswl in a clock. 6/0.3 um,
 * the pull-downs' own length for the low threshold, adds about a third to the
-* resistance that holds the low gate.
-Xnpdt   npd  park_b vswl avss sg13_lv_nmos w=6.0u  l=0.3u
+* resistance that holds the low gate. Drawn as two 3 um fingers about the
+* cell's axis, one for each side's pull-down.
+Xnpdt   npd  park_b vswl avss sg13_lv_nmos w=6.0u  l=0.3u ng=2
 * 1 um empties a 0.1 pF switch gate in about 0.5 ns.
 Xnpkp   swp  park avss avss sg13_lv_nmos w=1.0u  l=0.13u
 Xnpkn   swn  park avss avss sg13_lv_nmos w=1.0u  l=0.13u
@@ -139,7 +149,9 @@ Xpprnb  swn  park_b pren avdd sg13_lv_pmos w=1.0u  l=0.13u
 * Each driver carries its share of vswl's decoupling under the rail, so the
 * busiest clock's charge (about 0.8 pC in 100 ps) returns locally and not
 * through the rail's resistance to bias_gen. Gate on avdd and channel on
-* vswl, as in bias_gen: 200 um2, about 2.8 pF a driver.
-Xcvswl  vswl avdd vswl avss sg13_lv_nmos w=10u  l=10u  m=2
+* vswl: 400 um2 in eight 5/10 um fingers, drawn as one device that fills
+* the column below the driver. It holds 4.74 pF a driver and 90 pF along the
+* row (.ac of the device alone at tt, vswl 0.44 V).
+Xcvswl  vswl avdd vswl avss sg13_lv_nmos w=40u  l=10u  ng=8
 
 .ends sw_driver

@@ -24,3 +24,8 @@ def test_headroom_replicas_are_array_units():
     assert sizes("benches/zout.spice", "Xr0") == sizes("spice/cs_array.spice", "XT0_0")
     assert sizes("benches/zout.spice", "Xr1") == sizes("spice/cs_array.spice", "XT1_0")
     assert sizes("benches/zout.spice", "Xr2") == sizes("spice/cs_array.spice", "XT2_0")
+
+
+def test_tone_loads_are_array_units():
+    assert sizes("benches/bias_gen_tone.spice", "XT0") == sizes("spice/cs_array.spice", "XT0_0")
+    assert sizes("benches/bias_gen_tone.spice", "XT1") == sizes("spice/cs_array.spice", "XT1_0")

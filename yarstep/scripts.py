@@ -15,3 +15,9 @@ def load(path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def print_figures(figures):
+    """Figures as the 'name = number' lines that signoff reads."""
+    for name, value in figures:
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")

@@ -34,12 +34,12 @@ The blocks are hand-written SPICE subcircuits, one a file, in `spice/`.
 | Block | File | Contents |
 |---|---|---|
 | cs_array | `spice/cs_array.spice`, `layout/cs_array.py` | 15 unary and 4 binary cells, each T0, T1, T2 and T3, every cell its own instances; drawn as a common-centroid matrix |
-| bias_gen | `spice/bias_gen.spice` | wide-swing reference of two unit T0s, vb1 from a narrow cascode diode, a supply feedforward into vb0, vswl from an NMOS follower over a 338 uA sink, MOS decoupling, and shunts that turn it off in power-down |
-| sw_driver | `spice/sw_driver.spice` | falling-edge master latch on vddl, slave on avdd, timed-release output stage between avdd and vswl, park devices that hold both switch gates at avss in standby and power-down |
-| clk_tree | `spice/clk_tree.spice` | avdd receiver and a balanced two-level tree of inverters to the 19 latches, all on avdd, held low in power-down |
-| mode_ctl | `spice/mode_ctl.spice` | level shifts of the standby and power-down requests from vdd to avdd, and their buffers |
+| bias_gen | `spice/bias_gen.spice`, `layout/bias_gen.py` | wide-swing reference of two unit T0s, vb1 from a narrow cascode diode, a supply feedforward into vb0, vswl from an NMOS follower over a 338 uA sink, MOS decoupling, and shunts that turn it off in power-down |
+| sw_driver | `spice/sw_driver.spice`, `layout/sw_driver.py` | falling-edge master latch on vddl, slave on avdd, timed-release output stage between avdd and vswl, park devices that hold both switch gates at avss in standby and power-down, and its share of vswl's decoupling |
+| clk_tree | `spice/clk_tree.spice`, `layout/clk_tree.py` | avdd receiver and a balanced two-level tree of inverters to the 19 latches, all on avdd, held low in power-down |
+| mode_ctl | `spice/mode_ctl.spice`, `layout/mode_ctl.py` | level shifts of the standby and power-down requests from vdd to avdd, and their buffers |
 | decoder | `rtl/decoder.sv`, `spice/decoder.spice`, `flow/` | input and output registers, clock-gated by the kit's sg13g2_lgcp_1 in either mode, two's complement input, 4-to-15 thermometer, test-mode select, standby and power-down sequencing, run in ngspice through d_cosim and Verilator, and routed by the PDK's stock OpenROAD flow |
-| top level | `spice/dac_top.spice` | the blocks joined with estimated wire loads (`cparasitic`) outside the drawn array, and the vswl rail's resistance along the driver row (`Rparasitic`) |
+| top level | `spice/dac_top.spice` | the drawn blocks joined by name, with estimated loads (`cparasitic`) on the wires between blocks that are not drawn yet (decoder outputs, mode lines, vswl's climb from bias_gen) and the vswl rail's resistance (`Rparasitic`) |
 
 Three pins set the data format and the modes, each registered by the
 decoder at the rising clock edge. `twos_complement` reads d[7:0] as two's
@@ -51,18 +51,36 @@ registers stop clocking. A reset leaves the macro in standby, so it never
 turns the cells or the bias on by itself. The datasheet's section 11 gives
 the sequence, currents and wake-up times.
 
-The array alone is drawn. `layout/cs_array.py` places the kit's PCells with
-klayout.db: a 16 x 16 matrix of unit T0s (240 unary, 15 binary, one spare
-tied off) in a ring of dummies, each unary cell in four point-symmetric
-groups about the centre and the binary units at the centre, with T1, T2 and
-T3 of each cell in a band above and outp and outn as mirrored buses of equal
-length. The array measures 138.96 x 187.90 um (26110 um2, printed by
-`make layout`). Magic extracts it for capacitance, and
-`layout/merge_fingers.py` writes each group of parallel fingers as one
-device, which signoff matches against the schematic. Every whole-DAC row
-runs on that extracted array.
+Every analog block is drawn by a short script in `layout/` that places the
+kit's PCells with klayout.db, and each has its own sign-off configuration
+with one row on that block alone at the four corners. The blocks abut as
+the macro will place them: the 19 drivers stand side by side over the
+array's switch columns, so every swp and swn runs straight down with one
+length, the clock tree has a row of its own over the drivers with each leaf
+directly above its latch, mode_ctl stands at the left end of the driver row
+and continues its park rails into it, and bias_gen stands beside the array.
+The top wiring between blocks is not drawn yet. Magic extracts each block
+for capacitance, `layout/merge_fingers.py` writes each group of parallel
+fingers as one device, and signoff matches that netlist against the
+schematic. Every whole-DAC row runs on the five extracted blocks.
+
+| Block | Drawn as | Size (um) | Area (um2) | Own row, configuration |
+|---|---|---|---|---|
+| cs_array | a 16 x 16 matrix of unit T0s (240 unary, 15 binary, one spare) in a ring of dummies, each unary cell in four point-symmetric groups about the centre and the binary units at the centre, T1, T2 and T3 in a band above, outp and outn as mirrored buses of equal length | 138.96 x 187.90 | 26110 | unary cell Zout at 100 MHz, `signoff/cs_array.toml` |
+| sw_driver | one cell of the switch column's 7.14 um pitch, used 19 times, the swp and swn halves mirror images, the two release resistors alike and side by side, 400 um2 of vswl decoupling under its rail | 7.14 x 118.60 each | 847 each, 16089 for 19 | crossing of swp and swn within 50 mV of avdd, `signoff/sw_driver.toml` |
+| clk_tree | receiver and four branches centred in a row of twenty 7.14 um columns, every leaf alike and in one orientation, the dummy leaf at the end of its branch, the branches fed through an H of equal paths | 142.80 x 18.20 | 2599 | leaf-to-leaf skew at most 2 ps, `signoff/clk_tree.toml` |
+| bias_gen | reference T0 pair and cascode replica in the array's finger and orientation, the feedforward's sense and load side by side, vb0 and vb1 decoupling as an array of 10 x 10 um units, the two MIMs | 158.95 x 153.89 | 24461 | feedforward's vb0 tone of 1 to 7 mV/V at 10 MHz, `signoff/bias_gen.toml` |
+| mode_ctl | the level shifts and buffers in one column beside driver 0 | 11.10 x 100.00 | 1110 | release gap of park_b after park at least 2 ns, `signoff/mode_ctl.toml` |
+
+The sizes are printed by `make layout`, and the pictures are written by
+`make layout-png`.
 
 ![cs_array layout](doc/cs_array_layout.png)
+![bias_gen layout](doc/bias_gen_layout.png)
+![sw_driver layout](doc/sw_driver_layout.png)
+![mode_ctl layout](doc/mode_ctl_layout.png)
+
+![clk_tree layout](doc/clk_tree_layout.png)
 
 ## 2. Results
 
@@ -238,7 +256,7 @@ default `/opt/eda/bin/python3`) and the IHP SG13G2 PDK under `$PDK_ROOT`
 must also be present.
 
 On a fresh machine two commands do all the set-up. The first builds the
-decoder, draws and extracts the array, runs the main job, the SFDR bench's
+decoder, draws and extracts the analog blocks, runs the main job, the SFDR bench's
 sine at typical (`benches/sfdr.spice` alone, without the model's fits that
 the CI bench adds), and writes its spectrum to `build/sfdr_spectrum.png`. The second
 passes the tests. When HOME is not set the Makefile gives the tools
@@ -253,8 +271,10 @@ make test
 
 Each bench can be run alone at one corner, for example
 `signoff sim signoff/yarstep.toml zout --corner ss_hot`. The whole sign-off
-is `signoff run signoff/yarstep.toml` and `signoff run signoff/cs_array.toml`,
-and `.ci/run` does everything that CI does. Figures not yet met, and parts
+is `signoff run` on every configuration in `signoff/`: `yarstep.toml` for
+the whole DAC and one for each drawn block. `.ci/run` does everything that
+CI does, and `make bench-minutes` then prints the minutes of each bench in
+its run of the whole DAC. Figures not yet met, and parts
 not yet built, are listed in `signoff/pending`.
 
 A tester's log of the 20 test-mode readings is read by
@@ -269,7 +289,7 @@ The longer runs are make targets outside CI, each recorded in
 | `make crossings` | driver, zout, psrr_ac and psrr at the crossings of the specification's ranges, with the headroom rows, into `build/crossings.md` |
 | `make startup` | power-up from zero at ss_cold and ff_hot, and once without iref |
 | `make linearity300` | the linearity bench over 300 mismatch samples at tt, into `build/linearity300.md` |
-| `make layout-png` | the picture of the array in `doc/cs_array_layout.png` |
+| `make layout-png` | the picture of each drawn block in `doc/BLOCK_layout.png` |
 | `make model-frequency` | the model's SFDR against output frequency and amplitude at tt, into `build/model_frequency.md` and `doc/model_sfdr_frequency.png` |
 | `make model-mismatch` | the model's SFDR with the cell currents of the 30 mismatch samples at tt, into `build/model_mismatch.md` |
 | `make model-budget` | the model's switching fits at tt against the feedthrough and hand-off budgets |
@@ -289,7 +309,7 @@ The longer runs are make targets outside CI, each recorded in
 | Folder | Contents |
 |---|---|
 | `spice/` | block subcircuits and the top level |
-| `layout/` | the array's layout script and the finger merge of its extracted netlist |
+| `layout/` | the layout script of each analog block, their shared drawing steps, and the finger merge of the extracted netlists |
 | `rtl/` | decoder, its d_cosim wrapper, its self-checking bench and reset test |
 | `flow/` | the decoder's OpenROAD flow script, settings and constraints |
 | `benches/` | ngspice decks, command benches (sfdr, linearity), the model's block fits, their post-processing scripts, and the configurations of runs outside CI |
