@@ -1039,6 +1039,35 @@ library, so at a 40 % clock duty park may no longer lead the latches'
 write, while park_b, which disables the gate control, still leads it by
 about 0.6 ns (open, datasheet section 11).
 
+5.11 Third harmonic from the drawn driver's gate-control nets (open)
+--------------------------------------------------------------------
+With the array, tree and bias extracted and the driver as its schematic,
+the whole-DAC sine at tt read 61.50 dBc with the circuit's own third
+harmonic at -65.17 dBc. With the first drawn driver it read 60.32 and
+-62.50 dBc. Scratch copies of the extracted driver with groups of
+capacitors removed gave the cause (sfdr_deck sine at tt each): without the
+19.9 fF on gp, gn, gpb and gnb the sine read 61.32 and -64.53 dBc, without
+the 28.3 fF on swp and swn 59.81 and -61.59 dBc, so the switch-gate load is
+not the cause and in fact helps. gp and gn now run on Metal5 over their
+tracks, which cut gp from 7.47 to 5.41 fF and its coupling to gpb from 2.28
+to 0.79 fF, and the gpb and gnb stages are 1.5 times wider, because their
+4 fF of wire down the column equals their gate load. The sine then reads
+60.57 and -62.70 dBc. Removing the rest of the gpb and gnb wiring (6.6 fF,
+mostly to static nets) would still gain about 1.5 dB of own spur, while a
+stiffer gpb stage did not, so the cause is not plain RC delay and is not
+found yet. SFDR holds at every corner.
+
+5.12 Layout scripts that deleted each other's PCell code
+--------------------------------------------------------
+In the clean-clone CI run of 6244bb5 the driver's two planted faults were
+built at once, and one build stopped in the kit's PCell library with
+FileNotFoundError on /tmp/NoFillerStack_code_pre.py. The library writes each
+preprocessed module to one fixed name in the temporary folder and deletes it
+after loading, so two scripts loading it together delete each other's
+file. Eight plain loads at once failed once here. ``layout/drawing.py`` now
+loads the library with a temporary folder of its own for each script, and
+six drivers drawn at once came out alike and equal to one drawn alone.
+
 6. Model
 ========
 

@@ -8,6 +8,7 @@ library and a PNG render. Placement and wiring stay in each block's script."""
 
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -52,7 +53,16 @@ def load_kit():
     root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
     sys.path.insert(0, root)
     sys.path.insert(0, os.path.join(root, "pycell4klayout-api", "source", "python"))
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+    # The library writes its preprocessed modules to one fixed name in the
+    # temporary folder and deletes them, so two scripts loading it at once
+    # delete each other's file. Each load gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+        finally:
+            tempfile.tempdir = None
 
 
 class Canvas:
