@@ -15,12 +15,23 @@ from pathlib import Path
 
 
 def run_minutes(folder):
-    """Minutes of one run folder, or None where it holds no command file."""
-    starts = [path.stat().st_mtime for path in folder.glob("*.cmd")]
-    if not starts:
+    """Minutes of one run folder, from each command file to the log that it
+    wrote, or None where it holds no command file. A fault's folder keeps
+    the log of its whole copy run beside the folders of that run's own
+    runs, so that log is left out and the runs are counted once."""
+    commands = sorted(folder.glob("*.cmd"))
+    if (folder / "run").is_dir():
+        commands = [path for path in commands if path.name != "run.log.cmd"]
+    if not commands:
         return None
-    ends = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    return (max(ends) - min(starts)) / 60
+    minutes = 0.0
+    for command in commands:
+        log = command.with_suffix("")
+        ends = [log.stat().st_mtime] if log.is_file() else []
+        if not ends:
+            ends = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+        minutes += (max(ends) - command.stat().st_mtime) / 60
+    return minutes
 
 
 def bench_minutes(output):

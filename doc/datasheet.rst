@@ -301,9 +301,9 @@ MOS), as the design review record gives in its section 3.
 ==============
 
 Every figure in the tables of this section was made by the sign-off command
-in the clean-clone CI run of commit 9b83517. The array in these runs is the
-drawn layout, extracted for capacitance, and the other blocks are schematics
-with estimated wire loads. SFDR, power and the latch-supply spur come from
+in the clean-clone CI run of commit eeb3a55. Every analog block in these
+runs is drawn and extracted for capacitance, and the wires between blocks
+that are not drawn yet carry estimated loads. SFDR, power and the latch-supply spur come from
 one sine a corner, which carries a 20 mV tone at 10.9375 MHz on vddl. The
 table gives the specification's rows at each corner.
 
@@ -320,53 +320,53 @@ table gives the specification's rows at each corner.
      - Testbench, run
    * - SFDR, 45.3 MHz out, 200 MS/s (dBc)
      - at least 50
-     - 62.02
-     - 59.97
-     - 60.22
-     - 62.39
-     - sfdr, CI run of 9b83517, extracted array
+     - 60.52
+     - 58.87
+     - 58.93
+     - 62.20
+     - sfdr, CI run of eeb3a55, five blocks extracted
    * - SFDR, stretch (dBc)
      - at least 56
-     - 62.02
-     - 59.97
-     - 60.22
-     - 62.39
-     - sfdr, CI run of 9b83517, extracted array
+     - 60.52
+     - 58.87
+     - 58.93
+     - 62.20
+     - sfdr, CI run of eeb3a55, five blocks extracted
    * - Unary cell Zout at 100 MHz (kohm)
      - at least 40
-     - 485.2
-     - 781.6
-     - 291.8
+     - 484.8
+     - 779.3
+     - 291.3
      - 182.6
-     - zout, CI run of 9b83517, extracted array
+     - zout, CI run of eeb3a55, array and bias extracted
    * - avdd tone rejection, 10 MHz, full scale (dB)
      - at least 40
-     - 55.16
-     - 51.54
-     - 48.35
-     - 47.69
-     - psrr, CI run of 9b83517, extracted array
+     - 55.17
+     - 50.50
+     - 47.57
+     - 48.09
+     - psrr, CI run of eeb3a55, five blocks extracted
    * - Spur from a 20 mV vddl tone, stretch (dBFS)
      - at most -60
-     - -90.83
-     - -81.55
-     - -87.89
-     - -90.53
-     - sfdr, CI run of 9b83517, extracted array
+     - -94.11
+     - -77.51
+     - -86.04
+     - -94.92
+     - sfdr, CI run of eeb3a55, five blocks extracted
    * - Power, full-scale sine, load included (mW)
      - at most 14
-     - 6.86
+     - 6.88
      -
      -
      -
-     - sfdr, CI run of 9b83517, extracted array
+     - sfdr, CI run of eeb3a55, five blocks extracted
    * - Output current per side, codes 0 to 255 (mA)
      - 4.75 to 5.25
-     - 4.913
-     - 4.847
-     - 4.953
-     - 5.137
-     - linearity, CI run of 9b83517, extracted array
+     - 4.931
+     - 4.877
+     - 4.964
+     - 5.143
+     - linearity, CI run of eeb3a55, array and bias extracted
 
 The output current per side is a row of the project, which holds the scale
 of the unit current that SFDR in dBc and INL in LSB cannot see. Power is
@@ -385,27 +385,29 @@ the results given below.
      - Testbench, run
    * - \|INL\|, untrimmed (LSB)
      - at most 0.75
-     - 0.194 (sample 29)
-     - linearity, CI run of 9b83517, extracted array
+     - 0.269 (sample 26)
+     - linearity, CI run of eeb3a55, array and bias extracted
    * - \|DNL\|, untrimmed (LSB)
      - at most 0.5
-     - 0.177 (sample 18)
-     - linearity, CI run of 9b83517, extracted array
+     - 0.158 (sample 23)
+     - linearity, CI run of eeb3a55, array and bias extracted
    * - INL from test-mode currents against the code sweep (LSB)
      - at most 0.1
      - 0.0007
-     - linearity, CI run of 9b83517, extracted array
+     - linearity, CI run of eeb3a55, array and bias extracted
 
 ``make linearity300`` ran the same testbench over 300 samples at tt on
 commit 665235f, before the vb1 change of design note 1.23. Its worst figures
 were 0.295 LSB of INL (sample 112), 0.223 LSB of DNL (sample 96) and
 0.0007 LSB of prediction error (sample 53).
 
-The spectrum of the tt run is shown below. Its largest spurs are those of the
-8-bit code table itself, whose ideal SFDR is 62.60 dBc. The circuit's own
-largest spur, the record less the ideal code table after a fitted gain and
-delay, is the third harmonic at bin 41 (64.1 MHz) at -64.77, -62.07, -62.92
-and -65.62 dBc at tt, ss_cold, ss_hot and ff_hot.
+The spectrum of the tt run is shown below. Its largest spur is the
+circuit's own third harmonic at bin 41 (64.1 MHz), just above the spurs of
+the 8-bit code table itself, whose ideal SFDR is 62.60 dBc. The circuit's
+own largest spur, the record less the ideal code table after a fitted gain
+and delay, is that third harmonic at -62.63, -60.82, -60.54 and -64.48 dBc
+at tt, ss_cold, ss_hot and ff_hot. The drawn driver's gate-control wiring
+raised it by about 2.5 dB at tt (design note 5.11).
 
 .. image:: sfdr_spectrum_tt.png
    :alt: Spectrum of the 45.3 MHz full-scale sine at tt
@@ -488,8 +490,8 @@ A code taken at a rising edge of clk passes the decoder's output register at
 the next rising edge and the cells' latches at the falling edge after it.
 The switches therefore cross 1.5 clock periods after the edge that takes the
 code, plus the delay from the falling edge to the crossing. The table gives
-that delay for one switching cell (driver testbench at commit 41944d7,
-extracted array, design review record section 2).
+that delay for one switching cell (driver testbench, clean-clone CI run of
+eeb3a55, tree, drivers, array and bias extracted).
 
 .. list-table::
    :header-rows: 1
@@ -501,15 +503,15 @@ extracted array, design review record section 2).
      - ss_hot
      - ff_hot
    * - Falling clk edge to switch crossing (ps)
-     - 634.6
-     - 1009.9
-     - 928.6
-     - 429.9
+     - 659.3
+     - 1069.4
+     - 973.1
+     - 437.3
    * - Cell-to-cell skew, 19 cells switching (ps)
-     - 1.91
-     - 1.55
-     - 3.48
-     - 3.84
+     - 1.17
+     - 1.21
+     - 2.14
+     - 2.78
 
 The decoder is synthesised and routed by the PDK's stock OpenROAD flow
 (``flow`` testbench, routed decoder of commit 32ac788). Two of the kit's
@@ -732,8 +734,8 @@ array).
 =========
 
 Every analog block is drawn and extracted for capacitance, and every
-whole-DAC figure of this datasheet that names a run of release 0.5 or later
-was made on the five extracted blocks. The blocks abut as the macro places
+whole-DAC figure of this datasheet that names the CI run of eeb3a55 was
+made on the five extracted blocks. The blocks abut as the macro places
 them: the 19 drivers stand over the array's switch columns at its 7.14 um
 pitch, so every swp and swn runs straight down with one length, the clock
 tree has its own row over the drivers with each leaf directly above its
@@ -858,8 +860,9 @@ therefore left out. The inputs d0 to d7 toggle 0.39 to 0.64 times a clock.
 
 The load current of about 5 mA from avdd makes up about 6 mW of the analog
 part. The specification's power row reads the sfdr testbench's own figure,
-6.86 mW at tt, which is the analog part plus 0.035 mW of the 19 stand-in
-buffers on vdd. The decoder before the clock gating read 0.774 mW through
+6.88 mW at tt (CI run of eeb3a55, five blocks extracted), which is the
+analog part plus 0.036 mW of the 19 stand-in buffers on vdd. The table
+above is from the run of 9b83517, with the array alone drawn. The decoder before the clock gating read 0.774 mW through
 the same flow and activity, so the gating costs about 0.019 mW while the
 data runs. At OpenSTA's default activity (0.1 transitions per clock period
 on each input) the routed decoder draws 0.396 mW at the fast corner
@@ -1008,8 +1011,8 @@ known state with the clock stopped.
 
 In standby with the clock running the analog blocks draw the power below
 from avdd, vddl and vdd together, averaged over 26 clocks from 40 ns after
-the park (standby testbench, whole DAC, CI run of 9b83517, extracted
-array). Almost all of it is avdd: the bias generator (vswl sink,
+the park (standby testbench, whole DAC, CI run of eeb3a55, five blocks
+extracted). Almost all of it is avdd: the bias generator (vswl sink,
 reference, mirror and feedforward, about 0.57 mW at tt) and the clock tree
 with the latches' clock devices, which keep running. vdd feeds only the
 kit cells that stand for the decoder's output cells, because its logic
@@ -1029,16 +1032,16 @@ analog blocks and 0.2 mW for the routed decoder, each a row of the project.
      - ss_hot
      - Limit
    * - Analog blocks, all supplies (mW)
-     - 0.700
-     - 0.581
+     - 0.663
+     - 0.549
      - at most 0.8 at tt
    * - of it avdd (mW)
-     - 0.700
-     - 0.581
+     - 0.663
+     - 0.549
      -
    * - of it vddl and vdd (uW)
-     - -0.019
-     - 0.023
+     - 0.031
+     - 0.066
      -
    * - Routed decoder, d held (mW)
      - 0.068
@@ -1049,12 +1052,12 @@ analog blocks and 0.2 mW for the routed decoder, each a row of the project.
      -
      - at most 0.2 at tt
    * - Macro, d on the sine (mW)
-     - 0.803
+     - 0.766
      -
      - at most 1 at tt
    * - Full-scale sine before standby, same run (mW)
-     - 6.87
-     - 6.16
+     - 6.89
+     - 6.17
      -
 
 In standby the decoder's clock gates hold its 34 data, test and q
@@ -1375,18 +1378,24 @@ models, none of them a row of the specification.
        The avdd rejection row is met there through the supply feedforward
        of the bias generator, which lowers the rejection below that of no
        feedforward above about 35 MHz.
-   * - Cell-to-cell skew, 5 ps
-     - The skew reads 1.55 to 3.84 ps at the four corners with the parked
-       driver, but 6.82 ps at ss MOS with bcs passives at 125 C in the
-       crossing runs (design note 2.10), while SFDR holds at every corner.
    * - Circuit's own third harmonic
      - The circuit's own spur at bin 41 reads -61.9 to -65.4 dBc on the
        transistors. It was not lowered further (design note 1.20).
-   * - Drivers, clock tree and bias drawn
-     - Only the array is drawn. The vswl rail carries an estimated
-       resistance along the driver row, with each driver's share of the
-       decoupling, until the driver row is drawn. The clock tree's leaf skew
-       is that of the schematic.
+   * - Macro drawn whole
+     - Every analog block is drawn and extracted alone. The wires between
+       blocks (decoder outputs, mode lines, vswl's climb from bias_gen, the
+       outputs to their pins) are estimated loads, supply rails within a
+       block are extracted for capacitance only, and the macro, its top
+       wiring and its LEF are not drawn yet.
+   * - Third harmonic of the drawn driver
+     - The drawn driver's gate-control wiring lowers the circuit's own third
+       harmonic by about 2.5 dB and SFDR by about 0.9 dB at tt against the
+       schematic driver (design note 5.11). The cause is not found.
+   * - Park timing with the drawn mode_ctl
+     - The drawn level shifts take 1.88 to 1.92 ns from request to park at
+       the slow corners, so at a 40 % duty park may no longer lead the
+       latches' write. park_b, which disables the gate control, still leads
+       it by about 0.6 ns (design note 5.10). Not rerun on the whole DAC.
    * - Mode entry and exit during a sine
      - Judged at tt and ss_hot only, because each whole-DAC run costs about
        10 CPU-minutes with the parked drivers (design note 8.7).
@@ -1410,9 +1419,14 @@ models, none of them a row of the specification.
      - Read from a copy of the standby testbench with its clock changed,
        outside the project's configurations, so no make target repeats it.
    * - CPU time of CI
-     - 153.5 to 172.9 CPU-minutes against the 200 allowed, above the 150 that would
-       leave room for the drawn blocks. The model's 5 ps switching fit is
-       now the larger part of the sfdr bench (design note 4.15).
+     - 194.9 CPU-minutes against the 200 allowed on the clean clone of
+       eeb3a55, with the five blocks extracted, which leaves no room for
+       the macro's extraction. The model's fits take about 20 of each
+       corner's 30 sfdr minutes (design note 4.15).
+   * - Model's switching fit at ss_cold
+     - Two small steps' crossings read about 250 ps early, so the fitted
+       hand-off reads 65 ps where the driver testbench reads -3.48 ps
+       (design note 6.8). The model still agrees with the sine.
    * - Power-down with the clock running
      - No row holds it. The routed decoder draws 93.3 uA at tt with the
        clock running against 0.038 uA with it stopped, and its figure at

@@ -429,8 +429,8 @@ of dac_top, so skew and vswl movement were read on lighter nets. It now
 carries the same loads, and the clock-to-crossing delay at ss_cold rose from
 902 to 971 ps.
 
-2.10 Binary cells crossing early (open)
----------------------------------------
+2.10 Binary cells crossing early
+--------------------------------
 During a hand-off both switches conduct and vy lifts by about 80 mV. A unary
 gate couples to vy through its whole switch, while half of a binary gate's
 load is dummy gate tied to avss, so the unary gate is kicked further above
@@ -446,6 +446,17 @@ channels on the cell's vy raised the skew to 11.1 ps. The driver keeps its
 every corner. With the parked driver of section 8 the skew reads 1.55 to
 3.84 ps at the four corners and 6.82 ps at ss MOS with bcs passives at
 125 C (driver testbench and crossing runs, commit 4147f68).
+
+With the five blocks drawn and extracted the skew reads 1.17, 1.21, 2.14 and
+2.78 ps at tt, ss_cold, ss_hot and ff_hot, and the reference cell's hand-off
+with 19 cells switching against one -0.67, -3.48, 0.23 and 0.52 ps (driver
+testbench, clean-clone CI run of eeb3a55). In the 19-cell step the four
+binary cells turn off while the unary cells turn on, and the unary cells
+cross within 0.6 ps of each other, while the larger binary cells cross
+earlier. The first drawn driver read 8.80 ps at ss MOS with bcs passives at
+125 C (crossing run), and the driver with gp and gn on Metal5 and the
+wider gpb stages of note 5.11 reads 4.30 ps there and 3.76 ps at -40 C
+(crossing runs of eeb3a55), within the 5 ps budget at every case run.
 
 2.11 Crossing measure at a touch
 --------------------------------
@@ -493,8 +504,18 @@ decoupling under the rail. The busiest clock's charge then returns
 locally. Over the sine, vswl reads 20.8 mV peak-to-peak at bias_gen and
 22.3 mV at the farthest driver at tt, and 15.0 and 17.8 mV at ff_hot (sfdr
 testbench, CI run of 4147f68), and the driver testbench's busiest step
-moves vswl by 9.2 to 9.6 mV (18.2 mV before). The drawn driver row will
-replace this estimate.
+moves vswl by 9.2 to 9.6 mV (18.2 mV before).
+
+The drawn driver row carries the rail as 82 um of Metal2 across each 7.14 um
+column, 0.0089 ohm a column at the kit's 103 mohm/sq, and all of vswl's
+decoupling, 400 um2 in each driver (4.74 pF, 90 pF along the row), while
+bias_gen keeps only the follower and the sink. dac_top keeps the climb from
+bias_gen as an estimated 4.2 ohm and 38 fF until the macro is drawn. Over
+the sine, vswl reads 20.77, 20.74, 20.83 and 15.89 mV peak-to-peak at
+bias_gen and 20.99, 20.90, 21.07 and 16.09 mV at the farthest driver (sfdr
+testbench, tt, ss_cold, ss_hot and ff_hot, CI run of eeb3a55), and the
+driver testbench's busiest step moves it by 8.73 to 9.43 mV at the farthest
+driver.
 
 3. Decoder
 ==========
@@ -1052,7 +1073,8 @@ not the cause and in fact helps. gp and gn now run on Metal5 over their
 tracks, which cut gp from 7.47 to 5.41 fF and its coupling to gpb from 2.28
 to 0.79 fF, and the gpb and gnb stages are 1.5 times wider, because their
 4 fF of wire down the column equals their gate load. The sine then reads
-60.57 and -62.70 dBc. Removing the rest of the gpb and gnb wiring (6.6 fF,
+60.57 and -62.70 dBc, and 60.52 and -62.63 dBc with mode_ctl extracted too
+(sfdr testbench, clean-clone CI run of eeb3a55). Removing the rest of the gpb and gnb wiring (6.6 fF,
 mostly to static nets) would still gain about 1.5 dB of own spur, while a
 stiffer gpb stage did not, so the cause is not plain RC delay and is not
 found yet. SFDR holds at every corner.
@@ -1150,6 +1172,20 @@ and -1.50 ps at tt, inside both budgets, so it could not serve either. The
 planted fault draws the switch-gate pull-ups at 0.6 um instead of 6 um:
 hand-off 649.95 ps with one cell and 630.30 ps with 19, against 641.61 and
 640.60 ps clean (model_budget testbench, tt).
+
+6.8 Early step crossings in the ss_cold switching fit (open)
+------------------------------------------------------------
+With the five blocks extracted, the model's switching fit at ss_cold reads
+a hand-off of 65.06 ps with 19 cells against one and 1.70 fC of feedthrough
+per unary edge (0.26 ps and 0.72 fC with schematic drivers, CI run of
+9b83517), while the driver testbench reads -3.48 ps at the same corner.
+Two of its 3-cell steps, 0xF8 to 0xC8 and 0x08 to 0x38, put their crossing
+at 856 and 858 ps after the edge against about 1100 ps for every other
+one-way step (sfdr testbench, clean-clone CI run of eeb3a55). The fit takes
+a step's crossing as the first pass of the differential output through the
+step's midpoint after the edge, which a small step's edge glitch can pass
+early. The cause is not confirmed. The fitted model still agrees with the
+transistor sine to 0.97 dB of SFDR and 1.19 dB of own spur at ss_cold.
 
 7. Test mode and plots
 ======================

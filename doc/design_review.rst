@@ -332,19 +332,24 @@ The table lists each finding with its severity and its fix.
    * - R34
      - The plan put the clock receiver inside the driver row.
      - moderate
-     - The tree gets a row of its own above the drivers when it is drawn.
-     - Not covered yet: the clock tree is still a schematic. Its drawn
-       skew row comes with its layout.
+     - The tree has a row of its own above the drivers, receiver and
+       branches centred in it, each leaf directly above its latch, every
+       leaf alike and in one orientation (``layout/clk_tree.py``).
+     - Row leaf_skew of ``signoff/clk_tree.toml`` (at most 2 ps, extracted
+       tree with one latch's clock load a leaf: 0.15 to 0.34 ps at the four
+       corners), and the drawn driver row, whose 19 cells keep the
+       switch-column pitch.
    * - R35
      - vswl's decoupling beside the array is too far from the drivers.
      - moderate
-     - The decoupling is to be spread along the driver row when it is drawn.
-       Until then dac_top gives the rail the kit's parasitic resistance up
-       the array and along the driver row, and each driver its share of the
-       decoupling (design note 2.14).
-     - In part: the sfdr testbench prints vswl's peak-to-peak at bias_gen
-       and at the farthest driver on the schematic rail. The reading on the
-       extracted driver row comes with its layout.
+     - All of vswl's decoupling lies in the drivers, 400 um2 under the
+       rail in each, and bias_gen keeps only the follower and the sink. The
+       rail runs through the drawn driver row as 82 um of Metal2, and
+       dac_top gives its climb from bias_gen an estimated 4.2 ohm until
+       the macro is drawn (design note 2.14).
+     - The sfdr testbench prints vswl's peak-to-peak at bias_gen and at the
+       farthest driver, and the driver testbench its movement at the
+       farthest driver, on the extracted blocks (design note 2.14).
    * - R36
      - The standby budget leaves out the decoder, whose 40 flip-flops kept
        clocking in either mode: 0.556 to 0.653 mW at 200 MHz, 1.26 to

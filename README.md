@@ -84,44 +84,54 @@ The sizes are printed by `make layout`, and the pictures are written by
 
 ## 2. Results
 
-Every figure below was made by `signoff run` on both configurations inside
-`.ci/run`, on a clean clone of commit 9b83517 with an empty HOME. Both ended
-SIGNOFF PASS. The array in these runs is the drawn one, extracted for
-capacitance, and the other blocks are schematics with estimated wire loads.
-signoff labels such a row "on the schematic" because some of its blocks
-are. The table gives the rows of the specification at each corner (tt;
-ss_cold is ss, 1.08 V, -40 C; ss_hot is ss, 1.08 V, 125 C; ff_hot is ff,
-1.32 V, 125 C). One sine a corner serves SFDR, power, the latch-supply
-spur and the model's agreement: the sfdr bench runs `benches/sfdr.spice`,
-which carries a 20 mV tone at 10.9375 MHz on vddl, and then fits the model
-at the same corner. The model column gives the model's figure of the same
-row at the four corners, in the same order.
+Every figure below was made by `signoff run` on the six configurations
+inside `.ci/run`, on a clean clone of commit eeb3a55 with an empty HOME.
+All six ended SIGNOFF PASS. In these runs every analog block is drawn and
+extracted for capacitance: array, drivers, clock tree, bias and mode_ctl.
+The decoder runs as a Verilator model with its flow's timing, 19 kit
+buffers on vdd stand for its output cells, and the wires between blocks
+that are not drawn yet carry estimated loads. The last column says which
+extracted blocks each row's testbench holds: "five blocks" is the whole
+DAC, "array and bias" the benches that hold the switch gates by sources,
+and "tree, drivers, array and bias" the driver testbench. The table gives
+the rows of the specification at each corner (tt; ss_cold is ss, 1.08 V,
+-40 C; ss_hot is ss, 1.08 V, 125 C; ff_hot is ff, 1.32 V, 125 C). One sine
+a corner serves SFDR, power, the latch-supply spur and the model's
+agreement: the sfdr bench runs `benches/sfdr.spice`, which carries a 20 mV
+tone at 10.9375 MHz on vddl, and then fits the model at the same corner.
+The model column gives the model's figure of the same row at the four
+corners, in the same order.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Model | Status |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Model | Status, extracted blocks |
 |---|---|---|---|---|---|---|---|
-| SFDR, 45.3 MHz, 200 MS/s (dBc) | at least 50 | 62.02 | 59.97 | 60.22 | 62.39 | 61.10, 59.52, 60.11, 62.45 | met, extracted array |
-| SFDR stretch (dBc) | at least 56 | 62.02 | 59.97 | 60.22 | 62.39 | 61.10, 59.52, 60.11, 62.45 | met, extracted array |
-| Model and transistors agree on SFDR (dB) | at most 3 | 0.92 | 0.45 | 0.10 | 0.06 | | met, model against extracted array |
-| Power, full-scale sine, load included (mW) | at most 14 | 6.86 | | | | not modelled | met, extracted array; avdd, vddl and 19 kit buffers on vdd that stand for the decoder's output cells. The whole macro with the routed decoder at the sine's activity draws about 7.62 mW (datasheet section 10) |
-| Unary cell output impedance at 100 MHz (kohm) | at least 40 | 485.2 | 781.6 | 291.8 | 182.6 | not modelled | met, extracted array, both configurations |
-| avdd tone rejection, 10 MHz (dB) | at least 40 | 55.16 | 51.54 | 48.35 | 47.69 | not modelled | met, extracted array |
-| Latch supply spur, stretch (dBFS) | at most -60 | -90.83 | -81.55 | -87.89 | -90.53 | not modelled | met, extracted array; the record less the ideal code table, read from the SFDR sine |
-| Output swing per side, codes 0 to 255 (mA) | 4.75 to 5.25 | 4.913 | 4.847 | 4.953 | 5.137 | not modelled | met, extracted array (project row) |
+| SFDR, 45.3 MHz, 200 MS/s (dBc) | at least 50 | 60.52 | 58.87 | 58.93 | 62.20 | 59.70, 57.91, 58.29, 61.24 | met, five blocks |
+| SFDR stretch (dBc) | at least 56 | 60.52 | 58.87 | 58.93 | 62.20 | 59.70, 57.91, 58.29, 61.24 | met, five blocks |
+| Model and transistors agree on SFDR (dB) | at most 3 | 0.82 | 0.97 | 0.64 | 0.96 | | met, model and sine on the five blocks |
+| Power, full-scale sine, load included (mW) | at most 14 | 6.88 | | | | not modelled | met, five blocks; avdd, vddl and 19 kit buffers on vdd that stand for the decoder's output cells. The whole macro with the routed decoder at the sine's activity drew about 7.62 mW with the schematic blocks (datasheet section 10) |
+| Unary cell Zout at 100 MHz (kohm) | at least 40 | 484.8 | 779.3 | 291.3 | 182.6 | not modelled | met, array and bias; the array alone in its own configuration |
+| avdd tone rejection, 10 MHz (dB) | at least 40 | 55.17 | 50.50 | 47.57 | 48.09 | not modelled | met, five blocks |
+| Latch supply spur, stretch (dBFS) | at most -60 | -94.11 | -77.51 | -86.04 | -94.92 | not modelled | met, five blocks; the record less the ideal code table, read from the SFDR sine |
+| Output swing per side, codes 0 to 255 (mA) | 4.75 to 5.25 | 4.931 | 4.877 | 4.964 | 5.143 | not modelled | met, array and bias (project row) |
 
-The simulator settings of the sine (xtrtol 7, KLU, reltol 1e-3, 100 ps
-print step) were chosen against one tight reference run at tt (reltol
-1e-4, trtol 1, 10 ps steps), which read 62.07 dBc with the circuit's own
+The drawn blocks cost the sine 1.5 dB of SFDR at tt against the run of
+9b83517, which had the array alone drawn (62.02 dBc). The drawn driver's
+gate-control wiring lowers the circuit's own third harmonic, and a second
+layout pass won back 0.25 dB of it (design note 5.11). The simulator
+settings of the sine (xtrtol 7, KLU, reltol 1e-3, 100 ps print step) were
+chosen against one tight reference run at tt (reltol 1e-4, trtol 1, 10 ps
+steps) on the schematic blocks, which read 62.07 dBc with the circuit's own
 spur at -64.46 dBc. The CI settings read 0.05 dB of SFDR and 0.14 dB of own
 spur from it (design note 4.13). The short whole-DAC benches were set the
-same way (design note 4.14).
+same way (design note 4.14). Neither choice was repeated on the extracted
+blocks.
 
 The linearity rows are judged at tt over 30 fixed-seed mismatch samples.
 
-| Row | Limit | Worst of 30 | Status |
+| Row | Limit | Worst of 30 | Status, extracted blocks |
 |---|---|---|---|
-| \|INL\|, untrimmed (LSB) | at most 0.75 | 0.194 (sample 29) | met, extracted array |
-| \|DNL\|, untrimmed (LSB) | at most 0.5 | 0.177 (sample 18) | met, extracted array |
-| INL predicted from test-mode currents against the sweep (LSB) | at most 0.1 | 0.0007 | met, extracted array |
+| \|INL\|, untrimmed (LSB) | at most 0.75 | 0.269 (sample 26) | met, array and bias |
+| \|DNL\|, untrimmed (LSB) | at most 0.5 | 0.158 (sample 23) | met, array and bias |
+| INL predicted from test-mode currents against the sweep (LSB) | at most 0.1 | 0.0007 | met, array and bias |
 
 The decoder's rows stand at one corner. The flow times the slow and fast
 corners of the standard cells, each alone with a 5 % derate.
@@ -136,112 +146,149 @@ corners of the standard cells, each alone with a 5 % derate.
 | Worst hold slack (ns) | at least 0 | 0.1242 (fast corner) | met |
 | Routed decoder in standby, clock running, typical library (mW, project row) | at most 0.2 | 0.1035 | met |
 
-The project's own rows are given below, from the same run. The mid-sine
-mode rows run at tt and ss_hot only, to hold CI's time (design note 8.7).
+The project's own rows of the whole DAC's configuration are given below,
+from the same run. The mid-sine mode rows run at tt and ss_hot only, to
+hold CI's time (design note 8.7). The rows on array and bias are
+psrr_ac_supply_range, headroom, the two wake-ups and the power-down bias
+current; the hand-off runs on tree, drivers, array and bias; every other
+row runs on the five blocks.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Array and bias rejection at 1.08 and 1.32 V (dB) | at least 40 | | 52.10, 58.62 | 48.66, 49.36 | |
-| T0 above its vdss, full scale (mV) | at least 20 | 43.8 | 30.7 | 38.3 | 65.5 |
-| T1 above its vdss, full scale (mV) | at least 20 | 259.9 | 150.4 | 35.5 | 326.9 |
-| Model and transistors agree on the circuit's own spur (dB) | at most 3 | 1.14 | 0.35 | 0.07 | 0.27 |
-| Hand-off, 19 cells switching against 1, driver bench (ps) | -5 to 5 | -0.36 | -1.21 | 0.76 | 0.23 |
-| Standby, analog blocks, all three supplies, clock running (mW) | at most 0.8 | 0.700 | | | |
-| Standby wake-up, error 2 us after release (LSB) | at most 0.5 | 0.031 | 0.056 | 0.263 | 0.302 |
-| Standby entry and exit mid-sine, step against the sine's own | at most 1 | 0.857 | | 0.836 | |
-| Standby, latch pairs at opposite rails after exit (fraction of supply) | at least 0.95 | 0.99986 | | 0.99999 | |
-| Standby, vb0 kick on exit (mV) | at most 30 | 20.1 | | 26.0 | |
-| Power-down, all three supplies, clock stopped (uA) | at most 5 at tt, 100 at every corner | 3.65 | 0.74 | 2.20 | 48.28 |
+| Array and bias rejection at 1.08 and 1.32 V (dB) | at least 40 | | 50.92, 57.60 | 47.79, 49.67 | |
+| T0 above its vdss, full scale (mV) | at least 20 | 43.9 | 30.8 | 38.4 | 65.6 |
+| T1 above its vdss, full scale (mV) | at least 20 | 259.2 | 149.3 | 34.9 | 326.6 |
+| Model and transistors agree on the circuit's own spur (dB) | at most 3 | 0.92 | 1.19 | 0.53 | 0.94 |
+| Hand-off, 19 cells switching against 1, driver bench (ps) | -5 to 5 | -0.67 | -3.48 | 0.23 | 0.52 |
+| Standby, analog blocks, all three supplies, clock running (mW) | at most 0.8 | 0.663 | | | |
+| Standby wake-up, error 2 us after release (LSB) | at most 0.5 | 0.041 | 0.059 | 0.245 | 0.292 |
+| Standby entry and exit mid-sine, step against the sine's own | at most 1 | 0.857 | | 0.835 | |
+| Standby, latch pairs at opposite rails after exit (fraction of supply) | at least 0.95 | 0.99981 | | 0.99998 | |
+| Standby, vb0 kick on exit (mV) | at most 30 | 20.0 | | 26.0 | |
+| Power-down, all three supplies, clock stopped (uA) | at most 5 at tt, 100 at every corner | 3.70 | 0.75 | 2.23 | 48.79 |
 | Power-down, undefined latch nodes | 0 | 0 | 0 | 0 | 0 |
-| Power-down wake-up, error 10 us after release (LSB) | at most 0.5 | 0.00018 | 0.00023 | 0.00025 | 0.00011 |
-| Power-down, array and bias avdd current (uA) | at most 100 | 1.55 | 0.12 | 0.97 | 23.99 |
-| Power-down entry and exit mid-sine, step against the sine's own | at most 1 | 0.766 | | 0.684 | |
+| Power-down wake-up, error 10 us after release (LSB) | at most 0.5 | 0.00003 | 0.00025 | 0.00016 | 0.00002 |
+| Power-down, array and bias avdd current (uA) | at most 100 | 3.08 | 0.25 | 1.38 | 41.37 |
+| Power-down entry and exit mid-sine, step against the sine's own | at most 1 | 0.413 | | 0.770 | |
 | Power-down mid-sine, undefined latch nodes, clock stopped and after exit | 0 | 0, 0 | | 0, 0 | |
 
-With the routed decoder's 0.1035 mW the whole macro draws about 0.80 mW
+With the routed decoder's 0.1035 mW the whole macro draws about 0.77 mW
 in standby at tt, against the 1 mW budget. The power-down rows hold the
 clock stopped low. With the clock left running in power-down the routed
-decoder's free clock draws about 93 uA at tt and the macro about 100 uA
-(datasheet section 11.1).
+decoder's free clock drew about 93 uA at tt and the macro about 100 uA with
+the schematic blocks (datasheet section 11.1). The power-down bias current
+at ff_hot rose from 24.0 to 41.4 uA against the run of 9b83517, because its
+testbench now carries the drivers' 7600 um2 of vswl decoupling, whose
+gates sit on avdd, where it carried bias_gen's 3800 um2 before. A scratch
+copy of the testbench without any vswl decoupling read 5.9 uA there, so
+the gate leakage of the decoupling is most of it. The whole DAC carried
+7600 um2 before as well, and its power-down current moved only from 48.28
+to 48.79 uA at ff_hot.
 
-The drawn array's own configuration, `signoff/cs_array.toml`, passes DRC
-and LVS. The five planted faults are each caught: a thermometer off by one
-(decoder bench), the reference cascode drawn at unit width (full_scale), a
-missing via under the switch gates (LVS), the switch-gate pull-ups drawn at
-a tenth of their width, which moves the driver bench's hand-off of 19 cells
-against 1 from 0.76 to 6.77 ps at ss_hot, past the 5 ps of the project row
-driver_handoff, and the vswl follower's gate left on avdd, which makes
-array and bias draw far more than 100 uA in power-down
-(powerdown_bias_current).
+Each drawn block's own configuration passes DRC and LVS, and holds its row
+on the block alone at the four corners, in the same run. The table gives
+those rows.
+
+| Configuration | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| `cs_array.toml` | unary cell Zout at 100 MHz (kohm) | at least 40 | 484.7 | 779.0 | 291.3 | 182.6 |
+| `sw_driver.toml` | swp and swn crossing below avdd, unary switch load (mV) | at most 50 | 0.20 | 0.08 | 0.67 | 1.84 |
+| `clk_tree.toml` | leaf-to-leaf skew of the falling edge, latch loads (ps) | at most 2 | 0.21 | 0.34 | 0.32 | 0.15 |
+| `bias_gen.toml` | feedforward's vb0 tone at 10 MHz (mV/V) | 1 to 7 | 2.72 | 1.89 | 3.83 | 3.81 |
+| `mode_ctl.toml` | park_b rising after park falls, leaving standby (ns) | at least 2 | 4.69 | 7.30 | 5.55 | 3.55 |
+
+The seven planted faults are each caught. In the whole DAC's configuration:
+a thermometer off by one (decoder bench), the reference cascode drawn at
+unit width in the schematic and the layout alike (full_scale), the
+switch-gate pull-ups drawn at a tenth of their width in both
+(driver_handoff, at ss_hot), and the vswl follower's gate left on avdd in
+both, which makes array and bias draw far more than 100 uA in power-down
+(powerdown_bias_current). Each of these three is redrawn and extracted
+before its run. In the blocks' own configurations: a missing via under the
+array's switch gates (LVS), a release resistor drawn without its contacts at
+one end (LVS), and the narrow pull-ups again, which lower the crossing
+204 to 279 mV below avdd (crossing_drop).
 
 The same run prints the figures below, which are not rows. The circuit's
 own largest spur is the record less the ideal code table after a fitted
 gain and delay. It is the third harmonic at every corner on both sides
-(design note 1.20). The noise figure is an estimate from .noise, because
-ngspice has no periodic noise analysis.
+(design notes 1.20 and 5.11). The noise figure is an estimate from .noise,
+because ngspice has no periodic noise analysis. At ss_cold the model's
+switching fit reads two small steps' crossings about 250 ps early, so its
+hand-off there is no figure of the circuit, whose driver bench reads
+-3.48 ps (design note 6.8).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| circuit's own largest spur, bin 41, transistors (dBc) | -64.60 | -61.86 | -62.19 | -65.42 |
-| circuit's own largest spur, bin 41, model (dBc) | -63.46 | -61.52 | -62.26 | -65.15 |
-| feedthrough charge per unary edge, model fit (fC) | 0.17 | 0.72 | 0.63 | 0.34 |
-| hand-off, 19 cells against 1, model fit (ps) | -1.26 | 0.26 | 0.68 | -3.01 |
+| circuit's own largest spur, bin 41, transistors (dBc) | -62.63 | -60.82 | -60.54 | -64.48 |
+| circuit's own largest spur, bin 41, model (dBc) | -61.71 | -59.63 | -60.01 | -63.54 |
+| feedthrough charge per unary edge, model fit (fC) | 0.18 | 1.70 | 1.00 | 0.34 |
+| hand-off, 19 cells against 1, model fit (ps) | 0.26 | 65.06 | 4.78 | -1.41 |
 | output noise density, estimate (nV/rtHz) | 2.24 | 2.15 | 2.28 | 2.34 |
-| ON switch above its vdss (mV) | 127.3 | 211.1 | 94.9 | 19.2 |
-| vswl peak-to-peak over the sine at bias_gen, at the farthest driver (mV) | 20.8, 22.4 | 21.3, 22.0 | 21.3, 22.7 | 15.0, 17.8 |
+| ON switch above its vdss (mV) | 127.4 | 211.3 | 95.0 | 19.2 |
+| vswl peak-to-peak over the sine at bias_gen, at the farthest driver (mV) | 20.8, 21.0 | 20.7, 20.9 | 20.8, 21.1 | 15.9, 16.1 |
+| clk falling to the crossing, one cell, driver bench (ps) | 659.3 | 1069.4 | 973.1 | 437.3 |
+| cell-to-cell skew, 19 cells, driver bench (ps) | 1.17 | 1.21 | 2.14 | 2.78 |
+
+The skew reads 4.30 ps at ss MOS with bcs passives at 125 C and 3.76 ps at
+-40 C, within its 5 ps budget (crossing runs of `benches/crossings.toml` on
+eeb3a55, design note 2.10).
 
 The routed decoder takes 204 cells and 3560 um2, with two of the kit's
 clock gates, and draws 0.396 mW at the fast corner at OpenSTA's default
 activity (flow bench, same run).
 
 `make linearity300` ran the linearity bench over 300 mismatch samples at
-tt on commit 665235f, before the vb1 change of design note 1.23, in 45 CPU
-minutes. No sample was refused by the bench's checks, and the worst figures
-were 0.295 LSB of INL (sample 112), 0.223 LSB of DNL (sample 96) and 0.0007
-LSB of prediction error (sample 53). The model's curves
-(`make model-frequency`, `make model-mismatch`) are in the datasheet.
+tt on commit 665235f, before the vb1 change of design note 1.23 and with
+the array alone drawn, in 45 CPU minutes. No sample was refused by the
+bench's checks, and the worst figures were 0.295 LSB of INL (sample 112),
+0.223 LSB of DNL (sample 96) and 0.0007 LSB of prediction error (sample
+53). The model's curves (`make model-frequency`, `make model-mismatch`) are
+in the datasheet, from earlier commits with the array alone drawn.
 
 `signoff/pending` holds no row of the specification, no part and no
 budget. The crossing runs, the start-up runs, the 300-sample linearity run
 and the supply feedforward's review are recorded in `doc/design_review.rst`,
 and each design failure in `doc/design_notes.rst`.
 
-The whole `.ci/run` took 40.8 minutes on eight cores and 172.9 CPU minutes
-on 9b83517, while other simulations shared the machine, and 27.4 minutes
-and 153.5 CPU minutes on a clean clone of 08392d8 with the machine to
-itself (user and system time of the run and every process under it,
-printed by the run itself). Both are within the 200 CPU minutes that the
-project allows CI, though above the 150 that would leave room for the
-drawn blocks to come. Release 0.4's run took 497.7. The run of 08392d8
-read every row's figure exactly as the run of 9b83517. The table gives each
-bench's runs in that second run, summed over its corners and samples, as
-wall minutes from the file times of its run folders. signoff reports no
-CPU time per run, but each run is one single-threaded ngspice process and
-no more ran than there are cores, so these stand close to the CPU time.
-They add up to 143.2 of the run's 153.5 CPU minutes, the rest being the
-build, the tests, the array's own configuration and the planted faults.
+The whole `.ci/run` took 37.9 minutes on eight cores and 194.9 CPU minutes
+on the clean clone of eeb3a55 (user and system time of the run and every
+process under it, printed by the run itself), within the 200 CPU minutes
+that the project allows CI but with little room. A few short scratch runs
+outside CI shared the machine in its last quarter. The run of 08392d8,
+with the array alone drawn, took 153.5. The table gives each bench's runs,
+summed over its corners and samples, as wall minutes from the file times of
+its run folders (`make bench-minutes`). signoff reports no CPU time per
+run, but each run is one single-threaded ngspice process and no more ran
+than there are cores, so these stand close to the CPU time. They add up to
+190.5 of the run's 194.9 CPU minutes, the rest being the build, the tests
+and the five blocks' own configurations, whose benches and faults take
+about 2.4 minutes.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| sfdr (sine, then the model's fits) | 4 | 92.5 |
-| linearity | 34 | 12.0 |
-| psrr | 4 | 10.9 |
-| standby | 2 | 7.0 |
-| driver | 4 | 5.4 |
-| powerdown_current | 4 | 5.2 |
-| powerdown_sine | 2 | 4.9 |
-| flow | 1 | 2.5 |
-| standby_wake, powerdown_wake | 8 | 1.7 |
-| zout, psrr_ac, logic | 9 | 1.0 |
-| planted faults, the four of this configuration | 4 | 4.3 |
+| sfdr (sine, then the model's fits) | 4 | 120.2 |
+| linearity | 34 | 14.0 |
+| psrr | 4 | 9.8 |
+| standby | 2 | 8.2 |
+| driver | 4 | 8.1 |
+| powerdown_sine | 2 | 6.7 |
+| powerdown_current | 4 | 6.4 |
+| flow | 1 | 2.7 |
+| standby_wake, powerdown_wake | 8 | 2.2 |
+| zout, psrr_ac, logic | 9 | 0.7 |
+| planted faults, the four of this configuration, with their builds | 33 | 11.5 |
 
-Measured alone, one sfdr sine takes 9.7 CPU-minutes at tt and the model's
-5 ps switching fit about 14, so the fit is now the larger part of the
-bench (design notes 4.13 and 4.15).
+In each corner's sfdr run the sine took about 10.3 minutes and the model's
+fits about 20 (file times of the run folders), so the fits, whose 5 ps
+switching step was kept at that step (design note 4.15), are the place to
+save time before the macro is drawn. The extracted blocks made the sfdr
+bench 30 % slower than with the array alone drawn.
 
 The spectrum of the tt run is shown below, drawn by
-`benches/sfdr_post.py --plot` from that run's trace. Its largest spurs are
-those of the 8-bit code table itself, whose ideal SFDR is 62.60 dBc.
+`benches/sfdr_post.py --plot` from that run's trace. Its largest spur is
+the circuit's own third harmonic at bin 41, just above the code table's
+own spurs, whose ideal SFDR is 62.60 dBc.
 
 ![SFDR spectrum at tt](doc/sfdr_spectrum_tt.png)
 
