@@ -1419,9 +1419,10 @@ models, none of them a row of the specification.
      - Read from a copy of the standby testbench with its clock changed,
        outside the project's configurations, so no make target repeats it.
    * - CPU time of CI
-     - 194.9 CPU-minutes against the 200 allowed on the clean clone of
-       eeb3a55, with the five blocks extracted, which leaves no room for
-       the macro's extraction. The model's fits take about 20 of each
+     - 194.9 CPU-minutes on the clean clone of eeb3a55 and 204.2 on that
+       of 46f68a3, against the 200 allowed, with the five blocks extracted.
+       The limit is not met with margin, and the macro's extraction has no
+       room. The model's fits take about 20 of each
        corner's 30 sfdr minutes (design note 4.15).
    * - Model's switching fit at ss_cold
      - Two small steps' crossings read about 250 ps early, so the fitted

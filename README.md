@@ -253,9 +253,13 @@ and each design failure in `doc/design_notes.rst`.
 
 The whole `.ci/run` took 37.9 minutes on eight cores and 194.9 CPU minutes
 on the clean clone of eeb3a55 (user and system time of the run and every
-process under it, printed by the run itself), within the 200 CPU minutes
-that the project allows CI but with little room. A few short scratch runs
-outside CI shared the machine in its last quarter. The run of 08392d8,
+process under it, printed by the run itself), while a few short scratch
+runs outside CI shared the machine in its last quarter. A second clean
+clone, of 46f68a3 (only the records and the bench-minute script changed),
+took 39.9 minutes and 204.2 CPU minutes with the machine to itself, with
+every row's figure as before. CI therefore stands at or just over the 200
+CPU minutes that the project allows, and that limit is not met with
+margin: the time must be cut before the macro is drawn. The run of 08392d8,
 with the array alone drawn, took 153.5. The table gives each bench's runs,
 summed over its corners and samples, as wall minutes from the file times of
 its run folders (`make bench-minutes`). signoff reports no CPU time per
