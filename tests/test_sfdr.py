@@ -82,8 +82,10 @@ def project_row(name):
     """A row of the project's configuration or of the limits that it includes."""
     import tomllib
     project = tomllib.loads((ROOT / "signoff" / "yarstep.toml").read_text())
-    limits = tomllib.loads((ROOT / project["include"]).read_text())
-    rows = project["spec"] + limits["spec"]
+    included = project["include"] if isinstance(project["include"], list) else [project["include"]]
+    rows = list(project["spec"])
+    for path in included:
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
     return next(row for row in rows if row["name"] == name)
 
 
