@@ -1011,7 +1011,10 @@ later but 204 to 279 mV below avdd, and the clean delay at ss_cold
 (805 ps) stands above the faulty one at ff_hot (366 ps), so no bound on the
 delay separates them (sw_driver_delay testbench, extracted driver, four
 corners). The row now bounds the crossing's drop below avdd at 50 mV,
-against 0.08 to 1.3 mV clean, and the delay stays a printed figure.
+against 0.08 to 1.3 mV clean, and the delay stays a printed figure. A clean
+drop of 1.42 mV at ff_hot then stood inside signoff's band of figures that
+seem to lack their unit's prefix, so the row failed on a clean driver; the
+bench now lists drop_mv as printed.
 
 5.7 First DRC runs of the drawn blocks
 --------------------------------------
@@ -1023,7 +1026,11 @@ Metal1 area. In the tree the 0.3 um hold NMOS's drain strip with its pad
 was under the Metal1 area (M1.d). In the bias the pmos PCell's own pSD,
 0.18 um beyond its active, left 0.18 um gaps between PCells 0.54 um apart
 (pSD.b), and the vb0 and vb1 ports ended in bare via pads under the Metal2
-and Metal3 area. Wires are now as wide as their pads, the small drains
+and Metal3 area. In mode_ctl the gate-contact pads were under the Metal1
+area (M1.d), the rhigh's own pSD and EXTBlock stood 0.29 and 0.27 um from
+the tie's pSD (pSD.b, EXTB.c) and the avdd tap ended 0.20 um inside the
+well (NW.e). In the driver's second pass gp's Metal3 landings under its
+Metal5 track were bare via pads (M3.d, maximal deck), now 0.29 x 0.50 um. Wires are now as wide as their pads, the small drains
 carry larger pads, one pSD box covers each PMOS row and every port ends in
 a 0.4 um pad. Every block then passed LVS at its first run.
 
